@@ -1,0 +1,216 @@
+#!/usr/bin/env python3
+"""KNIVA frame schedules: the charge the bench detector draws in each frame.
+
+Timing (fixed by the channel and its rotator):
+  - T0 = 200 ns is tick 0 of frame 0; the rotator's reset releases just before.
+  - Frame n spans [T0 + n*TF, T0 + (n+1)*TF), TF = 200 ns = 16 ticks of 12.5 ns.
+  - Slice k = n mod 4 samples in frame n and presents (holds) its value on `out` in frame n+1.
+  - The detector draws Q_n in frame n as a triangle current from 50 ns to 150 ns into the
+    frame, peak 2*Q_n/100 ns, positive out of node `in`.
+  - The held value of frame n's sample is v(out) at T0 + (n+2)*TF - 0.25 ns.
+  - Nominal transfer: out = vref + Q/Cf, vref = 0.45 V; Cf = 0.5 pF on the high range
+    (FS 0.4 pC), 8 pF on the low range (FS 6.4 pC); full scale spans 0.8 V.
+
+Frames 0-3 are warm-up zeros in every schedule: each slice's first sample after reset is zero
+and no figure uses it. A deck stops at tstop = T0 + (N+1)*TF, the end of the frame that
+presents the last sample.
+
+`python3 benches/frames.py` rewrites benches/det_<name>.inc for every schedule: a subcircuit
+`det_<name> in` with one PWL current source from `in` to 0.
+"""
+
+import os
+import sys
+
+# --- timing and transfer constants ---------------------------------------------------------
+T0 = 200e-9          # tick 0 of frame 0
+TF = 200e-9          # frame
+TICK = 12.5e-9       # 80 MHz clock
+TICKS = 16           # ticks per frame
+SLICES = 4
+WARMUP = 4           # frames 0-3: zero charge, one per slice
+PULSE_START = 50e-9  # triangle from 50 ns ...
+PULSE_END = 150e-9   # ... to 150 ns into the frame
+HOLD_OFFSET = 0.25e-9  # held value read this long before the end of its presented frame
+VREF = 0.45
+SPAN = 0.8           # output span of full scale, both ranges
+CF = {"high": 0.5e-12, "low": 8e-12}
+QFS = {"high": 0.4e-12, "low": 6.4e-12}
+RANGES = ("high", "low")
+
+
+def frame_start(n):
+    """Start of frame n (s)."""
+    return T0 + n * TF
+
+
+def held_time(n):
+    """Time at which the sample of frame n is read on `out` (s)."""
+    return T0 + (n + 2) * TF - HOLD_OFFSET
+
+
+def tstop(n_frames):
+    """Stop time of a deck running n_frames sampled frames (s)."""
+    return T0 + (n_frames + 1) * TF
+
+
+def nominal_out(q, rng):
+    """Nominal held voltage for charge q on range rng."""
+    return VREF + q / CF[rng]
+
+
+# --- schedules: charge per frame as a fraction of full scale -------------------------------
+W = [0, 0, 0, 0]  # warm-up
+
+# function (high range): 0.3 pC of the 0.4 pC FS once and 0 once on every slice. Frames 4-7
+# put 0.3 pC on slices 0 and 2, frames 8-11 on slices 1 and 3, so each level meets both a
+# loaded and an empty predecessor somewhere.
+FUNCTION = W + [0.75, 0, 0.75, 0,
+                0, 0.75, 0, 0.75]
+
+# inl_high, inl_low: levels 0, 1/7 ... 7/7 FS and 0.9 FS, ten samples per slice. Each slice's
+# own order is a different shuffle (fixed, from a seeded search), so that its previous own
+# sample and the frame before vary (nine distinct predecessors of ten on average). Each slice
+# holds the run 0.9 FS, 0, 0 in its own sequence, at a different place: a zero after its own
+# 0.9 FS and a zero after its own zero, for the memory figure (design review R1).
+#   slice 0: 5/7 6/7 1/7 4/7 0.9 0 0 7/7 3/7 2/7
+#   slice 1: 0.9 0 0 3/7 2/7 7/7 4/7 6/7 1/7 5/7
+#   slice 2: 7/7 6/7 5/7 2/7 3/7 4/7 0.9 0 0 1/7
+#   slice 3: 3/7 2/7 6/7 4/7 5/7 7/7 1/7 0.9 0 0
+INL = W + [5/7, 0.9, 7/7, 3/7,
+           6/7, 0,   6/7, 2/7,
+           1/7, 0,   5/7, 6/7,
+           4/7, 3/7, 2/7, 4/7,
+           0.9, 2/7, 3/7, 5/7,
+           0,   7/7, 4/7, 7/7,
+           0,   4/7, 0.9, 1/7,
+           7/7, 6/7, 0,   0.9,
+           3/7, 1/7, 0,   0,
+           2/7, 5/7, 1/7, 0]
+
+# settle (high range): full scale and zero alternating, so that every presented frame steps
+# the output by the whole 0.8 V span from the one before (and the buffer's auto-zero starts
+# each frame from either end of the span).
+SETTLE = W + [1, 0] * 8
+
+# mismatch_high, mismatch_low: zero and 0.9 FS. In frames 4-35 each slice sees every triple
+# (own previous sample, previous frame, this sample) over {0, 0.9 FS} exactly once (an exact
+# cover found by search; the warm-up zero counts as an own predecessor). Each level on each
+# slice so has a zero and a 0.9 FS predecessor, both its own and the frame before
+# (design review R1, R5); four zeros and four 0.9 FS samples per slice.
+_M = 0.9
+MISMATCH = W + [_M, _M, 0,  0,
+                _M, _M, _M, 0,
+                0,  _M, _M, _M,
+                _M, 0,  0,  _M,
+                _M, 0,  _M, _M,
+                0,  0,  _M, 0,
+                0,  _M, 0,  _M,
+                0,  0,  0,  0]
+
+
+class Schedule:
+    """Charges (C) for frames 0..N-1 on one range."""
+
+    def __init__(self, name, rng, fractions):
+        if rng not in RANGES:
+            raise ValueError(f"unknown range {rng!r}")
+        self.name = name
+        self.range = rng
+        self.fractions = list(fractions)
+        self.charges = [f * QFS[rng] for f in self.fractions]
+
+    @property
+    def n_frames(self):
+        return len(self.charges)
+
+    @property
+    def tstop(self):
+        return tstop(self.n_frames)
+
+    @property
+    def qfs(self):
+        return QFS[self.range]
+
+    def slice_of(self, n):
+        return n % SLICES
+
+
+SCHEDULES = {
+    "function": Schedule("function", "high", FUNCTION),
+    "inl_high": Schedule("inl_high", "high", INL),
+    "inl_low": Schedule("inl_low", "low", INL),
+    "settle": Schedule("settle", "high", SETTLE),
+    "mismatch_high": Schedule("mismatch_high", "high", MISMATCH),
+    "mismatch_low": Schedule("mismatch_low", "low", MISMATCH),
+}
+
+
+# --- detector subcircuits ------------------------------------------------------------------
+def _ns(t):
+    """Seconds to an ngspice time in ns, exact for the 0.1 ns grid used here."""
+    v = round(t * 1e9, 6)
+    return f"{v:g}n"
+
+
+def pwl_points(schedule):
+    """(time s, current A) corners of the detector current for a schedule."""
+    pts = [(0.0, 0.0)]
+    for n, q in enumerate(schedule.charges):
+        if q == 0:
+            continue
+        s = frame_start(n)
+        peak = 2 * q / (PULSE_END - PULSE_START)
+        pts += [(s + PULSE_START, 0.0),
+                (s + (PULSE_START + PULSE_END) / 2, peak),
+                (s + PULSE_END, 0.0)]
+    pts.append((schedule.tstop, 0.0))
+    return pts
+
+
+def inc_text(schedule):
+    """Text of benches/det_<name>.inc."""
+    s = schedule
+    lines = [
+        f"* det_{s.name}: bench detector current for the {s.name} schedule",
+        "* Generated by benches/frames.py (python3 benches/frames.py); do not edit by hand.",
+        f"* {s.range} range, FS {s.qfs * 1e12:g} pC, {s.n_frames} frames; frame n starts at "
+        f"{T0 * 1e9:g} ns + n * {TF * 1e9:g} ns; slice n mod 4 samples it.",
+        "* Triangle from 50 ns to 150 ns into the frame, peak 2*Q/100 ns, positive out of `in`.",
+        "* Charge per frame (pC):",
+    ]
+    for base in range(0, s.n_frames, 4):
+        qs = " ".join(f"{q * 1e12:.6g}" for q in s.charges[base:base + 4])
+        lines.append(f"*   frames {base:2d}-{min(base + 3, s.n_frames - 1):2d}: {qs}")
+    lines.append(f"* tstop = {_ns(s.tstop)}")
+    lines.append(f".subckt det_{s.name} in")
+    pts = pwl_points(s)
+    body = [f"{_ns(t)} {i:.10g}" for t, i in pts]
+    lines.append("Idet in 0 PWL(")
+    for i in range(0, len(body), 4):
+        lines.append("+ " + "  ".join(body[i:i + 4]))
+    lines.append("+ )")
+    lines.append(f".ends det_{s.name}")
+    return "\n".join(lines) + "\n"
+
+
+def inc_path(name, root=None):
+    root = root or os.path.dirname(os.path.abspath(__file__))
+    return os.path.join(root, f"det_{name}.inc")
+
+
+def main(argv):
+    if len(argv) > 1:
+        print("usage: python3 benches/frames.py  (rewrites benches/det_*.inc)", file=sys.stderr)
+        return 2
+    for name, s in SCHEDULES.items():
+        path = inc_path(name)
+        with open(path, "w") as f:
+            f.write(inc_text(s))
+        print(f"{os.path.relpath(path)}: {s.range} range, {s.n_frames} frames, "
+              f"tstop = {_ns(s.tstop)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,376 @@
+#!/usr/bin/env python3
+"""KNIVA channel measurements: figures from the channel benches' waveforms.
+
+    python3 benches/post.py BENCH      BENCH: function inl_high inl_low settle mismatch
+
+Run from the project's root after the bench's deck, with SIGNOFF_DIR set to the run's folder.
+Reads SIGNOFF_DIR/wave.txt (mismatch: wave_high.txt and wave_low.txt), written by ngspice
+`wrdata` with wr_singlescale and wr_vecnames after `linearize` at 0.1 ns: a header of names,
+then rows of numbers. Columns, found by name (v(out), v(sn), v(held1) ... are accepted too):
+time vout vsn held1 held0 hrng valid. Prints `name = number` lines; exits non-zero, with a
+message on stderr, on any problem: a missing or short file, a missing column, a line that does
+not parse, a held index, range or valid flag that disagrees with the schedule, a NaN.
+
+Timing and schedules are in benches/frames.py. Warm-up frames (0-3) enter no figure. The
+held value of frame n's sample is v(out) at T0 + (n+2)*TF - 0.25 ns, while frame n+1 presents it.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import frames as fr  # noqa: E402
+
+COLUMNS = ("time", "vout", "vsn", "held1", "held0", "hrng", "valid")
+MAX_STEP = 0.15e-9     # linearized at 0.1 ns
+MIN_LOGIC = 1.0        # the logic's high level must reach this (V)
+AZ_END = 3.5 * fr.TICK          # az opens at tick 3.5 (43.75 ns)
+AZ_SAMPLE = AZ_END - 0.1e-9     # last grid point of az
+SETTLE_FROM = 120e-9            # settling window: 120 ns into the frame to its end
+MID = fr.TF / 2
+VALID_HIGH_AT = 15 * fr.TICK    # valid high from tick 10 to 16 of frames 4 on
+VALID_LOW_AT = 5 * fr.TICK
+
+BENCHES = {
+    "function": [("wave.txt", "function")],
+    "inl_high": [("wave.txt", "inl_high")],
+    "inl_low": [("wave.txt", "inl_low")],
+    "settle": [("wave.txt", "settle")],
+    "mismatch": [("wave_high.txt", "mismatch_high"), ("wave_low.txt", "mismatch_low")],
+}
+
+
+class MeasError(Exception):
+    """A check that cannot run, or a waveform that disagrees with its schedule."""
+
+
+# --- reading --------------------------------------------------------------------------------
+def _column_name(raw):
+    """A header name as the contract spells it: v(out) and v(sn) are vout and vsn, v(held1) is
+    held1; a vector saved under its own name (let vout = ...) stands as it is."""
+    name = raw.strip().lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+        if name in ("out", "sn"):
+            name = "v" + name
+    return name
+
+
+def read_wave(path):
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) as name -> array."""
+    try:
+        with open(path) as f:
+            lines = f.read().splitlines()
+    except OSError as e:
+        raise MeasError(f"{path}: cannot read: {e.strerror}") from None
+    if not lines or not lines[0].strip():
+        raise MeasError(f"{path}: empty file or no header line")
+    names = [_column_name(n) for n in lines[0].split()]
+    if names[0] != "time":
+        raise MeasError(f"{path}: first column is {names[0]!r}, not time "
+                        "(wrdata needs wr_singlescale and wr_vecnames)")
+    for n in set(names):
+        if names.count(n) > 1:
+            raise MeasError(f"{path}: column {n!r} appears {names.count(n)} times")
+    missing = [c for c in COLUMNS if c not in names]
+    if missing:
+        raise MeasError(f"{path}: missing column(s) {' '.join(missing)}; "
+                        f"header has {' '.join(names)}")
+    while lines and not lines[-1].strip():
+        lines.pop()
+    rows = []
+    for i, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasError(f"{path}:{i}: {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(x) for x in fields])
+        except ValueError:
+            raise MeasError(f"{path}:{i}: not a number in {line.strip()[:60]!r}") from None
+    if len(rows) < 2:
+        raise MeasError(f"{path}: {len(rows)} data rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        i = int(np.argwhere(~np.isfinite(data))[0][0])
+        raise MeasError(f"{path}:{i + 2}: NaN or infinite value")
+    wave = {n: data[:, names.index(n)] for n in COLUMNS}
+    t = wave["time"]
+    steps = np.diff(t)
+    if np.any(steps <= 0):
+        i = int(np.argmax(steps <= 0))
+        raise MeasError(f"{path}:{i + 3}: time does not increase")
+    if steps.max() > MAX_STEP:
+        raise MeasError(f"{path}: time step up to {steps.max() * 1e9:.3g} ns; "
+                        "expected 0.1 ns (linearize)")
+    wave["_path"] = path
+    return wave
+
+
+def at(wave, name, t):
+    """Linear interpolation of a column at time(s) t."""
+    return np.interp(t, wave["time"], wave[name])
+
+
+# --- checks against the schedule -------------------------------------------------------------
+def logic_threshold(wave):
+    top = max(wave["held1"].max(), wave["held0"].max(), wave["valid"].max())
+    if top < MIN_LOGIC:
+        raise MeasError(f"{wave['_path']}: logic outputs never exceed {top:.3g} V "
+                        f"(need {MIN_LOGIC} V)")
+    return top / 2
+
+
+def check_wave(wave, sched):
+    """The file covers the schedule; held index, range and valid follow the rotator's contract."""
+    path = wave["_path"]
+    t = wave["time"]
+    n = sched.n_frames
+    last_read = fr.held_time(n - 1)
+    if t[0] > fr.T0:
+        raise MeasError(f"{path}: starts at {t[0] * 1e9:.4g} ns, after frame 0")
+    if t[-1] < last_read - 1e-13:
+        got = max(0, int(math.floor((t[-1] + fr.HOLD_OFFSET - fr.T0) / fr.TF + 1e-9)) - 1)
+        raise MeasError(f"{path}: ends at {t[-1] * 1e9:.6g} ns, {got} frames held; schedule "
+                        f"{sched.name} needs {sched.tstop * 1e9:.6g} ns ({n} frames)")
+    if t[-1] >= sched.tstop + fr.TF:
+        raise MeasError(f"{path}: runs to {t[-1] * 1e9:.6g} ns, past the schedule "
+                        f"{sched.name}'s tstop {sched.tstop * 1e9:.6g} ns: wrong detector?")
+    th = logic_threshold(wave)
+    low = sched.range == "low"
+    for m in range(1, n + 1):          # frame m presents the sample of frame m-1
+        s = fr.frame_start(m)
+        h1, h0 = at(wave, "held1", s + MID) > th, at(wave, "held0", s + MID) > th
+        idx = 2 * int(h1) + int(h0)
+        want = (m - 1) % fr.SLICES
+        if idx != want:
+            raise MeasError(f"{path}: frame {m} presents held index {idx}, "
+                            f"schedule says slice {want}")
+        if m >= fr.WARMUP:
+            if (at(wave, "hrng", s + MID) > th) != low:
+                raise MeasError(f"{path}: frame {m}: hrng says "
+                                f"{'high' if low else 'low'} range, schedule "
+                                f"{sched.name} is {sched.range}")
+            if not at(wave, "valid", s + VALID_HIGH_AT) > th:
+                raise MeasError(f"{path}: frame {m}: valid low at tick 15")
+            if at(wave, "valid", s + VALID_LOW_AT) > th:
+                raise MeasError(f"{path}: frame {m}: valid high at tick 5")
+    for m in range(0, fr.WARMUP):
+        if at(wave, "valid", fr.frame_start(m) + VALID_HIGH_AT) > th:
+            raise MeasError(f"{path}: frame {m}: valid high before frame {fr.WARMUP}")
+
+
+def held_values(wave, sched):
+    """Held voltage of every frame's sample (frames 0..N-1)."""
+    return at(wave, "vout", np.array([fr.held_time(n) for n in range(sched.n_frames)]))
+
+
+# --- figures (pure functions) ----------------------------------------------------------------
+def _frames_of(sched, k):
+    return [n for n in range(fr.WARMUP, sched.n_frames) if n % fr.SLICES == k]
+
+
+def _is(f, level):
+    return abs(f - level) < 1e-9
+
+
+def _finite(figs):
+    for name, v in figs.items():
+        if not math.isfinite(v):
+            raise MeasError(f"figure {name} is {v}")
+    return figs
+
+
+def fig_function(sched, held):
+    """Per-slice gain between the schedule's two levels (zero and one other), against 1/Cf."""
+    held = np.asarray(held, dtype=float)
+    nominal = 1 / fr.CF[sched.range]
+    figs, errs = {}, []
+    for k in range(fr.SLICES):
+        ns = _frames_of(sched, k)
+        zeros = [n for n in ns if sched.charges[n] == 0]
+        levels = sorted({sched.charges[n] for n in ns} - {0})
+        if not zeros or len(levels) != 1:
+            raise MeasError(f"schedule {sched.name}: slice {k} needs zero and one other level")
+        q = levels[0]
+        loaded = [n for n in ns if sched.charges[n] == q]
+        g = (held[loaded].mean() - held[zeros].mean()) / q
+        figs[f"gain_s{k}_vpc"] = g * 1e-12
+        errs.append(abs(g / nominal - 1) * 100)
+    figs["gain_err_pct"] = max(errs)
+    return _finite(figs)
+
+
+def _memory(sched, held, k, span):
+    """(zero after own 0.9 FS - zero after own zero) / span, in %, for slice k."""
+    f = sched.fractions
+    ns = [n for n in _frames_of(sched, k) if f[n] == 0]
+    after_full = [n for n in ns if _is(f[n - fr.SLICES], 0.9)]
+    after_zero = [n for n in ns if f[n - fr.SLICES] == 0]
+    if not after_full or not after_zero:
+        raise MeasError(f"schedule {sched.name}: slice {k} lacks a zero after its own 0.9 FS "
+                        "or after its own zero")
+    return (held[after_full].mean() - held[after_zero].mean()) / span * 100
+
+
+def fig_inl(sched, held):
+    """Per-slice least-squares line of held value against charge; residuals in % of its span."""
+    held = np.asarray(held, dtype=float)
+    figs, inls, mems = {}, [], []
+    for k in range(fr.SLICES):
+        ns = _frames_of(sched, k)
+        q = np.array([sched.charges[n] for n in ns])
+        v = held[ns]
+        if len(set(q)) < 3:
+            raise MeasError(f"schedule {sched.name}: slice {k} has fewer than 3 levels")
+        qm, vm = q.mean(), v.mean()
+        slope = np.sum((q - qm) * (v - vm)) / np.sum((q - qm) ** 2)
+        span = slope * sched.qfs
+        if not slope > 0:
+            raise MeasError(f"slice {k}: held value does not rise with charge "
+                            f"(slope {slope * 1e-12:.4g} V/pC)")
+        resid = v - (vm + slope * (q - qm))
+        inl = np.max(np.abs(resid)) / span * 100
+        mem = _memory(sched, held, k, span)
+        figs[f"inl_s{k}_pct"] = inl
+        figs[f"memory_s{k}_pct"] = mem
+        figs[f"gain_s{k}_vpc"] = slope * 1e-12
+        inls.append(inl)
+        mems.append(abs(mem))
+    figs["inl_pct"] = max(inls)
+    figs["memory_pct"] = max(mems)
+    return _finite(figs)
+
+
+def settle_frames(wave, sched):
+    """Per presented frame m (4..N): max |out - out at its end| from 120 ns on, in % of 0.8 V."""
+    t, v = wave["time"], wave["vout"]
+    out = {}
+    for m in range(fr.WARMUP, sched.n_frames + 1):
+        s = fr.frame_start(m)
+        a, b = s + SETTLE_FROM, s + fr.TF - fr.HOLD_OFFSET
+        inside = (t >= a) & (t <= b)
+        ends = np.interp([a, b], t, v)
+        window = np.concatenate([v[inside], ends])
+        out[m] = np.max(np.abs(window - ends[1])) / fr.SPAN * 100
+    return out
+
+
+def az_residual(wave, sched):
+    """v(sn) at the end of az, mean over frames after a full-scale presentation minus mean over
+    frames after a zero presentation (V, signed). Frame m presents frame m-1's sample; the
+    presentation before it is frame m-2's."""
+    f = sched.fractions
+    after_fs, after_zero = [], []
+    for m in range(fr.WARMUP, sched.n_frames + 1):
+        vsn = float(at(wave, "vsn", fr.frame_start(m) + AZ_SAMPLE))
+        if _is(f[m - 2], 1):
+            after_fs.append(vsn)
+        elif f[m - 2] == 0:
+            after_zero.append(vsn)
+    if not after_fs or not after_zero:
+        raise MeasError(f"schedule {sched.name}: needs presentations of both FS and zero")
+    return np.mean(after_fs) - np.mean(after_zero)
+
+
+def fig_settle(wave, sched):
+    per = settle_frames(wave, sched)
+    return _finite({"settle_pct": max(per.values()),
+                    "az_residual_uv": abs(az_residual(wave, sched)) * 1e6})
+
+
+def _range_estimates(sched, held):
+    """Per slice: zero held values, individual gain estimates (V/C), and memory (%)."""
+    held = np.asarray(held, dtype=float)
+    level = 0.9 * sched.qfs
+    out = []
+    for k in range(fr.SLICES):
+        ns = _frames_of(sched, k)
+        zeros = [n for n in ns if sched.fractions[n] == 0]
+        fulls = [n for n in ns if _is(sched.fractions[n], 0.9)]
+        if not zeros or not fulls:
+            raise MeasError(f"schedule {sched.name}: slice {k} needs zero and 0.9 FS samples")
+        offset = held[zeros].mean()
+        gains = (held[fulls] - offset) / level
+        if not gains.mean() > 0:
+            raise MeasError(f"{sched.name}: slice {k}: held value does not rise with charge")
+        mem = _memory(sched, held, k, gains.mean() * sched.qfs)
+        out.append({"zeros": held[zeros], "gains": gains, "memory": mem})
+    return out
+
+
+def fig_mismatch(sched_high, held_high, sched_low, held_low):
+    if sched_high.range != "high" or sched_low.range != "low":
+        raise MeasError("mismatch needs a high-range and a low-range schedule, in that order")
+    est = {"high": _range_estimates(sched_high, held_high),
+           "low": _range_estimates(sched_low, held_low)}
+    figs, spreads, mems = {}, [], []
+    for rng, slices in est.items():
+        g = np.concatenate([s["gains"] for s in slices])
+        spread = (g.max() - g.min()) / g.mean() * 100
+        figs[f"gain_spread_{rng}_pct"] = spread
+        spreads.append(spread)
+        for k, s in enumerate(slices):
+            figs[f"gain_{rng}_s{k}_vpc"] = s["gains"].mean() * 1e-12
+            figs[f"memory_{rng}_s{k}_pct"] = s["memory"]
+            mems.append(abs(s["memory"]))
+    ratios = []
+    for k in range(fr.SLICES):
+        r = est["high"][k]["gains"].mean() / est["low"][k]["gains"].mean()
+        figs[f"ratio_s{k}"] = r
+        ratios.append(abs(r / 16 - 1) * 100)
+    zeros = np.concatenate([s["zeros"] for s in est["high"]])
+    figs["gain_spread_pct"] = max(spreads)
+    figs["ratio_err_pct"] = max(ratios)
+    figs["offset_spread_mv"] = (zeros.max() - zeros.min()) * 1e3
+    figs["memory_pct"] = max(mems)
+    return _finite(figs)
+
+
+# --- the bench's figures -------------------------------------------------------------------
+def measure(bench, folder):
+    """Figures of one bench run from the waveform file(s) in folder."""
+    if bench not in BENCHES:
+        raise MeasError(f"unknown bench {bench!r}; one of {' '.join(BENCHES)}")
+    loaded = []
+    for fname, sname in BENCHES[bench]:
+        sched = fr.SCHEDULES[sname]
+        wave = read_wave(os.path.join(folder, fname))
+        check_wave(wave, sched)
+        loaded.append((sched, wave))
+    if bench == "function":
+        s, w = loaded[0]
+        return fig_function(s, held_values(w, s))
+    if bench in ("inl_high", "inl_low"):
+        s, w = loaded[0]
+        return fig_inl(s, held_values(w, s))
+    if bench == "settle":
+        s, w = loaded[0]
+        return fig_settle(w, s)
+    (sh, wh), (sl, wl) = loaded
+    return fig_mismatch(sh, held_values(wh, sh), sl, held_values(wl, sl))
+
+
+def main(argv, env=None):
+    env = os.environ if env is None else env
+    if len(argv) != 2:
+        print(f"usage: python3 benches/post.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    folder = env.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise MeasError("SIGNOFF_DIR is not set")
+        figs = measure(bench, folder)
+    except MeasError as e:
+        print(f"post {bench}: error: {e}", file=sys.stderr)
+        return 1
+    for name, v in figs.items():
+        print(f"{name} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,63 @@
+* kniva_rotator as its RTL (rtl/kniva_rotator.sv) run by Icarus inside ngspice through the
+* XSPICE d_cosim model, for the long benches (inl, settle, mismatch, model), which say so in
+* their headers (design review R14). The function bench runs the synthesised kit cells
+* instead (build/rotator/kniva_rotator.spice); both have this name and these ports.
+* Needs build/rotator/kniva_rotator.vvp (make rotator). $ROOT is the project's root: the
+* sign-off tool writes it in, and links the image into each run's folder, since ngspice
+* lowers the case of a path in sim_args.
+* Inputs: clk, rst_n and rng cross into the logic at {vdd}/2. Outputs: each bit leaves
+* d_cosim 10 ps after the clock edge that moved it, becomes 0 or {vdd} with 100 ps edges,
+* and drives a kit buf_2 on vddd/vssd, the gate that drives each phase line in the
+* synthesised netlist, so that the phase drivers downstream see a real gate's edge.
+* The bits that are high in reset (smp0, rst0-3, az, fb) come out of d_cosim inverted (see
+* tools/rotator_cosim.sv) and are turned back by a digital inverter (1 ps), so that the
+* operating point, where d_cosim's outputs are all 0, is the reset state. (A dac_bridge with
+* its levels swapped would do the same, but switches in well under 1 ps.)
+* The RTL has no delays: an output moves at the input edge that moved it, plus the above.
+.model kniva_rotator_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rotator/kniva_rotator.vvp"] delay=10p
+.model kniva_rotator_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model kniva_rotator_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+.model kniva_rotator_inv d_inverter rise_delay=1p fall_delay=1p
+
+.subckt kniva_rotator clk rst_n rng smp0 smp1 smp2 smp3 rst0 rst1 rst2 rst3 grp0 grp1
++ grp2 grp3 trk0 trk1 trk2 trk3 az fb held1 held0 hrng valid vddd vssd
+AIN [clk rst_n rng] [d_clk d_rst_n d_rng] kniva_rotator_in
+* d_cosim: inputs clk rst_n rng; output vector q[21:0], MSB first (b_ marks an inverted bit)
+AROT [d_clk d_rst_n d_rng]
++ [d_smp3 d_smp2 d_smp1 b_smp0 b_rst3 b_rst2 b_rst1 b_rst0 d_grp3 d_grp2 d_grp1 d_grp0
++ d_trk3 d_trk2 d_trk1 d_trk0 b_az b_fb d_held1 d_held0 d_hrng d_valid] kniva_rotator_rtl
+AISMP0 b_smp0 d_smp0 kniva_rotator_inv
+AIRST0 b_rst0 d_rst0 kniva_rotator_inv
+AIRST1 b_rst1 d_rst1 kniva_rotator_inv
+AIRST2 b_rst2 d_rst2 kniva_rotator_inv
+AIRST3 b_rst3 d_rst3 kniva_rotator_inv
+AIAZ b_az d_az kniva_rotator_inv
+AIFB b_fb d_fb kniva_rotator_inv
+AOUT [d_smp0 d_smp1 d_smp2 d_smp3 d_rst0 d_rst1 d_rst2 d_rst3 d_grp0 d_grp1 d_grp2 d_grp3
++ d_trk0 d_trk1 d_trk2 d_trk3 d_az d_fb d_held1 d_held0 d_hrng d_valid]
++ [a_smp0 a_smp1 a_smp2 a_smp3 a_rst0 a_rst1 a_rst2 a_rst3 a_grp0 a_grp1 a_grp2 a_grp3
++ a_trk0 a_trk1 a_trk2 a_trk3 a_az a_fb a_held1 a_held0 a_hrng a_valid] kniva_rotator_out
+* output buffers (pins: A VGND VNB VPB VPWR X)
+XBSMP0 a_smp0 vssd vssd vddd vddd smp0 sky130_fd_sc_hd__buf_2
+XBSMP1 a_smp1 vssd vssd vddd vddd smp1 sky130_fd_sc_hd__buf_2
+XBSMP2 a_smp2 vssd vssd vddd vddd smp2 sky130_fd_sc_hd__buf_2
+XBSMP3 a_smp3 vssd vssd vddd vddd smp3 sky130_fd_sc_hd__buf_2
+XBRST0 a_rst0 vssd vssd vddd vddd rst0 sky130_fd_sc_hd__buf_2
+XBRST1 a_rst1 vssd vssd vddd vddd rst1 sky130_fd_sc_hd__buf_2
+XBRST2 a_rst2 vssd vssd vddd vddd rst2 sky130_fd_sc_hd__buf_2
+XBRST3 a_rst3 vssd vssd vddd vddd rst3 sky130_fd_sc_hd__buf_2
+XBGRP0 a_grp0 vssd vssd vddd vddd grp0 sky130_fd_sc_hd__buf_2
+XBGRP1 a_grp1 vssd vssd vddd vddd grp1 sky130_fd_sc_hd__buf_2
+XBGRP2 a_grp2 vssd vssd vddd vddd grp2 sky130_fd_sc_hd__buf_2
+XBGRP3 a_grp3 vssd vssd vddd vddd grp3 sky130_fd_sc_hd__buf_2
+XBTRK0 a_trk0 vssd vssd vddd vddd trk0 sky130_fd_sc_hd__buf_2
+XBTRK1 a_trk1 vssd vssd vddd vddd trk1 sky130_fd_sc_hd__buf_2
+XBTRK2 a_trk2 vssd vssd vddd vddd trk2 sky130_fd_sc_hd__buf_2
+XBTRK3 a_trk3 vssd vssd vddd vddd trk3 sky130_fd_sc_hd__buf_2
+XBAZ a_az vssd vssd vddd vddd az sky130_fd_sc_hd__buf_2
+XBFB a_fb vssd vssd vddd vddd fb sky130_fd_sc_hd__buf_2
+XBHELD1 a_held1 vssd vssd vddd vddd held1 sky130_fd_sc_hd__buf_2
+XBHELD0 a_held0 vssd vssd vddd vddd held0 sky130_fd_sc_hd__buf_2
+XBHRNG a_hrng vssd vssd vddd vddd hrng sky130_fd_sc_hd__buf_2
+XBVALID a_valid vssd vssd vddd vddd valid sky130_fd_sc_hd__buf_2
+.ends kniva_rotator

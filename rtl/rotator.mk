@@ -1,0 +1,24 @@
+# The rotator's build, included by the top Makefile; run from the project's root.
+#   make rotator   the transistor netlist (kit cells) and the Icarus image for d_cosim
+PDK_ROOT ?= /opt/pdk
+ROTATOR_OUT := build/rotator
+ROTATOR_KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.PHONY: rotator
+rotator: $(ROTATOR_OUT)/kniva_rotator.spice $(ROTATOR_OUT)/kniva_rotator.vvp
+
+# Yosys to sky130_fd_sc_hd (typical Liberty); yosys-abc writes its scratch files in TMPDIR
+$(ROTATOR_OUT)/kniva_rotator.json $(ROTATOR_OUT)/kniva_rotator.v &: rtl/kniva_rotator.sv tools/synth_rotator.tcl
+	mkdir -p $(ROTATOR_OUT)
+	TMPDIR=/tmp PDK_ROOT=$(PDK_ROOT) ROTATOR_OUT=$(ROTATOR_OUT) \
+	    yosys -q -l $(ROTATOR_OUT)/synth.log -c tools/synth_rotator.tcl
+
+# the kit-cell subcircuit that the function bench simulates at transistor level
+$(ROTATOR_OUT)/kniva_rotator.spice: $(ROTATOR_OUT)/kniva_rotator.json tools/rotator_spice.py
+	python3 tools/rotator_spice.py $< $(ROTATOR_KIT_SPICE) $@
+
+# the RTL compiled for Icarus, which benches/rotator_cosim.spice runs in d_cosim; its top
+# (tools/rotator_cosim.sv) has kniva_rotator's ports and applies a reset held from time 0
+$(ROTATOR_OUT)/kniva_rotator.vvp: rtl/kniva_rotator.sv tools/rotator_cosim.sv
+	mkdir -p $(ROTATOR_OUT)
+	iverilog -g2012 -Wall -s kniva_rotator_cosim -o $@ $^

@@ -1,0 +1,468 @@
+"""Tests of benches/post.py: the channel's figures from synthetic waveforms of an ideal channel
+(out = vref + Q/Cf, exact rotator outputs) with known faults added, and from small hand-written
+wrdata files in tests/cases/."""
+
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import frames as fr  # noqa: E402
+import post  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+STEP = 1e-10          # wrdata grid
+PER_FRAME = 2000      # grid points per frame
+FLIP = 562            # fb closes at tick 4.5 (56.25 ns): out leaves vref
+TAU = 2e-9            # ideal buffer's flip settling
+
+
+# --- an ideal channel -----------------------------------------------------------------------
+def ideal_held(sched, gain=(0, 0, 0, 0), offset=(0, 0, 0, 0), bow=(0, 0, 0, 0),
+               memory=(0, 0, 0, 0)):
+    """Held voltage per frame. gain: relative error per slice; offset: V per slice; bow: peak of
+    4x(1-x) in V per slice (x = Q/FS); memory: V added to a zero after its slice's own 0.9 FS."""
+    g0 = 1 / fr.CF[sched.range]
+    v = []
+    for n, q in enumerate(sched.charges):
+        k = n % 4
+        x = sched.fractions[n]
+        val = fr.VREF + offset[k] + g0 * (1 + gain[k]) * q + bow[k] * 4 * x * (1 - x)
+        if n >= 4 and x == 0 and abs(sched.fractions[n - 4] - 0.9) < 1e-9:
+            val += memory[k]
+        v.append(val)
+    return np.array(v)
+
+
+def make_wave(sched, held, vdd=1.8, n_frames=None):
+    """Columns of an ideal channel's run: az to vref, flip to the held value at tick 4.5."""
+    n_frames = sched.n_frames if n_frames is None else n_frames
+    i = np.arange(0, (n_frames + 2) * PER_FRAME + 1)   # 0 .. tstop
+    t = i * STEP
+    m = (i - PER_FRAME) // PER_FRAME                    # frame (-1 before T0)
+    p = (i - PER_FRAME) % PER_FRAME                     # position in frame, 0.1 ns
+    shown = np.where((m >= 1) & (m <= n_frames), m - 1, -1)
+    v = np.where(shown >= 0, np.asarray(held)[np.clip(shown, 0, None)], fr.VREF)
+    rise = np.where(p >= FLIP, 1 - np.exp(-(p - FLIP) * STEP / TAU), 0.0)
+    vout = fr.VREF + (v - fr.VREF) * rise
+    idx = np.where(m >= 1, (m - 1) % 4, 0)
+    return {
+        "time": t,
+        "vout": vout,
+        "vsn": np.full_like(t, fr.VREF),
+        "held1": vdd * (idx // 2),
+        "held0": vdd * (idx % 2),
+        "hrng": np.full_like(t, vdd if sched.range == "low" else 0.0),
+        "valid": np.where((m >= 4) & (p >= 1250), vdd, 0.0),
+    }
+
+
+def write_wave(path, wave, columns=post.COLUMNS):
+    data = np.column_stack([wave[c] for c in columns])
+    with open(path, "w") as f:
+        f.write(" " + "".join(f"{c:<16s}" for c in columns) + "\n")
+        np.savetxt(f, data, fmt=" %.8e ")
+    return path
+
+
+def frame_slice(m, a_ns, b_ns):
+    """Grid index range of [a, b) ns into frame m."""
+    s = (m + 1) * PER_FRAME
+    return slice(s + int(round(a_ns * 10)), s + int(round(b_ns * 10)))
+
+
+def run(tmp_path, bench, waves):
+    for name, wave in waves.items():
+        write_wave(tmp_path / name, wave)
+    return post.measure(bench, str(tmp_path))
+
+
+def function_wave(**kw):
+    s = fr.SCHEDULES["function"]
+    return {"wave.txt": make_wave(s, ideal_held(s, **kw))}
+
+
+# --- reading: small hand-written files ------------------------------------------------------
+def test_reads_ngspice_wrdata_both_spellings():
+    a = post.read_wave(os.path.join(CASES, "wrdata_names.txt"))
+    b = post.read_wave(os.path.join(CASES, "wrdata_vnames.txt"))
+    for w in (a, b):
+        assert len(w["time"]) == 21
+        assert w["time"][-1] == pytest.approx(2e-9)
+        assert w["vout"][-1] == pytest.approx(1.25)
+        assert w["held0"][0] == pytest.approx(1.8)
+        assert w["held1"][0] == 0 and w["held1"][-1] == pytest.approx(1.8)
+        assert w["hrng"].max() == 0
+
+
+@pytest.mark.parametrize("case, words", [
+    ("missing_vsn.txt", "missing column"),
+    ("garbled.txt", "not a number"),
+    ("short_row.txt", "fields"),
+    ("nan.txt", "NaN"),
+    ("header_only.txt", "0 data rows"),
+    ("time_back.txt", "time does not increase"),
+    ("no_time.txt", "not time"),
+    ("absent.txt", "cannot read"),
+])
+def test_bad_files_fail(case, words):
+    with pytest.raises(post.MeasError, match=words):
+        post.read_wave(os.path.join(CASES, case))
+
+
+# --- function ----------------------------------------------------------------------------------
+def test_function_ideal(tmp_path):
+    figs = run(tmp_path, "function", function_wave(offset=(0.01, -0.02, 0.005, 0.0)))
+    assert figs["gain_err_pct"] < 1e-4
+    for k in range(4):
+        assert figs[f"gain_s{k}_vpc"] == pytest.approx(2.0, abs=1e-5)
+
+
+@pytest.mark.parametrize("gain", [(0.01, -0.005, 0.003, 0.002),     # worst slice first
+                                  (0.002, 0.003, -0.005, -0.01)])   # worst last, other sign
+def test_function_gain_error_reads_1pct(tmp_path, gain):
+    figs = run(tmp_path, "function", function_wave(gain=gain))
+    assert figs["gain_err_pct"] == pytest.approx(1.00, abs=0.01)
+
+
+def test_function_factor_two_and_sign(tmp_path):
+    figs = run(tmp_path, "function", function_wave(gain=(0, -0.5, 0, 0)))
+    assert figs["gain_err_pct"] == pytest.approx(50, abs=0.01)
+    assert figs["gain_s1_vpc"] == pytest.approx(1.0, abs=1e-4)
+    figs = run(tmp_path, "function", function_wave(gain=(0, 0, -2, 0)))   # inverted slice
+    assert figs["gain_s2_vpc"] == pytest.approx(-2.0, abs=1e-4)
+    assert figs["gain_err_pct"] == pytest.approx(200, abs=0.01)
+
+
+def test_function_reads_the_held_instant(tmp_path):
+    """A glitch on out 1 ns before the read instant does not count; one over it does."""
+    w = function_wave()
+    m = 6                                    # presents frame 5's sample (slice 1, zero)
+    w["wave.txt"]["vout"][frame_slice(m, 198.5, 199.5)] += 0.1
+    assert run(tmp_path, "function", w)["gain_err_pct"] < 1e-4
+    w["wave.txt"]["vout"][frame_slice(m, 199.5, 200)] += 0.003   # held +3 mV on a zero
+    figs = run(tmp_path, "function", w)
+    assert figs["gain_s1_vpc"] == pytest.approx(2 - 0.003 / 0.3, abs=1e-4)
+
+
+# --- inl ---------------------------------------------------------------------------------------
+SMALL = fr.Schedule("small", "high", [0] * 4 + [0.9] * 4 + [0] * 4 + [0] * 4 + [0.5] * 4 + [1] * 4)
+
+
+def test_inl_known_bow_small():
+    """Per slice x = 0.9, 0, 0, 0.5, 1 (FS); +0.8 mV at x = 0.5 on slice 2 only. By hand: mean
+    x 0.48, Sxx 0.908, slope 0.8 V + 0.02 d / 0.908 per FS, residual at 0.5 is d (0.8 - 0.02^2 /
+    0.908) = 0.79956 d; 0.79956 * 0.8 mV / 0.8000176 V = 0.079954 % FS."""
+    held = ideal_held(SMALL)
+    held[18] += 0.8e-3
+    figs = post.fig_inl(SMALL, held)
+    assert figs["inl_s2_pct"] == pytest.approx(0.079954, abs=2e-6)
+    assert figs["inl_pct"] == pytest.approx(0.079954, abs=2e-6)
+    assert figs["inl_s0_pct"] < 1e-9
+    assert figs["memory_pct"] < 1e-9
+
+
+def expected_inl(sched, held, k):
+    ns = [n for n in range(4, sched.n_frames) if n % 4 == k]
+    q = np.array([sched.charges[n] for n in ns])
+    b, a = np.polyfit(q, held[ns], 1)
+    return np.max(np.abs(held[ns] - (a + b * q))) / (b * sched.qfs) * 100
+
+
+@pytest.mark.parametrize("name", ["inl_high", "inl_low"])
+@pytest.mark.parametrize("bow", [(1.6e-3, 0.8e-3, -0.4e-3, 0.0),     # worst slice first
+                                 (0.0, -0.4e-3, 0.8e-3, 1.6e-3)])    # worst slice last
+def test_inl_bow(tmp_path, name, bow):
+    s = fr.SCHEDULES[name]
+    held = ideal_held(s, bow=bow, offset=(0.002, 0, -0.003, 0.001))
+    figs = run(tmp_path, name, {"wave.txt": make_wave(s, held)})
+    worst = max(expected_inl(s, held, k) for k in range(4))
+    # a 1.6 mV bow of a 0.8 V span, against its best line over the levels: about 0.1 % FS
+    assert 0.08 < worst < 0.15
+    assert figs["inl_pct"] == pytest.approx(worst, rel=1e-4)
+    assert figs["memory_pct"] < 1e-4
+
+
+@pytest.mark.parametrize("memory", [(0.8e-3, 0, 0, -0.4e-3), (-0.4e-3, 0, 0, 0.8e-3),
+                                    (-0.8e-3, 0, 0, 0.4e-3)])
+def test_inl_memory_sign_and_worst(tmp_path, memory):
+    s = fr.SCHEDULES["inl_high"]
+    figs = run(tmp_path, "inl_high", {"wave.txt": make_wave(s, ideal_held(s, memory=memory))})
+    for k in range(4):
+        assert figs[f"memory_s{k}_pct"] == pytest.approx(memory[k] / 0.8 * 100, abs=2e-4)
+    assert figs["memory_pct"] == pytest.approx(0.1, abs=2e-4)
+
+
+def test_inl_inverted_slice_fails():
+    s = fr.SCHEDULES["inl_high"]
+    with pytest.raises(post.MeasError, match="does not rise"):
+        post.fig_inl(s, ideal_held(s, gain=(0, -2, 0, 0)))
+
+
+# --- settle ----------------------------------------------------------------------------------
+def settle_wave():
+    s = fr.SCHEDULES["settle"]
+    return s, make_wave(s, ideal_held(s))
+
+
+def test_settle_ideal(tmp_path):
+    s, w = settle_wave()
+    figs = run(tmp_path, "settle", {"wave.txt": w})
+    assert figs["settle_pct"] < 1e-5
+    assert figs["az_residual_uv"] < 0.01
+
+
+@pytest.mark.parametrize("m", [4, 11, 20])       # first, middle and last presented frame
+def test_settle_known_step(tmp_path, m):
+    """0.4 mV off from 150 to 170 ns of one frame: 0.4 mV / 0.8 V = 0.05 %."""
+    s, w = settle_wave()
+    w["vout"][frame_slice(m, 150, 170)] += 0.4e-3
+    w["vout"][frame_slice(7, 160, 161)] -= 0.2e-3          # a smaller spike elsewhere
+    assert run(tmp_path, "settle", {"wave.txt": w})["settle_pct"] == pytest.approx(0.05, abs=1e-4)
+
+
+def test_settle_window_edges(tmp_path):
+    s, w = settle_wave()
+    w["vout"][frame_slice(9, 100, 119.9)] += 5e-3          # before 120 ns: not counted
+    w["vout"][frame_slice(10, 0, 56)] += 5e-3              # az and flip: not counted
+    assert run(tmp_path, "settle", {"wave.txt": w})["settle_pct"] < 1e-5
+    w["vout"][frame_slice(9, 120, 120.1)] += 0.8e-3        # at 120 ns: counted
+    assert run(tmp_path, "settle", {"wave.txt": w})["settle_pct"] == pytest.approx(0.1, abs=1e-4)
+
+
+def test_settle_late_drift_counts_against_final(tmp_path):
+    """out still moving 0.4 mV at the end of the frame: everything before differs from it."""
+    s, w = settle_wave()
+    w["vout"][frame_slice(12, 199, 200)] += 0.4e-3
+    assert run(tmp_path, "settle", {"wave.txt": w})["settle_pct"] == pytest.approx(0.05, abs=1e-4)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_az_residual_after_full_scale(tmp_path, sign):
+    """sn 50 uV off at the end of az in frames whose previous presentation was FS."""
+    s, w = settle_wave()
+    for m in range(4, s.n_frames + 1):
+        if s.fractions[m - 2] == 1:
+            w["vsn"][frame_slice(m, 6.3, 43.8)] += sign * 50e-6
+    # frames 4 and 5 follow warm-up zeros: +-30 uV, mean zero, over the group of zeros
+    w["vsn"][frame_slice(4, 6.3, 43.8)] += 30e-6
+    w["vsn"][frame_slice(5, 6.3, 43.8)] -= 30e-6
+    assert post.az_residual(post_wave(tmp_path, w), s) * 1e6 == pytest.approx(sign * 50, abs=0.1)
+    figs = run(tmp_path, "settle", {"wave.txt": w})
+    assert figs["az_residual_uv"] == pytest.approx(50, abs=0.1)
+
+
+def test_az_residual_after_the_az_window_not_counted(tmp_path):
+    s, w = settle_wave()
+    for m in range(4, s.n_frames + 1):
+        if s.fractions[m - 2] == 1:
+            w["vsn"][frame_slice(m, 43.8, 60)] += 1e-3
+    assert run(tmp_path, "settle", {"wave.txt": w})["az_residual_uv"] < 0.01
+
+
+def post_wave(tmp_path, w):
+    return post.read_wave(write_wave(tmp_path / "probe.txt", w))
+
+
+# --- mismatch ----------------------------------------------------------------------------------
+def mismatch_waves(high=None, low=None):
+    sh, sl = fr.SCHEDULES["mismatch_high"], fr.SCHEDULES["mismatch_low"]
+    return {"wave_high.txt": make_wave(sh, ideal_held(sh, **(high or {}))),
+            "wave_low.txt": make_wave(sl, ideal_held(sl, **(low or {})))}
+
+
+def test_mismatch_ideal(tmp_path):
+    figs = run(tmp_path, "mismatch", mismatch_waves())
+    assert figs["gain_spread_pct"] < 1e-4
+    assert figs["ratio_err_pct"] < 1e-4
+    assert figs["offset_spread_mv"] < 1e-4
+    assert figs["memory_pct"] < 1e-4
+    assert figs["ratio_s0"] == pytest.approx(16, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_mismatch_known_answers(tmp_path, order):
+    """High range: slice 1 gain +0.2 %, offsets 10 mV apart; low range: slice 2 gain -0.1 %.
+    Spread: high 0.002 / mean 1.0005 = 0.19990 %, low 0.1 / 0.99975 = 0.10003 %; ratio worst
+    1.002 / 1 = +0.2 % (slice 1) and 1 / 0.999 = +0.1001 % (slice 2)."""
+    high = {"gain": (0, 0.002, 0, 0), "offset": (0.004, -0.006, 0, 0.002)}
+    low = {"gain": (0, 0, -0.001, 0)}
+    if order:  # the other range worse, the worst slice elsewhere
+        high = {"gain": (0, 0, 0, -0.001), "offset": (0.002, 0, -0.006, 0.004)}
+        low = {"gain": (0.002, 0, 0, 0)}
+    figs = run(tmp_path, "mismatch", mismatch_waves(high, low))
+    assert figs["gain_spread_pct"] == pytest.approx(0.2 / 1.0005, abs=2e-4)
+    assert figs["ratio_err_pct"] == pytest.approx(0.2 if not order else 0.2 / 1.002, abs=2e-4)
+    assert figs["offset_spread_mv"] == pytest.approx(10, abs=1e-3)
+    worst_ratio_slice = 1 if not order else 0
+    r = figs[f"ratio_s{worst_ratio_slice}"]
+    assert r == pytest.approx(16 * (1.002 if not order else 1 / 1.002), rel=1e-5)
+
+
+def test_mismatch_memory_shows(tmp_path):
+    """A zero after the slice's own 0.9 FS reads 0.8 mV high on the low range's slice 3: the
+    memory figure reads 0.1 %, and the offset estimate and every gain of that slice move."""
+    figs = run(tmp_path, "mismatch", mismatch_waves(low={"memory": (0, 0, 0, 0.8e-3)}))
+    assert figs["memory_low_s3_pct"] == pytest.approx(0.1, abs=2e-4)
+    assert figs["memory_pct"] == pytest.approx(0.1, abs=2e-4)
+    # slice 3's offset up by 0.4 mV (two of its four zeros): its gains down by 0.4/720 of 0.72 V
+    assert figs["gain_spread_low_pct"] == pytest.approx(0.4e-3 / 0.72 * 100, rel=0.01)
+    assert figs["offset_spread_mv"] < 1e-4
+
+
+# --- the rotator's contract and broken inputs ------------------------------------------------
+def test_missing_file(tmp_path):
+    write_wave(tmp_path / "wave_high.txt", mismatch_waves()["wave_high.txt"])
+    with pytest.raises(post.MeasError, match="wave_low.txt: cannot read"):
+        post.measure("mismatch", str(tmp_path))
+
+
+def test_missing_column(tmp_path):
+    w = function_wave()["wave.txt"]
+    write_wave(tmp_path / "wave.txt", w, columns=("time", "vout", "held1", "held0", "hrng",
+                                                   "valid"))
+    with pytest.raises(post.MeasError, match="missing column.*vsn"):
+        post.measure("function", str(tmp_path))
+
+
+def test_garbled_line(tmp_path):
+    path = write_wave(tmp_path / "wave.txt", function_wave()["wave.txt"])
+    lines = open(path).read().splitlines()
+    lines[12345] = lines[12345][:40] + "x" + lines[12345][41:]
+    open(path, "w").write("\n".join(lines) + "\n")
+    with pytest.raises(post.MeasError, match="wave.txt:12346"):
+        post.measure("function", str(tmp_path))
+
+
+def test_short_file(tmp_path):
+    s = fr.SCHEDULES["function"]
+    w = make_wave(s, ideal_held(s), n_frames=s.n_frames - 1)
+    with pytest.raises(post.MeasError, match="ends at"):
+        run(tmp_path, "function", {"wave.txt": w})
+
+
+def test_wrong_schedule_file(tmp_path):
+    """The inl run's file where the settle run's belongs: too long."""
+    s = fr.SCHEDULES["inl_high"]
+    with pytest.raises(post.MeasError, match="past the schedule"):
+        run(tmp_path, "settle", {"wave.txt": make_wave(s, ideal_held(s))})
+
+
+def test_wrong_held_index(tmp_path):
+    w = function_wave()
+    w["wave.txt"]["held0"][frame_slice(8, 0, 200)] = 0.0     # presents 2 where 3 belongs
+    with pytest.raises(post.MeasError, match="frame 8 presents held index 2"):
+        post.measure("function", write_dir(tmp_path, w))
+
+
+def test_wrong_range(tmp_path):
+    s = fr.SCHEDULES["inl_low"]
+    w = make_wave(s, ideal_held(s))
+    w["hrng"][frame_slice(30, 0, 200)] = 0.0
+    with pytest.raises(post.MeasError, match="frame 30: hrng"):
+        run(tmp_path, "inl_low", {"wave.txt": w})
+    s = fr.SCHEDULES["inl_high"]
+    w = make_wave(s, ideal_held(s))
+    w["hrng"][:] = 1.8
+    with pytest.raises(post.MeasError, match="hrng"):
+        run(tmp_path, "inl_high", {"wave.txt": w})
+
+
+def test_valid_edges(tmp_path):
+    w = function_wave()
+    w["wave.txt"]["valid"][frame_slice(9, 125, 200)] = 0.0
+    with pytest.raises(post.MeasError, match="frame 9: valid low at tick 15"):
+        post.measure("function", write_dir(tmp_path, w))
+    w = function_wave()
+    w["wave.txt"]["valid"][frame_slice(9, 0, 200)] = 1.8     # high all frame: wrong edge
+    with pytest.raises(post.MeasError, match="frame 9: valid high at tick 5"):
+        post.measure("function", write_dir(tmp_path, w))
+    w = function_wave()
+    w["wave.txt"]["valid"][frame_slice(3, 125, 200)] = 1.8   # valid in warm-up
+    with pytest.raises(post.MeasError, match="before frame 4"):
+        post.measure("function", write_dir(tmp_path, w))
+
+
+def test_logic_never_high(tmp_path):
+    s = fr.SCHEDULES["function"]
+    with pytest.raises(post.MeasError, match="never exceed"):
+        run(tmp_path, "function", {"wave.txt": make_wave(s, ideal_held(s), vdd=0.9)})
+
+
+def test_nan_in_wave(tmp_path):
+    w = function_wave()
+    w["wave.txt"]["vout"][5000] = np.nan
+    with pytest.raises(post.MeasError, match="NaN"):
+        post.measure("function", write_dir(tmp_path, w))
+
+
+def test_coarse_grid(tmp_path):
+    w = function_wave()["wave.txt"]
+    w = {c: v[::3] for c, v in w.items()}
+    with pytest.raises(post.MeasError, match="linearize"):
+        run(tmp_path, "function", {"wave.txt": w})
+
+
+def write_dir(tmp_path, waves):
+    for name, wave in waves.items():
+        write_wave(tmp_path / name, wave)
+    return str(tmp_path)
+
+
+# --- the command ---------------------------------------------------------------------------
+FIGURE = re.compile(r"^[a-z][a-z0-9_]* = -?[0-9.]+(e[-+][0-9]+)?$")
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    write_dir(tmp_path, mismatch_waves(high={"gain": (0, 0.002, 0, 0)}))
+    assert post.main(["post.py", "mismatch"], {"SIGNOFF_DIR": str(tmp_path)}) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert all(FIGURE.match(line) for line in lines), lines
+    figs = dict(line.split(" = ") for line in lines)
+    for name in ("gain_spread_pct", "ratio_err_pct", "offset_spread_mv", "memory_pct"):
+        assert name in figs
+    assert float(figs["ratio_err_pct"]) == pytest.approx(0.2, abs=2e-4)
+
+
+def test_command_line(tmp_path):
+    write_dir(tmp_path, function_wave(gain=(0, 0, 0.01, 0)))
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    r = subprocess.run([sys.executable, "benches/post.py", "function"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    assert "gain_err_pct = 1" in r.stdout
+    r = subprocess.run([sys.executable, "benches/post.py", "inl_high"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    assert r.returncode != 0 and r.stdout == "" and "ends at" in r.stderr
+    env.pop("SIGNOFF_DIR")
+    r = subprocess.run([sys.executable, "benches/post.py", "function"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    assert r.returncode != 0 and "SIGNOFF_DIR" in r.stderr
+
+
+@pytest.mark.parametrize("argv", [["post.py"], ["post.py", "noise"], ["post.py", "a", "b"]])
+def test_main_bad_arguments(tmp_path, argv):
+    assert post.main(argv, {"SIGNOFF_DIR": str(tmp_path)}) != 0
+
+
+# --- the plot ------------------------------------------------------------------------------
+def test_plot_function(tmp_path):
+    path = write_dir(tmp_path, function_wave())
+    png = tmp_path / "function.png"
+    r = subprocess.run([sys.executable, "tools/plot_function.py",
+                        os.path.join(path, "wave.txt"), str(png)], cwd=ROOT,
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    head = png.read_bytes()[:24]
+    assert head[:8] == b"\x89PNG\r\n\x1a\n"
+    width, height = int.from_bytes(head[16:20], "big"), int.from_bytes(head[20:24], "big")
+    assert 800 <= width <= 1000 and 350 <= height <= 450
+    r = subprocess.run([sys.executable, "tools/plot_function.py",
+                        os.path.join(CASES, "garbled.txt"), str(tmp_path / "x.png")], cwd=ROOT,
+                       capture_output=True, text=True)
+    assert r.returncode != 0 and not (tmp_path / "x.png").exists()

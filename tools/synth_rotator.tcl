@@ -1,0 +1,33 @@
+# Synthesis of kniva_rotator to sky130_fd_sc_hd (typical Liberty): yosys -c tools/synth_rotator.tcl
+# from the project's root. Environment: PDK_ROOT (default /opt/pdk); ROTATOR_OUT, the output
+# folder (default build/rotator). Writes kniva_rotator.json, kniva_rotator.v and synth.stat.
+# Every output port leaves through its own sky130_fd_sc_hd__buf_2: each phase drives a wire
+# and the local driver of a switch.
+
+set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+set out [expr {[info exists ::env(ROTATOR_OUT)] ? $::env(ROTATOR_OUT) : "build/rotator"}]
+set lib $pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+set top kniva_rotator
+file mkdir $out
+
+yosys read_liberty -lib $lib
+yosys read_slang rtl/kniva_rotator.sv --top $top
+yosys hierarchy -check -top $top
+yosys synth -flatten -top $top
+# Flops: rising edge with or without reset or set, falling edge with reset only. A falling-edge
+# flop that resets to 1 (az) becomes a reset-to-0 one between inverters, not a rising-edge flop
+# on an inverted clock.
+yosys dfflegalize -cell {$_DFF_NN0_} 01 {t:$_DFF_N*}
+yosys dfflibmap -liberty $lib
+# no power-domain (lpflow) or probe cells, as in the kit's OpenROAD platform
+yosys abc -liberty $lib -dont_use {sky130_fd_sc_hd__lpflow_*} -dont_use {sky130_fd_sc_hd__probe*}
+yosys opt_clean
+# constants from tie cells, output buffers on every port bit
+yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+yosys iopadmap -bits -outpad sky130_fd_sc_hd__buf_2 A:X
+yosys opt_clean
+yosys rename -enumerate
+yosys check -assert -noinit
+yosys tee -o $out/synth.stat stat -liberty $lib
+yosys write_json $out/$top.json
+yosys write_verilog -noattr -noexpr $out/$top.v
