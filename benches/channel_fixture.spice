@@ -5,8 +5,9 @@
 * beside the schedule's current pulses; out drives a 2 pF kit MIM (the ADC's sampling
 * capacitor); the digital outputs each drive a kit inverter.
 * Timing contract: clk rises at every multiple of 12.5 ns, rst_n rises at 181.25 ns, so
-* frame 0 tick 0 is the rising edge at 200 ns. The deck sets .param rng_level (0 high
-* range, 1 low range) before including this file.
+* frame 0 tick 0 is the rising edge at 200 ns. The deck sets .param rng0 (the range pin
+* from the start: 0 high range, 1 low range), rng1 (its level after t_rng) and t_rng before
+* including this file.
 Vsup vdd 0 {vdd}
 Rdda vdd vdda 0.5
 Rddd vdd vddd 0.5
@@ -21,7 +22,7 @@ Xclk2 clk_b 0 0 vddd vddd clk sky130_fd_sc_hd__inv_4
 Vrst rst_src 0 PWL(0 0 181.2n 0 181.3n {vdd})
 Xrst1 rst_src 0 0 vddd vddd rst_b sky130_fd_sc_hd__inv_1
 Xrst2 rst_b 0 0 vddd vddd rst_n sky130_fd_sc_hd__inv_1
-Vrng rng_src 0 {rng_level*vdd}
+Vrng rng_src 0 PWL(0 {rng0*vdd} {t_rng} {rng0*vdd} {t_rng+0.1n} {rng1*vdd})
 Xrng1 rng_src 0 0 vddd vddd rng_b sky130_fd_sc_hd__inv_1
 Xrng2 rng_b 0 0 vddd vddd rng sky130_fd_sc_hd__inv_1
 * the channel

@@ -15,6 +15,11 @@ Frames 0-3 are warm-up zeros in every schedule: each slice's first sample after 
 and no figure uses it. A deck stops at tstop = T0 + (N+1)*TF, the end of the frame that
 presents the last sample.
 
+A schedule runs on one range, or on a range per frame (the mismatch schedule: one transient,
+high range then low). The rotator latches a slice's range from the rng pin when the slice
+enters discharge, two frames before it samples; a frame's range is the range its sample is
+taken on, and its charge is a fraction of that range's full scale.
+
 `python3 benches/frames.py` rewrites benches/det_<name>.inc for every schedule: a subcircuit
 `det_<name> in` with one PWL current source from `in` to 0.
 """
@@ -93,32 +98,58 @@ INL = W + [5/7, 0.9, 7/7, 3/7,
 # each frame from either end of the span).
 SETTLE = W + [1, 0] * 8
 
-# mismatch_high, mismatch_low: zero and 0.9 FS. In frames 4-35 each slice sees every triple
-# (own previous sample, previous frame, this sample) over {0, 0.9 FS} exactly once (an exact
-# cover found by search; the warm-up zero counts as an own predecessor). Each level on each
-# slice so has a zero and a 0.9 FS predecessor, both its own and the frame before
-# (design review R1, R5); four zeros and four 0.9 FS samples per slice.
+# mismatch: one transient on both ranges. Frames 0-3 warm-up; frames 4-23 the high-range
+# part; frames 24-27 zeros while the range changes; frames 28-47 the low-range part. The deck
+# raises rng at T_RNG, the middle of frame 23: slices entering discharge from frame 24 on latch
+# the low range, so the samples of frames 0-25 are high range and 26-47 low range (frames 24
+# and 25 are high-range zeros, 26 and 27 low-range zeros).
+# Both parts run the same 20 frames of zero and 0.9 FS (found by search): given zeros in the 4
+# frames before the part, on each slice each level, 0 and 0.9 FS, has both a zero and a 0.9 FS
+# predecessor, its own (4 frames earlier) and the frame before (design review R1, R5). Five
+# samples per slice per part, two or three of each level.
 _M = 0.9
-MISMATCH = W + [_M, _M, 0,  0,
-                _M, _M, _M, 0,
-                0,  _M, _M, _M,
-                _M, 0,  0,  _M,
-                _M, 0,  _M, _M,
-                0,  0,  _M, 0,
-                0,  _M, 0,  _M,
-                0,  0,  0,  0]
+MISMATCH_PART = [0,  0,  _M, 0,
+                 _M, _M, _M, _M,
+                 0,  _M, 0,  _M,
+                 _M, 0,  0,  0,
+                 _M, _M, 0,  0]
+T_RNG = T0 + 23.5 * TF   # rng rises (4.9 us)
+MISMATCH_LOW_FROM = 26   # first frame sampled on the low range
+MISMATCH_PARTS = {"high": range(4, 24), "low": range(28, 48)}
+MISMATCH = W + MISMATCH_PART + [0, 0, 0, 0] + MISMATCH_PART
+MISMATCH_RANGES = (["high"] * MISMATCH_LOW_FROM
+                   + ["low"] * (len(MISMATCH) - MISMATCH_LOW_FROM))
+MISMATCH_NOTE = (f"rng rises at {round(T_RNG * 1e9)} ns (middle of frame 23); each slice "
+                 "latches it entering discharge,",
+                 "two frames before it samples. High-range part frames 4-23, low-range part "
+                 "frames 28-47.")
 
 
 class Schedule:
-    """Charges (C) for frames 0..N-1 on one range."""
+    """Charges (C) for frames 0..N-1 on one range (rng), or on a range per frame (rng None,
+    ranges a list of one range per frame; .range is then None). note: lines for the .inc
+    comment."""
 
-    def __init__(self, name, rng, fractions):
-        if rng not in RANGES:
-            raise ValueError(f"unknown range {rng!r}")
+    def __init__(self, name, rng, fractions, ranges=None, note=None):
         self.name = name
-        self.range = rng
+        self.note = tuple(note or ())
         self.fractions = list(fractions)
-        self.charges = [f * QFS[rng] for f in self.fractions]
+        if ranges is None:
+            if rng not in RANGES:
+                raise ValueError(f"unknown range {rng!r}")
+            self._ranges = [rng] * len(self.fractions)
+        else:
+            if rng is not None:
+                raise ValueError(f"schedule {name}: give one range or a range per frame")
+            self._ranges = list(ranges)
+            if len(self._ranges) != len(self.fractions):
+                raise ValueError(f"schedule {name}: {len(self._ranges)} ranges for "
+                                 f"{len(self.fractions)} frames")
+            bad = sorted({r for r in self._ranges if r not in RANGES}, key=str)
+            if bad:
+                raise ValueError(f"unknown range(s) {' '.join(map(repr, bad))}")
+        self.range = rng
+        self.charges = [f * QFS[r] for f, r in zip(self.fractions, self._ranges)]
 
     @property
     def n_frames(self):
@@ -130,7 +161,26 @@ class Schedule:
 
     @property
     def qfs(self):
+        if self.range is None:
+            raise ValueError(f"schedule {self.name} has a range per frame: use qfs_of(n)")
         return QFS[self.range]
+
+    def range_of(self, n):
+        """Range frame n's sample is taken on."""
+        return self._ranges[n]
+
+    def qfs_of(self, n):
+        return QFS[self._ranges[n]]
+
+    def range_runs(self):
+        """(first frame, last frame, range) of each run of frames on one range."""
+        runs = []
+        for n, r in enumerate(self._ranges):
+            if runs and runs[-1][2] == r:
+                runs[-1][1] = n
+            else:
+                runs.append([n, n, r])
+        return [tuple(x) for x in runs]
 
     def slice_of(self, n):
         return n % SLICES
@@ -141,8 +191,8 @@ SCHEDULES = {
     "inl_high": Schedule("inl_high", "high", INL),
     "inl_low": Schedule("inl_low", "low", INL),
     "settle": Schedule("settle", "high", SETTLE),
-    "mismatch_high": Schedule("mismatch_high", "high", MISMATCH),
-    "mismatch_low": Schedule("mismatch_low", "low", MISMATCH),
+    "mismatch": Schedule("mismatch", None, MISMATCH, ranges=MISMATCH_RANGES,
+                         note=MISMATCH_NOTE),
 }
 
 
@@ -174,14 +224,28 @@ def inc_text(schedule):
     lines = [
         f"* det_{s.name}: bench detector current for the {s.name} schedule",
         "* Generated by benches/frames.py (python3 benches/frames.py); do not edit by hand.",
-        f"* {s.range} range, FS {s.qfs * 1e12:g} pC, {s.n_frames} frames; frame n starts at "
-        f"{T0 * 1e9:g} ns + n * {TF * 1e9:g} ns; slice n mod 4 samples it.",
+    ]
+    if s.range is not None:
+        lines.append(f"* {s.range} range, FS {s.qfs * 1e12:g} pC, {s.n_frames} frames; frame n "
+                     f"starts at {T0 * 1e9:g} ns + n * {TF * 1e9:g} ns; slice n mod 4 samples it.")
+    else:
+        lines.append(f"* {s.n_frames} frames; frame n starts at {T0 * 1e9:g} ns + n * "
+                     f"{TF * 1e9:g} ns; slice n mod 4 samples it.")
+        runs = ", ".join(f"{r} (FS {QFS[r] * 1e12:g} pC) in frames {a}-{b}"
+                         for a, b, r in s.range_runs())
+        lines.append(f"* Range per sample: {runs}.")
+    lines += [f"* {line}" for line in s.note]
+    lines += [
         "* Triangle from 50 ns to 150 ns into the frame, peak 2*Q/100 ns, positive out of `in`.",
         "* Charge per frame (pC):",
     ]
     for base in range(0, s.n_frames, 4):
         qs = " ".join(f"{q * 1e12:.6g}" for q in s.charges[base:base + 4])
-        lines.append(f"*   frames {base:2d}-{min(base + 3, s.n_frames - 1):2d}: {qs}")
+        tag = ""
+        if s.range is None:
+            rs = [s.range_of(n) for n in range(base, min(base + 4, s.n_frames))]
+            tag = f" ({rs[0]})" if len(set(rs)) == 1 else f" ({' '.join(rs)})"
+        lines.append(f"*   frames {base:2d}-{min(base + 3, s.n_frames - 1):2d}{tag}: {qs}")
     lines.append(f"* tstop = {_ns(s.tstop)}")
     lines.append(f".subckt det_{s.name} in")
     pts = pwl_points(s)
@@ -207,7 +271,8 @@ def main(argv):
         path = inc_path(name)
         with open(path, "w") as f:
             f.write(inc_text(s))
-        print(f"{os.path.relpath(path)}: {s.range} range, {s.n_frames} frames, "
+        rng = s.range or "/".join(r for _, _, r in s.range_runs())
+        print(f"{os.path.relpath(path)}: {rng} range, {s.n_frames} frames, "
               f"tstop = {_ns(s.tstop)}")
     return 0
 

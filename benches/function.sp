@@ -4,7 +4,7 @@ KNIVA function bench: the whole channel on transistors, rotator as its synthesis
 * gain_err_pct (from the held outputs, by benches/post.py function) and idd_ma, the mean
 * supply current (analog and digital) over frames 4 to 11. The rotator here is its
 * synthesised netlist of sky130_fd_sc_hd cells at transistor level, at every corner.
-.param rng_level=0
+.param rng0=0 rng1=0 t_rng=1
 .include $ROOT/build/rotator/kniva_rotator.spice
 .include $ROOT/cells/kniva_nov.spice
 .include $ROOT/cells/kniva_slice.spice

@@ -5,7 +5,7 @@ KNIVA low-range linearity bench: the whole channel, levels 0 to FS on every slic
 * The rotator runs as its RTL in d_cosim (Icarus), driving the same transistor phase
 * drivers through kit buffers (benches/rotator_cosim.spice; design review R14); every
 * analog block is transistors.
-.param rng_level=1
+.param rng0=1 rng1=1 t_rng=1
 .include $ROOT/benches/rotator_cosim.spice
 .include $ROOT/cells/kniva_nov.spice
 .include $ROOT/cells/kniva_slice.spice

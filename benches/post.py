@@ -4,7 +4,7 @@
     python3 benches/post.py BENCH      BENCH: function inl_high inl_low settle mismatch
 
 Run from the project's root after the bench's deck, with SIGNOFF_DIR set to the run's folder.
-Reads SIGNOFF_DIR/wave.txt (mismatch: wave_high.txt and wave_low.txt), written by ngspice
+Reads SIGNOFF_DIR/wave.txt (mismatch: one transient on both ranges), written by ngspice
 `wrdata` with wr_singlescale and wr_vecnames after `linearize` at 0.1 ns: a header of names,
 then rows of numbers. Columns, found by name (v(out), v(sn), v(held1) ... are accepted too):
 time vout vsn held1 held0 hrng valid. Prints `name = number` lines; exits non-zero, with a
@@ -39,7 +39,7 @@ BENCHES = {
     "inl_high": [("wave.txt", "inl_high")],
     "inl_low": [("wave.txt", "inl_low")],
     "settle": [("wave.txt", "settle")],
-    "mismatch": [("wave_high.txt", "mismatch_high"), ("wave_low.txt", "mismatch_low")],
+    "mismatch": [("wave.txt", "mismatch")],
 }
 
 
@@ -139,7 +139,6 @@ def check_wave(wave, sched):
         raise MeasError(f"{path}: runs to {t[-1] * 1e9:.6g} ns, past the schedule "
                         f"{sched.name}'s tstop {sched.tstop * 1e9:.6g} ns: wrong detector?")
     th = logic_threshold(wave)
-    low = sched.range == "low"
     for m in range(1, n + 1):          # frame m presents the sample of frame m-1
         s = fr.frame_start(m)
         h1, h0 = at(wave, "held1", s + MID) > th, at(wave, "held0", s + MID) > th
@@ -149,10 +148,12 @@ def check_wave(wave, sched):
             raise MeasError(f"{path}: frame {m} presents held index {idx}, "
                             f"schedule says slice {want}")
         if m >= fr.WARMUP:
-            if (at(wave, "hrng", s + MID) > th) != low:
+            rng = sched.range_of(m - 1)
+            if (at(wave, "hrng", s + MID) > th) != (rng == "low"):
+                where = "" if sched.range else f" for frame {m - 1}'s sample"
                 raise MeasError(f"{path}: frame {m}: hrng says "
-                                f"{'high' if low else 'low'} range, schedule "
-                                f"{sched.name} is {sched.range}")
+                                f"{'low' if rng == 'high' else 'high'} range, schedule "
+                                f"{sched.name} is {rng}{where}")
             if not at(wave, "valid", s + VALID_HIGH_AT) > th:
                 raise MeasError(f"{path}: frame {m}: valid low at tick 15")
             if at(wave, "valid", s + VALID_LOW_AT) > th:
@@ -168,8 +169,10 @@ def held_values(wave, sched):
 
 
 # --- figures (pure functions) ----------------------------------------------------------------
-def _frames_of(sched, k):
-    return [n for n in range(fr.WARMUP, sched.n_frames) if n % fr.SLICES == k]
+def _frames_of(sched, k, part=None):
+    """Frames of slice k: from the warm-up's end, or within part (a range of frames)."""
+    part = range(fr.WARMUP, sched.n_frames) if part is None else part
+    return [n for n in part if n % fr.SLICES == k]
 
 
 def _is(f, level):
@@ -203,10 +206,11 @@ def fig_function(sched, held):
     return _finite(figs)
 
 
-def _memory(sched, held, k, span):
-    """(zero after own 0.9 FS - zero after own zero) / span, in %, for slice k."""
+def _memory(sched, held, k, span, part=None):
+    """(zero after own 0.9 FS - zero after own zero) / span, in %, for slice k (its zeros within
+    part; the own predecessor n-4 may lie before it)."""
     f = sched.fractions
-    ns = [n for n in _frames_of(sched, k) if f[n] == 0]
+    ns = [n for n in _frames_of(sched, k, part) if f[n] == 0]
     after_full = [n for n in ns if _is(f[n - fr.SLICES], 0.9)]
     after_zero = [n for n in ns if f[n - fr.SLICES] == 0]
     if not after_full or not after_zero:
@@ -281,13 +285,19 @@ def fig_settle(wave, sched):
                     "az_residual_uv": abs(az_residual(wave, sched)) * 1e6})
 
 
-def _range_estimates(sched, held):
-    """Per slice: zero held values, individual gain estimates (V/C), and memory (%)."""
+def _range_estimates(sched, held, rng, part):
+    """Per slice, from the frames of part (all on range rng): zero held values, individual gain
+    estimates (V/C), and memory (%)."""
     held = np.asarray(held, dtype=float)
-    level = 0.9 * sched.qfs
+    wrong = [n for n in part if sched.range_of(n) != rng]
+    if wrong:
+        raise MeasError(f"schedule {sched.name}: frame {wrong[0]} of the {rng}-range part is "
+                        f"on the {sched.range_of(wrong[0])} range")
+    qfs = fr.QFS[rng]
+    level = 0.9 * qfs
     out = []
     for k in range(fr.SLICES):
-        ns = _frames_of(sched, k)
+        ns = _frames_of(sched, k, part)
         zeros = [n for n in ns if sched.fractions[n] == 0]
         fulls = [n for n in ns if _is(sched.fractions[n], 0.9)]
         if not zeros or not fulls:
@@ -295,17 +305,21 @@ def _range_estimates(sched, held):
         offset = held[zeros].mean()
         gains = (held[fulls] - offset) / level
         if not gains.mean() > 0:
-            raise MeasError(f"{sched.name}: slice {k}: held value does not rise with charge")
-        mem = _memory(sched, held, k, gains.mean() * sched.qfs)
+            raise MeasError(f"{sched.name}: {rng} range: slice {k}: held value does not rise "
+                            "with charge")
+        mem = _memory(sched, held, k, gains.mean() * qfs, part)
         out.append({"zeros": held[zeros], "gains": gains, "memory": mem})
     return out
 
 
-def fig_mismatch(sched_high, held_high, sched_low, held_low):
-    if sched_high.range != "high" or sched_low.range != "low":
-        raise MeasError("mismatch needs a high-range and a low-range schedule, in that order")
-    est = {"high": _range_estimates(sched_high, held_high),
-           "low": _range_estimates(sched_low, held_low)}
+def fig_mismatch(sched, held):
+    """Gain spread, range ratio, offset spread and memory from one run on both ranges: each
+    range's figures from its own part of the schedule (frames.MISMATCH_PARTS) only."""
+    if len(held) != sched.n_frames:
+        raise MeasError(f"schedule {sched.name}: {len(held)} held values for "
+                        f"{sched.n_frames} frames")
+    est = {rng: _range_estimates(sched, held, rng, part)
+           for rng, part in fr.MISMATCH_PARTS.items()}
     figs, spreads, mems = {}, [], []
     for rng, slices in est.items():
         g = np.concatenate([s["gains"] for s in slices])
@@ -349,8 +363,8 @@ def measure(bench, folder):
     if bench == "settle":
         s, w = loaded[0]
         return fig_settle(w, s)
-    (sh, wh), (sl, wl) = loaded
-    return fig_mismatch(sh, held_values(wh, sh), sl, held_values(wl, sl))
+    s, w = loaded[0]
+    return fig_mismatch(s, held_values(w, s))
 
 
 def main(argv, env=None):

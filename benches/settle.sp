@@ -7,7 +7,7 @@ KNIVA hold settling bench: the whole channel, full scale and zero frames alterna
 * The rotator runs as its RTL in d_cosim (Icarus), driving the same transistor phase
 * drivers through kit buffers (benches/rotator_cosim.spice; design review R14); every
 * analog block is transistors.
-.param rng_level=0
+.param rng0=0 rng1=0 t_rng=1
 .include $ROOT/benches/rotator_cosim.spice
 .include $ROOT/cells/kniva_nov.spice
 .include $ROOT/cells/kniva_slice.spice

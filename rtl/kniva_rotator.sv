@@ -29,7 +29,9 @@
 // flop. smp, rst, grp, trk and fb change on both edge kinds: each is a dual-edge flip-flop
 // (kniva_rotator_dedge below), a rising-edge flop and a falling-edge flop whose XOR is the
 // output; each flop changes only at its own edge, so exactly one XOR input moves at any edge
-// and the output cannot glitch.
+// and the output cannot glitch. Synthesis (tools/synth_rotator.tcl) adds only a kit buf_2 on
+// every output, and an inverter behind az's flop (a falling-edge flop that resets to 1 is a
+// reset-to-0 one between inverters in the kit).
 //
 // Reset (rst_n low): asynchronous assert, synchronous release. In reset every slice is in
 // discharge (rst = 1111), slice 0's input switch is closed (smp = 0001, the detector node

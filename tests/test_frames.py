@@ -118,15 +118,77 @@ def test_settle_schedule():
     assert s.fractions[4:] == [1, 0] * ((s.n_frames - 4) // 2)
 
 
-@pytest.mark.parametrize("name, rng", [("mismatch_high", "high"), ("mismatch_low", "low")])
-def test_mismatch_schedule(name, rng):
-    s = fr.SCHEDULES[name]
-    assert s.range == rng and s.n_frames <= 40
+def test_mismatch_schedule():
+    """One run: frames 0-3 warm-up, 4-23 high part, 24-27 zeros, 28-47 low part; samples of
+    frames 0-25 high range, 26-47 low; stop at T0 + 49 TF = 10 us; rng rises mid-frame 23."""
+    s = fr.SCHEDULES["mismatch"]
+    assert s.range is None and s.n_frames == 48
+    assert s.tstop == pytest.approx(10e-6)
+    assert [s.range_of(n) for n in range(48)] == ["high"] * 26 + ["low"] * 22
+    assert fr.T_RNG == pytest.approx(4.9e-6)
+    assert fr.T_RNG == pytest.approx(fr.frame_start(23) + fr.TF / 2)
+    # the first slice to enter discharge after rng rises does so at frame 24 and samples at 26
+    assert fr.frame_start(fr.MISMATCH_LOW_FROM - 3) < fr.T_RNG < fr.frame_start(
+        fr.MISMATCH_LOW_FROM - 2)
+    assert {r: (p.start, p.stop) for r, p in fr.MISMATCH_PARTS.items()} == \
+        {"high": (4, 24), "low": (28, 48)}
     x = s.fractions
-    assert set(x) == {0, 0.9}
+    assert x[:4] == [0] * 4 and x[24:28] == [0] * 4
+    assert x[4:24] == x[28:48] == [0, 0, 0.9, 0, 0.9, 0.9, 0.9, 0.9, 0, 0.9,
+                                   0, 0.9, 0.9, 0, 0, 0, 0.9, 0.9, 0, 0]
+    assert s.charges[6] == pytest.approx(0.36e-12) and s.charges[30] == pytest.approx(5.76e-12)
+    with pytest.raises(ValueError, match="qfs_of"):
+        s.qfs
+
+
+@pytest.mark.parametrize("rng", ["high", "low"])
+def test_mismatch_part_predecessors(rng):
+    """On each slice of each part, each level (0, 0.9 FS) has both a zero and a 0.9 FS
+    predecessor, its own (n-4) and the frame before (n-1), the 4 frames before the part
+    included; every sample of the part is on the part's range."""
+    s = fr.SCHEDULES["mismatch"]
+    part = fr.MISMATCH_PARTS[rng]
+    x = s.fractions
+    assert x[part.start - 4:part.start] == [0] * 4
+    assert {s.range_of(n) for n in part} == {rng}
     for k in range(4):
-        triples = {(x[n - 4], x[n - 1], x[n]) for n in range(4 + k, s.n_frames, 4)}
-        assert len(triples) == 8, f"slice {k}: every (own prev, frame prev, level) once"
+        ns = [n for n in part if n % 4 == k]
+        assert len(ns) == 5
+        for level in (0, 0.9):
+            at = [n for n in ns if x[n] == level]
+            assert {x[n - 4] for n in at} == {0, 0.9}, f"slice {k}, {level}: own predecessor"
+            assert {x[n - 1] for n in at} == {0, 0.9}, f"slice {k}, {level}: frame before"
+
+
+def test_single_range_schedules_unchanged():
+    for name in ("function", "inl_high", "inl_low", "settle"):
+        s = fr.SCHEDULES[name]
+        assert s.range in fr.RANGES and s.qfs == fr.QFS[s.range]
+        assert {s.range_of(n) for n in range(s.n_frames)} == {s.range}
+        assert s.range_runs() == [(0, s.n_frames - 1, s.range)]
+
+
+@pytest.mark.parametrize("args, words", [
+    (("x", "mid", [0, 0]), "unknown range"),
+    (("x", None, [0, 0]), "unknown range"),
+    (("x", "high", [0, 0], ["high", "low"]), "one range or a range per frame"),
+    (("x", None, [0, 0], ["high"]), "1 ranges for 2 frames"),
+    (("x", None, [0, 0], ["high", "hi"]), "unknown range"),
+])
+def test_bad_ranges_fail(args, words):
+    with pytest.raises(ValueError, match=words):
+        fr.Schedule(*args)
+
+
+def test_mismatch_inc_shows_ranges():
+    text = open(fr.inc_path("mismatch")).read()
+    assert ".subckt det_mismatch in\n" in text and ".ends det_mismatch\n" in text
+    assert "high (FS 0.4 pC) in frames 0-25, low (FS 6.4 pC) in frames 26-47" in text
+    assert "rng rises at 4900 ns" in text
+    assert "frames 24-27 (high high low low): 0 0 0 0\n" in text
+    assert "frames 28-31 (low): 0 0 5.76 0\n" in text
+    assert not os.path.exists(fr.inc_path("mismatch_high"))
+    assert not os.path.exists(fr.inc_path("mismatch_low"))
 
 
 def test_main_rewrites(tmp_path, monkeypatch):

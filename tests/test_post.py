@@ -27,9 +27,9 @@ def ideal_held(sched, gain=(0, 0, 0, 0), offset=(0, 0, 0, 0), bow=(0, 0, 0, 0),
                memory=(0, 0, 0, 0)):
     """Held voltage per frame. gain: relative error per slice; offset: V per slice; bow: peak of
     4x(1-x) in V per slice (x = Q/FS); memory: V added to a zero after its slice's own 0.9 FS."""
-    g0 = 1 / fr.CF[sched.range]
     v = []
     for n, q in enumerate(sched.charges):
+        g0 = 1 / fr.CF[sched.range_of(n)]
         k = n % 4
         x = sched.fractions[n]
         val = fr.VREF + offset[k] + g0 * (1 + gain[k]) * q + bow[k] * 4 * x * (1 - x)
@@ -51,13 +51,15 @@ def make_wave(sched, held, vdd=1.8, n_frames=None):
     rise = np.where(p >= FLIP, 1 - np.exp(-(p - FLIP) * STEP / TAU), 0.0)
     vout = fr.VREF + (v - fr.VREF) * rise
     idx = np.where(m >= 1, (m - 1) % 4, 0)
+    low = np.array([sched.range_of(n) == "low" for n in range(n_frames)])
+    hrng = np.where(shown >= 0, low[np.clip(shown, 0, None)], low[0])   # the presented sample's
     return {
         "time": t,
         "vout": vout,
         "vsn": np.full_like(t, fr.VREF),
         "held1": vdd * (idx // 2),
         "held0": vdd * (idx % 2),
-        "hrng": np.full_like(t, vdd if sched.range == "low" else 0.0),
+        "hrng": vdd * hrng,
         "valid": np.where((m >= 4) & (p >= 1250), vdd, 0.0),
     }
 
@@ -270,10 +272,16 @@ def post_wave(tmp_path, w):
 
 
 # --- mismatch ----------------------------------------------------------------------------------
+def mismatch_held(high=None, low=None):
+    """Held values of the one run: each frame's from the ideal channel with its range's faults."""
+    s = fr.SCHEDULES["mismatch"]
+    h, lo = ideal_held(s, **(high or {})), ideal_held(s, **(low or {}))
+    return np.array([h[n] if s.range_of(n) == "high" else lo[n] for n in range(s.n_frames)])
+
+
 def mismatch_waves(high=None, low=None):
-    sh, sl = fr.SCHEDULES["mismatch_high"], fr.SCHEDULES["mismatch_low"]
-    return {"wave_high.txt": make_wave(sh, ideal_held(sh, **(high or {}))),
-            "wave_low.txt": make_wave(sl, ideal_held(sl, **(low or {})))}
+    s = fr.SCHEDULES["mismatch"]
+    return {"wave.txt": make_wave(s, mismatch_held(high, low))}
 
 
 def test_mismatch_ideal(tmp_path):
@@ -289,7 +297,9 @@ def test_mismatch_ideal(tmp_path):
 def test_mismatch_known_answers(tmp_path, order):
     """High range: slice 1 gain +0.2 %, offsets 10 mV apart; low range: slice 2 gain -0.1 %.
     Spread: high 0.002 / mean 1.0005 = 0.19990 %, low 0.1 / 0.99975 = 0.10003 %; ratio worst
-    1.002 / 1 = +0.2 % (slice 1) and 1 / 0.999 = +0.1001 % (slice 2)."""
+    1.002 / 1 = +0.2 % (slice 1) and 1 / 0.999 = +0.1001 % (slice 2). Gain and offset faults
+    make every sample's own estimate exact, so these do not depend on the samples per slice
+    (five per part: two or three zeros, the rest 0.9 FS)."""
     high = {"gain": (0, 0.002, 0, 0), "offset": (0.004, -0.006, 0, 0.002)}
     low = {"gain": (0, 0, -0.001, 0)}
     if order:  # the other range worse, the worst slice elsewhere
@@ -306,19 +316,59 @@ def test_mismatch_known_answers(tmp_path, order):
 
 def test_mismatch_memory_shows(tmp_path):
     """A zero after the slice's own 0.9 FS reads 0.8 mV high on the low range's slice 3: the
-    memory figure reads 0.1 %, and the offset estimate and every gain of that slice move."""
+    memory figure reads 0.1 %, and the offset estimate and every gain of that slice move. Slice
+    3 of the low part samples 0, 0.9, 0.9, 0, 0 FS (frames 31-47), after a zero in frame 27:
+    one of its three zeros follows its own 0.9 FS."""
     figs = run(tmp_path, "mismatch", mismatch_waves(low={"memory": (0, 0, 0, 0.8e-3)}))
     assert figs["memory_low_s3_pct"] == pytest.approx(0.1, abs=2e-4)
     assert figs["memory_pct"] == pytest.approx(0.1, abs=2e-4)
-    # slice 3's offset up by 0.4 mV (two of its four zeros): its gains down by 0.4/720 of 0.72 V
-    assert figs["gain_spread_low_pct"] == pytest.approx(0.4e-3 / 0.72 * 100, rel=0.01)
+    # slice 3's offset up by 0.8/3 mV (one of its three zeros): its gains down by that of 0.72 V
+    assert figs["gain_spread_low_pct"] == pytest.approx(0.8e-3 / 3 / 0.72 * 100, rel=0.01)
+    assert figs["gain_spread_high_pct"] < 1e-4
+    assert figs["memory_high_s3_pct"] == pytest.approx(0, abs=1e-6)
     assert figs["offset_spread_mv"] < 1e-4
+
+
+@pytest.mark.parametrize("frames", [[0, 1, 2, 3, 24, 25, 26, 27], [27, 26, 25, 24, 3, 2, 1, 0]])
+def test_mismatch_parts_only(tmp_path, frames):
+    """Held values outside the two parts (warm-up, frames 24-27) enter no figure: about 50 mV on
+    each, unequal, moves nothing. 0.8 mV on frame 28, the low part's first, does: it is slice
+    0's only zero after its own zero (frame 24, before the part), so memory_low_s0 reads
+    -0.8 mV / 0.8 V = -0.1 %."""
+    held = mismatch_held()
+    for i, n in enumerate(frames):
+        held[n] += 0.05 + 0.001 * i
+    s = fr.SCHEDULES["mismatch"]
+    figs = post.fig_mismatch(s, held)
+    assert figs["gain_spread_pct"] < 1e-4 and figs["ratio_err_pct"] < 1e-4
+    assert figs["offset_spread_mv"] < 1e-4 and figs["memory_pct"] < 1e-4
+    held[28] += 0.8e-3
+    figs = post.fig_mismatch(s, held)
+    assert figs["memory_low_s0_pct"] == pytest.approx(-0.1, abs=2e-4)
+    assert figs["memory_pct"] == pytest.approx(0.1, abs=2e-4)
+
+
+@pytest.mark.parametrize("switch, frame", [(None, 27),   # hrng stays high range throughout
+                                           (26, 26)])    # low range one frame early
+def test_mismatch_range_switch(tmp_path, switch, frame):
+    """Frame m presents frame m-1's sample: hrng must say low range from frame 27 on."""
+    s = fr.SCHEDULES["mismatch"]
+    w = make_wave(s, mismatch_held())
+    assert run(tmp_path, "mismatch", {"wave.txt": w})["ratio_err_pct"] < 1e-4
+    w["hrng"][:] = 0.0
+    if switch is not None:
+        w["hrng"][(switch + 1) * PER_FRAME:] = 1.8
+    with pytest.raises(post.MeasError, match=f"frame {frame}: hrng says"):
+        run(tmp_path, "mismatch", {"wave.txt": w})
 
 
 # --- the rotator's contract and broken inputs ------------------------------------------------
 def test_missing_file(tmp_path):
-    write_wave(tmp_path / "wave_high.txt", mismatch_waves()["wave_high.txt"])
-    with pytest.raises(post.MeasError, match="wave_low.txt: cannot read"):
+    """A folder with the two-run deck's files and no wave.txt."""
+    w = mismatch_waves()["wave.txt"]
+    write_wave(tmp_path / "wave_high.txt", w)
+    write_wave(tmp_path / "wave_low.txt", w)
+    with pytest.raises(post.MeasError, match="wave.txt: cannot read"):
         post.measure("mismatch", str(tmp_path))
 
 
