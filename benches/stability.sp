@@ -1,0 +1,281 @@
+KNIVA stability bench: loop gain of every feedback amplifier by the Tian probe
+* Design review R6: in sample, hold and flip the only DC path around an OTA is a capacitor,
+* so each configuration has a bench-only fixture, 1 Gohm (noisy=0) across its feedback
+* capacitor with a DC source in series that places the OTA output at 0.45, 0.9 or 1.35 V.
+* v(out) of every case is printed at the operating point, and the run stops with an error
+* (quit 1) if any lies outside 0.40-1.40 V.
+* Loop gain: a 0 V source (vprb) in series with the OTA output, where all feedback passes,
+* and a current source (iprb) into the OTA side of it; one AC run with the voltage probe on,
+* one with the current probe on (Tian):
+*   T = -1 / (1 - 1 / (2 (i1 v2 - v1 i2) + v1 + i2))
+* with v = v(OTA side), i = i(vprb), 1 = voltage run, 2 = current run. Phase margin is
+* 180 deg plus the phase of T where |T| crosses 0 dB, taken at the first and at the last
+* crossing (the worse counts).
+* Every case is its own copy of the real leaf cells (kniva_ota, kniva_tgate, kniva_capbank,
+* kniva_bias), with its own supply (vdd through 0.5 ohm), vref (0.45 V through 50 ohm) and
+* bias (10 uA bench current): the cases share nothing, and one netlist holds them all.
+* Switch gates sit at vdd (closed) or 0 (open).
+* Integrator cases (probe at the slice OTA output; level = slice output):
+*   reset          rst closed, smp open, group out of the loop, trk open. rst ties the
+*                  output to the sum node, so the output sits at vref: run at 0.45 V only.
+*   samp_hi/lo     smp closed to `in` (2 pF detector, four MIM units), rst open, group out
+*                  of the loop (hi) or in it (lo), trk open
+*   hold_hi/lo     smp and rst open, trk closed onto the bus: C_s (two units) to sn, held by
+*                  the buffer OTA in unity feedback (az closed), 2 pF MIM on its output
+* Buffer cases (probe at the buffer OTA output; 2 pF MIM on its output):
+*   track          az closed, C_s from sn to the bus, the bus driven through trk by a slice
+*                  in hold (high range) whose output is at the level; the buffer output
+*                  itself sits at vref by construction (az), so the level is the bus's
+*   flip           az and trk open, fb closed (bus-out), C_s between sn and bus: level =
+*                  buffer output
+* Figures: pm_int_deg, pm_buf_deg (worst of each group), pm_<case>_deg and fu_<case>_mhz
+* (unity-gain frequency) per case, out_<case>_v at the operating point.
+
+* ---- switch sizes (um); lengths swln = 0.15 (nfet), swlp = 0.35 (pfet) ----
+* The slice's and the buffer's sizes, except xb-out: the kit has no lvt pfet bin above
+* W = 100 um for one finger, so it runs at 40/80 until the slice splits its gate.
+.param swln=0.15 swlp=0.35
+.param smp_wn=4 smp_wp=8
+.param rst_wn=3 rst_wp=6
+.param trk_wn=12 trk_wp=24
+.param sxt_wn=40 sxt_wp=8
+.param sxb_wn=40 sxb_wp=80
+.param sh_wn=4 sh_wp=8
+.param az_wn=4 az_wp=8
+.param fb_wn=12 fb_wp=24
+* ---- buffer OTA sizes (the integrator OTA takes the cell's defaults) ----
+* small pair (its offset and 1/f noise cancel in the flip-around), tail 150 uA, stage 2
+* 500 uA for the 2 pF + C_s load (650 uA), Cc 1.27 pF
+.param b_wi=40 b_li=1 b_ni=1 b_mt=6 b_m2=20 b_wl=10 b_ll=2 b_wd=16 b_ld=0.5 b_wc=12 b_lc=0.5
++ b_cc=25 b_lz=6
+* ---- probe magnitudes: voltage run first, then current run (alterparam) ----
+.param vac=1 iac=0
+.param vref=0.45
+
+* One configuration: slice (OTA, capbank, switches), detector, bus, C_s, buffer (OTA, az,
+* fb), 2 pF load, fixtures and probes. Switch states: 1 closed, 0 open.
+*   lvl   slice output level (fixture across unit 0)
+*   lvb   buffer output level in flip (fixture across C_s)
+*   pi pb probe on the slice OTA (pi=1) or on the buffer OTA (pb=1)
+.subckt stbcase lvl=0.45 lvb=0.45 smp=0 rst=0 grp=0 trk=0 az=1 fb=0 pi=0 pb=0
+* supply, vref and bias of this case
+Vsup vsup 0 {vdd}
+Rsup vsup vdda 0.5
+Vvr vr 0 {vref}
+Rvr vr vref 50
+Ibias vdda ibias 10u
+Rbias vdda ibias 100meg
+XBIAS ibias vbp vdda 0 kniva_bias
+* gate levels
+Vsmp gsmp 0 {smp*vdd}
+Vsmpb gsmpb 0 {(1-smp)*vdd}
+Vrst grst 0 {rst*vdd}
+Vrstb grstb 0 {(1-rst)*vdd}
+Vgrp ggrp 0 {grp*vdd}
+Vgrpb ggrpb 0 {(1-grp)*vdd}
+Vtrk gtrk 0 {trk*vdd}
+Vtrkb gtrkb 0 {(1-trk)*vdd}
+Vaz gaz 0 {az*vdd}
+Vazb gazb 0 {(1-az)*vdd}
+Vfb gfb 0 {fb*vdd}
+Vfbb gfbb 0 {(1-fb)*vdd}
+* slice: OTA output oa, probe between oa and o (the rest of the loop)
+XOI vref sum oa vbp vdda 0 kniva_ota
+Vprbi oa o DC 0 AC {vac*pi}
+Iprbi 0 oa DC 0 AC {iac*pi}
+XCAP sum o xt xb 0 kniva_capbank
+XSMP in sum gsmp gsmpb vdda 0 kniva_tgate wn={smp_wn} nl={swln} wp={smp_wp} pl={swlp}
+XRST o sum grst grstb vdda 0 kniva_tgate wn={rst_wn} nl={swln} wp={rst_wp} pl={swlp}
+XTRK o bus gtrk gtrkb vdda 0 kniva_tgate wn={trk_wn} nl={swln} wp={trk_wp} pl={swlp}
+XSXT xt sum ggrp ggrpb vdda 0 kniva_tgate wn={sxt_wn} nl={swln} wp={sxt_wp} pl={swlp}
+XSXB xb o ggrp ggrpb vdda 0 kniva_tgate wn={sxb_wn} nl={swln} wp={sxb_wp} pl={swlp}
+XHXT xt vref ggrpb ggrp vdda 0 kniva_tgate wn={sh_wn} nl={swln} wp={sh_wp} pl={swlp}
+XHXB xb vref ggrpb ggrp vdda 0 kniva_tgate wn={sh_wn} nl={swln} wp={sh_wp} pl={swlp}
+* detector: 2 pF, four 0.5 pF MIM units from `in` to ground
+XD1 in 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+XD2 in 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+XD3 in 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+XD4 in 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+* estimated wire loads (the slice is not drawn yet): sum, slice output, bus (it spans four
+* slices), sn, buffer output
+CWSUM sum 0 20f
+CWO o 0 40f
+CWBUS bus 0 100f
+CWSN sn 0 10f
+CWOUT out 0 50f
+* bus: C_s (two 0.5 pF units, top plate on sn)
+XCS1 sn bus sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+XCS2 sn bus sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+* buffer: OTA output ob, probe between ob and out
+XOB vref sn ob vbp vdda 0 kniva_ota wi={b_wi} li={b_li} ni={b_ni} mt={b_mt} m2={b_m2}
++ wl={b_wl} ll={b_ll} wd={b_wd} ld={b_ld} wc={b_wc} lc={b_lc} cc={b_cc} lz={b_lz}
+Vprbb ob out DC 0 AC {vac*pb}
+Iprbb 0 ob DC 0 AC {iac*pb}
+XAZ out sn gaz gazb vdda 0 kniva_tgate wn={az_wn} nl={swln} wp={az_wp} pl={swlp}
+XFB bus out gfb gfbb vdda 0 kniva_tgate wn={fb_wn} nl={swln} wp={fb_wp} pl={swlp}
+* ADC load: 2 pF, four MIM units
+XL1 out 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+XL2 out 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+XL3 out 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+XL4 out 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+* R6 fixtures (bench only): 1 Gohm across unit 0 with the slice level in series; 1 Gohm
+* across C_s with the buffer level in series; 1 Gohm from `in` to vref (in floats when
+* smp is open)
+VXI o fxi DC {lvl-vref}
+RXI fxi sum 1G noisy=0
+VXB bus fxb DC {lvb-vref}
+RXB fxb sn 1G noisy=0
+RXN in vref 1G noisy=0
+.ends stbcase
+
+* ---- integrator cases ----
+XRES045  stbcase lvl=0.45 smp=0 rst=1 grp=0 trk=0 pi=1
+XSHI045  stbcase lvl=0.45 smp=1 grp=0 pi=1
+XSHI090  stbcase lvl=0.90 smp=1 grp=0 pi=1
+XSHI135  stbcase lvl=1.35 smp=1 grp=0 pi=1
+XSLO045  stbcase lvl=0.45 smp=1 grp=1 pi=1
+XSLO090  stbcase lvl=0.90 smp=1 grp=1 pi=1
+XSLO135  stbcase lvl=1.35 smp=1 grp=1 pi=1
+XHHI045  stbcase lvl=0.45 lvb=0.45 grp=0 trk=1 pi=1
+XHHI090  stbcase lvl=0.90 lvb=0.90 grp=0 trk=1 pi=1
+XHHI135  stbcase lvl=1.35 lvb=1.35 grp=0 trk=1 pi=1
+XHLO045  stbcase lvl=0.45 lvb=0.45 grp=1 trk=1 pi=1
+XHLO090  stbcase lvl=0.90 lvb=0.90 grp=1 trk=1 pi=1
+XHLO135  stbcase lvl=1.35 lvb=1.35 grp=1 trk=1 pi=1
+* ---- buffer cases ----
+XTRK045  stbcase lvl=0.45 lvb=0.45 grp=0 trk=1 pb=1
+XTRK090  stbcase lvl=0.90 lvb=0.90 grp=0 trk=1 pb=1
+XTRK135  stbcase lvl=1.35 lvb=1.35 grp=0 trk=1 pb=1
+XFLP045  stbcase lvb=0.45 az=0 fb=1 pb=1
+XFLP090  stbcase lvb=0.90 az=0 fb=1 pb=1
+XFLP135  stbcase lvb=1.35 az=0 fb=1 pb=1
+
+.control
+set num_threads=1
+* operating point: every OTA output of the loop under test must lie in 0.40-1.40 V
+op
+let bad = 0
+foreach c xres045 xshi045 xshi090 xshi135 xslo045 xslo090 xslo135 xhhi045 xhhi090 xhhi135 xhlo045 xhlo090 xhlo135
+  let vo = v({$c}.o)
+  echo out_{$c}_v = $&vo
+  if vo < 0.40
+    let bad = bad + 1
+  end
+  if vo > 1.40
+    let bad = bad + 1
+  end
+end
+foreach c xtrk045 xtrk090 xtrk135 xflp045 xflp090 xflp135
+  let vo = v({$c}.out)
+  echo out_{$c}_v = $&vo
+  if vo < 0.40
+    let bad = bad + 1
+  end
+  if vo > 1.40
+    let bad = bad + 1
+  end
+end
+if bad > 0
+  echo "ERROR: $&bad operating point(s) outside 0.40-1.40 V: the loop is saturated"
+  quit 1
+end
+* voltage-probe run, then current-probe run
+ac dec 20 10k 10g
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 20 10k 10g
+setplot ac2
+let pm_int = 1000
+let pm_buf = 1000
+let nfail = 0
+let ncase = 0
+* slice loops: probe at the slice OTA output (oa, vprbi)
+foreach c xres045 xshi045 xshi090 xshi135 xslo045 xslo090 xslo135 xhhi045 xhhi090 xhhi135 xhlo045 xhlo090 xhlo135
+  let v1 = ac1.v({$c}.oa)
+  let i1 = ac1.i(v.{$c}.vprbi)
+  let v2 = ac2.v({$c}.oa)
+  let i2 = ac2.i(v.{$c}.vprbi)
+  let t = -1/(1-1/(2*(i1*v2-v1*i2)+v1+i2))
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  let ufa = -1
+  let phs = -1000
+  let phl = -1000
+  meas ac ufa when tdb=0
+  meas ac phs find tph when tdb=0
+  meas ac phl find tph when tdb=0 cross=last
+  if ufa < 0
+    let nfail = nfail + 1
+  end
+  if phs < -999
+    let nfail = nfail + 1
+  end
+  if phl < -999
+    let nfail = nfail + 1
+  end
+  let ncase = ncase + 1
+  let pma = 180 + phs
+  let pmb = 180 + phl
+  let pmc = pma
+  if pmb < pma
+    let pmc = pmb
+  end
+  let fum = ufa/1e6
+  echo pm_{$c}_deg = $&pmc
+  echo fu_{$c}_mhz = $&fum
+  if pmc < pm_int
+    let pm_int = pmc
+  end
+end
+* buffer loops: probe at the buffer OTA output (ob, vprbb)
+foreach c xtrk045 xtrk090 xtrk135 xflp045 xflp090 xflp135
+  let v1 = ac1.v({$c}.ob)
+  let i1 = ac1.i(v.{$c}.vprbb)
+  let v2 = ac2.v({$c}.ob)
+  let i2 = ac2.i(v.{$c}.vprbb)
+  let t = -1/(1-1/(2*(i1*v2-v1*i2)+v1+i2))
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  let ufa = -1
+  let phs = -1000
+  let phl = -1000
+  meas ac ufa when tdb=0
+  meas ac phs find tph when tdb=0
+  meas ac phl find tph when tdb=0 cross=last
+  if ufa < 0
+    let nfail = nfail + 1
+  end
+  if phs < -999
+    let nfail = nfail + 1
+  end
+  if phl < -999
+    let nfail = nfail + 1
+  end
+  let ncase = ncase + 1
+  let pma = 180 + phs
+  let pmb = 180 + phl
+  let pmc = pma
+  if pmb < pma
+    let pmc = pmb
+  end
+  let fum = ufa/1e6
+  echo pm_{$c}_deg = $&pmc
+  echo fu_{$c}_mhz = $&fum
+  if pmc < pm_buf
+    let pm_buf = pmc
+  end
+end
+* every case must have given its crossing and phases: a missing one stops the run
+if nfail > 0
+  echo ERROR: $&nfail loop-gain measure(s) failed
+  quit 1
+end
+if ncase < 19
+  echo ERROR: only $&ncase of 19 cases measured
+  quit 1
+end
+echo pm_int_deg = $&pm_int
+echo pm_buf_deg = $&pm_buf
+.endc
+.end

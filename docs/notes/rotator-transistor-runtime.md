@@ -16,7 +16,16 @@ with the maximum step at 0.1 ns and 218 s with it at 1 ns (`tran 0.1n 300n 0 1n`
 against 100 s of transient. Every output had the same edges in both, within 0.2 ns as read
 from the saved points (1023 of them at 1 ns, 3341 at 0.1 ns).
 
-**Status:** not fixed here; the rotator's logic is already near its floor (17 outputs change
-on both clock edges and take two flops each). What a bench can do: run the kit-cell rotator
-only where it must (the function bench, as planned), give its transient a maximum step near
-1 ns if its analog nodes allow, and use the d_cosim rotator elsewhere (R14).
+**Cause, set-up part:** every kit MOSFET is a subcircuit that carries its 48 model bins
+(5330 lines for nfet_01v8), copied for each instance, and the cost grows faster than the count:
+50, 100 and 200 dfrtp_1 cells alone took 24 s, 112 s and 439 s to expand; 2500 bare nfet_01v8
+instances 94 s; the whole analog channel without the rotator (about 500 devices) 1.3 s.
+
+**Fix:** every channel deck gives its transient a maximum step of 2 ns (`tran 0.1n T 0 2n`);
+the step still shrinks at each clock edge, and the waveform is linearised at 0.1 ns for the
+measurements. On the whole function deck 100 ns then took 303 points and 18.6 s (1109 points
+and 55 s before). The set-up cost is the kit's, paid once a run. The function bench, the only
+one with the kit-cell rotator (as planned), still takes about 10 minutes a corner, against the
+5 minutes a run aimed at: it has `minutes = 40` in signoff/kniva.toml and stays a listed miss
+of that aim. The rotator's logic is near its floor (17 outputs change on both clock edges and
+take two flops each); the long benches use the d_cosim rotator (R14).

@@ -1,0 +1,31 @@
+# OTA: GBW short of its budget (100 MHz tt, 75 MHz ss_hot) after three attempts
+
+**Seen.** The architecture's budget asks the integrator OTA for GBW >= 100 MHz at tt and
+>= 75 MHz at ss_hot, and the buffer for >= 75 MHz at ss_hot into 2 pF + C_s, with phase
+margin >= 60 deg (row) and 65 deg (target) in every loop at every corner. GBW here is
+|A(f)| f at 1 MHz, inside the -20 dB/decade region (benches/ota.sp, gbw_mhz).
+
+Three recorded attempts, integrator OTA (450 uA):
+1. Pair 2 x 100/2, tail 100 uA, stage 2 350 uA, Cc 1.0 pF, Rz 0.5-1 kohm: unity-feedback
+   crossing 81-106 MHz at tt, but 38-47 deg in the reset and low-range cases at tt (the
+   pair-length note). Scratch decks.
+2. Pair 4 x 100/1 with the cascodes (gain-headroom note), tail 150 uA, stage 2 300 uA,
+   Cc 1.3-1.4 pF, Rz 1.0-1.3 kohm: GBW 87-101 MHz tt, 75-76 MHz ss_hot; phase margin 66-72 deg
+   at tt, but 55-61 deg at ff_cold (hold, low range) and 35-53 deg at ss_cold (reset).
+   A 200/250 uA split (Cc 2.1 pF) gave 73 MHz tt and 47 MHz ss_hot. Scratch decks.
+3. As 2 with Cc 2.07 pF, Rz 870 ohm (the cell as it stands), `signoff sim` runs: GBW 74.0 MHz
+   tt, 54.1 MHz ss_hot, 76.8 MHz ss_cold, 95.8 MHz ff_cold; pm_int_deg 72.2 tt, 83.9 ss_hot,
+   72.3 ss_cold, 64.1 ff_cold; pm_buf_deg 65.4, 67.7, 67.2, 62.2.
+
+**Cause.** The integrator's loops span a feedback factor from about 0.13 (sample, high range,
+Cin of the 400 um2 pair counted) to 1 (reset, hold on the low range) and loads up to 2.5 pF,
+and the GBW spreads 1.8x from ss_hot to ff_cold with a constant bench current (gm of a
+weak-inversion pair goes as 1/T). The phase margin at ff_cold of the beta = 1 loops sets Cc;
+the poles at 300-500 MHz left by the cascodes, the mirror and Rz with the driver's gate then
+leave 74 MHz at tt. The buffer (small pair, 650 uA) gives 59 MHz tt and 51 MHz ss_hot into
+3 pF (scratch deck), held by the same margin at ff_cold in track (62 deg).
+
+**Consequence (not run here).** The sample-phase loop on the high range crosses at 10.7 MHz
+tt and 6.8 MHz ss_hot (stability deck, fu_xshi090_mhz), against about 16 MHz that R12
+assumed; the sum node's residue at the frame edge and the az residue of the buffer (R5)
+show in the function, settle, INL and mismatch benches. Best figures stand as above.
