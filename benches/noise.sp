@@ -35,7 +35,8 @@ XSMPA ina suma on off vdd 0 kniva_tgate wn=4 nl=0.15 wp=8 pl=0.35
 XRSTA oa suma off on vdd 0 kniva_tgate wn=3 nl=0.15 wp=6 pl=0.35
 XTRKA oa busa off on vdd 0 kniva_tgate wn=12 nl=0.15 wp=24 pl=0.35
 XSXTA xta suma off on vdd 0 kniva_tgate wn=40 nl=0.15 wp=8 pl=0.35
-XSXBA xba oa off on vdd 0 kniva_tgate wn=64 nl=0.15 wp=128 pl=0.35
+XSXBA1 xba oa off on vdd 0 kniva_tgate wn=32 nl=0.15 wp=64 pl=0.35
+XSXBA2 xba oa off on vdd 0 kniva_tgate wn=32 nl=0.15 wp=64 pl=0.35
 XHXTA xta vref on off vdd 0 kniva_tgate wn=4 nl=0.15 wp=8 pl=0.35
 XHXBA xba vref on off vdd 0 kniva_tgate wn=4 nl=0.15 wp=8 pl=0.35
 XCDETA ina 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
@@ -50,7 +51,8 @@ XSMPB inb sumb off on vdd 0 kniva_tgate wn=4 nl=0.15 wp=8 pl=0.35
 XRSTB ob sumb on off vdd 0 kniva_tgate wn=3 nl=0.15 wp=6 pl=0.35
 XTRKB ob busb off on vdd 0 kniva_tgate wn=12 nl=0.15 wp=24 pl=0.35
 XSXTB xtb sumb off on vdd 0 kniva_tgate wn=40 nl=0.15 wp=8 pl=0.35
-XSXBB xbb ob off on vdd 0 kniva_tgate wn=64 nl=0.15 wp=128 pl=0.35
+XSXBB1 xbb ob off on vdd 0 kniva_tgate wn=32 nl=0.15 wp=64 pl=0.35
+XSXBB2 xbb ob off on vdd 0 kniva_tgate wn=32 nl=0.15 wp=64 pl=0.35
 XHXTB xtb vref on off vdd 0 kniva_tgate wn=4 nl=0.15 wp=8 pl=0.35
 XHXBB xbb vref on off vdd 0 kniva_tgate wn=4 nl=0.15 wp=8 pl=0.35
 XCDETB inb 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
@@ -71,7 +73,8 @@ XSMPC inc sumc off on vdd 0 kniva_tgate wn=4 nl=0.15 wp=8 pl=0.35
 XRSTC oc sumc off on vdd 0 kniva_tgate wn=3 nl=0.15 wp=6 pl=0.35
 XTRKC oc busc on off vdd 0 kniva_tgate wn=12 nl=0.15 wp=24 pl=0.35
 XSXTC xtc sumc off on vdd 0 kniva_tgate wn=40 nl=0.15 wp=8 pl=0.35
-XSXBC xbc oc off on vdd 0 kniva_tgate wn=64 nl=0.15 wp=128 pl=0.35
+XSXBC1 xbc oc off on vdd 0 kniva_tgate wn=32 nl=0.15 wp=64 pl=0.35
+XSXBC2 xbc oc off on vdd 0 kniva_tgate wn=32 nl=0.15 wp=64 pl=0.35
 XHXTC xtc vref on off vdd 0 kniva_tgate wn=4 nl=0.15 wp=8 pl=0.35
 XHXBC xbc vref on off vdd 0 kniva_tgate wn=4 nl=0.15 wp=8 pl=0.35
 XCDETC inc 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
@@ -80,7 +83,8 @@ VFC fc sumc DC {vo-0.45}
 CBUSC busc 0 100f
 XCS1C snc busc sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCS2C snc busc sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
-XOBC vref snc outc vbp vdd 0 kniva_ota mt=6 m2=20
+XOBC vref snc outc vbp vdd 0 kniva_ota wi=40 li=1 ni=1 mt=6 m2=20 wl=10 ll=2 wd=16
++ ld=0.5 wc=12 lc=0.5 cc=25 lz=6
 XAZC outc snc on off vdd 0 kniva_tgate wn=4 nl=0.15 wp=8 pl=0.35
 XFBC busc outc off on vdd 0 kniva_tgate wn=12 nl=0.15 wp=24 pl=0.35
 XLC outc 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
@@ -88,7 +92,8 @@ XLC outc 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 * --- D: buffer in flip (az open, fb closed: C_s from sn to out) ---
 XCS1D snd busd sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCS2D snd busd sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
-XOBD vref snd outd vbp vdd 0 kniva_ota mt=6 m2=20
+XOBD vref snd outd vbp vdd 0 kniva_ota wi=40 li=1 ni=1 mt=6 m2=20 wl=10 ll=2 wd=16
++ ld=0.5 wc=12 lc=0.5 cc=25 lz=6
 XAZD outd snd off on vdd 0 kniva_tgate wn=4 nl=0.15 wp=8 pl=0.35
 XFBD busd outd on off vdd 0 kniva_tgate wn=12 nl=0.15 wp=24 pl=0.35
 CBUSD busd 0 100f

@@ -19,7 +19,8 @@ XTRK a b3 en 0 vdd 0 kniva_tgate wn=12 nl=0.15 wp=24 pl=0.35
 XFB  a b4 en 0 vdd 0 kniva_tgate wn=12 nl=0.15 wp=24 pl=0.35
 XSH  a b5 en 0 vdd 0 kniva_tgate wn=4 nl=0.15 wp=8 pl=0.35
 XSXT a b6 en 0 vdd 0 kniva_tgate wn=40 nl=0.15 wp=8 pl=0.35
-XSXB a b7 en 0 vdd 0 kniva_tgate wn=64 nl=0.15 wp=128 pl=0.35
+XSXB1 a b7 en 0 vdd 0 kniva_tgate wn=32 nl=0.15 wp=64 pl=0.35
+XSXB2 a b7 en 0 vdd 0 kniva_tgate wn=32 nl=0.15 wp=64 pl=0.35
 XAZ  a b8 en 0 vdd 0 kniva_tgate wn=4 nl=0.15 wp=8 pl=0.35
 Vdd vdd 0 {vdd}
 I1 b1 0 10u

@@ -39,7 +39,7 @@ KNIVA stability bench: loop gain of every feedback amplifier by the Tian probe
 .param rst_wn=3 rst_wp=6
 .param trk_wn=12 trk_wp=24
 .param sxt_wn=40 sxt_wp=8
-.param sxb_wn=40 sxb_wp=80
+.param sxb_wn=32 sxb_wp=64
 .param sh_wn=4 sh_wp=8
 .param az_wn=4 az_wp=8
 .param fb_wn=12 fb_wp=24
@@ -88,7 +88,8 @@ XSMP in sum gsmp gsmpb vdda 0 kniva_tgate wn={smp_wn} nl={swln} wp={smp_wp} pl={
 XRST o sum grst grstb vdda 0 kniva_tgate wn={rst_wn} nl={swln} wp={rst_wp} pl={swlp}
 XTRK o bus gtrk gtrkb vdda 0 kniva_tgate wn={trk_wn} nl={swln} wp={trk_wp} pl={swlp}
 XSXT xt sum ggrp ggrpb vdda 0 kniva_tgate wn={sxt_wn} nl={swln} wp={sxt_wp} pl={swlp}
-XSXB xb o ggrp ggrpb vdda 0 kniva_tgate wn={sxb_wn} nl={swln} wp={sxb_wp} pl={swlp}
+XSXB1 xb o ggrp ggrpb vdda 0 kniva_tgate wn={sxb_wn} nl={swln} wp={sxb_wp} pl={swlp}
+XSXB2 xb o ggrp ggrpb vdda 0 kniva_tgate wn={sxb_wn} nl={swln} wp={sxb_wp} pl={swlp}
 XHXT xt vref ggrpb ggrp vdda 0 kniva_tgate wn={sh_wn} nl={swln} wp={sh_wp} pl={swlp}
 XHXB xb vref ggrpb ggrp vdda 0 kniva_tgate wn={sh_wn} nl={swln} wp={sh_wp} pl={swlp}
 * detector: 2 pF, four 0.5 pF MIM units from `in` to ground

@@ -29,7 +29,9 @@ XTRK o bus trk_en trk_enb vdda vssa kniva_tgate wn=12 nl=0.15 wp=24 pl=0.35
 * carries it; its pmos is small), xb-out swings 0.43-1.40 V (both halves carry it); both
 * switch only in D, while rst closes the loop
 XSXT xt sum ser ser_b vdda vssa kniva_tgate wn=40 nl=0.15 wp=8 pl=0.35
-XSXB xb o ser ser_b vdda vssa kniva_tgate wn=64 nl=0.15 wp=128 pl=0.35
+* (two gates of 32/64 um in parallel: the lvt pfet's model bins end at W = 100 um a finger)
+XSXB1 xb o ser ser_b vdda vssa kniva_tgate wn=32 nl=0.15 wp=64 pl=0.35
+XSXB2 xb o ser ser_b vdda vssa kniva_tgate wn=32 nl=0.15 wp=64 pl=0.35
 * range group, shunt side: empties the group into vref in D ticks 0-8.5 (tau about
 * 7.5 pF x 2 x 250 ohm = 4 ns against 106 ns), and holds it at vref when unselected
 XHXT xt vref sh sh_b vdda vssa kniva_tgate wn=4 nl=0.15 wp=8 pl=0.35

@@ -29,3 +29,27 @@ leave 74 MHz at tt. The buffer (small pair, 650 uA) gives 59 MHz tt and 51 MHz s
 tt and 6.8 MHz ss_hot (stability deck, fu_xshi090_mhz), against about 16 MHz that R12
 assumed; the sum node's residue at the frame edge and the az residue of the buffer (R5)
 show in the function, settle, INL and mismatch benches. Best figures stand as above.
+
+## A fourth attempt, on the channel (tail and second stage up)
+
+**Seen in:** the corner runs of the whole channel (`signoff sim signoff/kniva.toml inl_high
+--corner ss_hot`): inl_high 1.23 % FS with a memory of 1.29 %, every residual following the
+charge of the frame before (+0.6 to +1.1 % after a full-scale frame, -0.7 to -0.9 % after a
+zero), while the buffer's sampled offset stayed within 0.4 mV. At tt the same bench gave
+0.053 %, at ss_cold 0.040 %, at ff_cold 0.094 %.
+
+**Cause:** design review R12. At ss_hot the integrator's GBW is 54 MHz, and the sample-phase
+loop crosses at 6.8 MHz (tau 23 ns): 50 ns after the pulse ends, the sum node is still
+about 2 mV off vref when the input switch opens, and the detector's 2 pF hands that charge
+(about 1 % FS on the high range) to the next slice.
+
+**Attempt:** tail 8 units and second stage 14 (mt=8, m2=14; +150 uA an OTA, about 3.2 mA in
+all) in a scratch copy. GBW rose to 84 MHz at tt, but the pair left weak inversion: the
+operating point at ss_hot fell outside the bench's range (ota bench error), the input
+capacitance doubled (113 fF at tt, 274 fF at ss_hot) and the noise estimate rose to
+0.318 fC at tt and 0.511 fC at ss_hot; the phase margin at ff_cold fell to 62.3 deg, and
+inl_high at ss_hot rose to 5.3 % FS (gain 1.56-1.61 V/pC): the output stage no longer held
+its operating point there.
+Rejected; the OTA stays as it is, and inl_high at ss_hot and input_noise at ss_hot stay in
+signoff/pending with their figures. A faster integrator needs a new first stage (more
+current at the same inversion level, so a wider pair, with its Cgs counted in beta).

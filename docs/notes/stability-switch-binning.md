@@ -10,4 +10,6 @@ at tt.
 
 **Fix.** The deck's switch sizes are parameters at its top; xb-out runs at wn=40 wp=80, the
 other switches at the slice's sizes (smp 4/8, rst 3/6, trk 12/24, xt-sum 40/8, shunts 4/8)
-and the buffer's (az 4/8, fb 12/24). A slice that needs a wider gate must split it.
+and the buffer's (az 4/8, fb 12/24). The slice now splits xb-out into two gates of 32/64 um in
+parallel (the same Ron as one 64/128 gate), and benches/stability.sp, benches/noise.sp and
+benches/ron.sp do the same.
