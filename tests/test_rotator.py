@@ -335,12 +335,13 @@ def test_generator_follows_the_kits_pin_order():
     kit = rotator_spice.kit_pins(KIT_SPICE.read_text())
     assert kit["sky130_fd_sc_hd__dfrtp_1"] == "CLK D RESET_B VGND VNB VPB VPWR Q".split()
     lines = rotator_spice.subckt(small_netlist({"$u1": FLOP, "$u2": BUFFER}), kit)
-    assert lines == ["Xu1 clk rng rst_n vssd vssd vddd vddd tick_0 sky130_fd_sc_hd__dfrtp_1",
-                     "Xu2 n102 vssd vssd vddd vddd smp0 sky130_fd_sc_hd__buf_2"]
+    assert lines == ["Xu1 clk_i rng rst_n vssd vssd vddd vddd tick_0 sky130_fd_sc_hd__dfrtp_1",
+                     "Xu2 n102 vssd vssd vddd vddd smp0 sky130_fd_sc_hd__buf_2",
+                     "XCLKBUF clk vssd vssd vddd vddd clk_i sky130_fd_sc_hd__clkbuf_16"]
     # the order is the kit's, whatever the JSON's: a kit with Q first puts tick_0 first
     turned = {**kit, "sky130_fd_sc_hd__dfrtp_1": "Q VPWR VPB VNB VGND RESET_B D CLK".split()}
     assert rotator_spice.subckt(small_netlist({"$u1": FLOP}), turned) == \
-        ["Xu1 tick_0 vddd vddd vssd vssd rst_n rng clk sky130_fd_sc_hd__dfrtp_1"]
+        ["Xu1 tick_0 vddd vddd vssd vssd rst_n rng clk_i sky130_fd_sc_hd__dfrtp_1", "XCLKBUF clk vssd vssd vddd vddd clk_i sky130_fd_sc_hd__clkbuf_16"]
 
 
 def test_generator_never_names_a_net_0():
@@ -350,7 +351,8 @@ def test_generator_never_names_a_net_0():
     netlist = small_netlist({"$u1": FLOP})
     netlist["modules"]["kniva_rotator"]["netnames"] = {"_0_": {"hide_name": 0, "bits": [100]},
                                                        "_40_": {"hide_name": 0, "bits": [102]}}
-    assert rotator_spice.subckt(netlist, kit) == ["Xu1 clk rng rst_n vssd vssd vddd vddd n100 sky130_fd_sc_hd__dfrtp_1"]
+    assert rotator_spice.subckt(netlist, kit) == ["Xu1 clk_i rng rst_n vssd vssd vddd vddd n100 sky130_fd_sc_hd__dfrtp_1",
+                                                  "XCLKBUF clk vssd vssd vddd vddd clk_i sky130_fd_sc_hd__clkbuf_16"]
 
 
 @pytest.mark.parametrize("change, complaint", [
@@ -386,4 +388,19 @@ def test_generator_fails_on_missing_or_broken_files(tmp_path):
         assert not out.exists()
     done = subprocess.run([sys.executable, ROOT / "tools/rotator_spice.py", good, KIT_SPICE, tmp_path / "out.spice"],
                           capture_output=True, text=True)
-    assert done.returncode == 0 and (tmp_path / "out.spice").read_text().count("\nX") == 1
+    assert done.returncode == 0 and (tmp_path / "out.spice").read_text().count("\nX") == 2
+
+
+def test_generator_buffers_the_clock():
+    """Every flop's clock pin is on the clkbuf_16's output, nothing else is, and a kit without
+    that cell (or with other pins on it) stops the generator."""
+    kit = rotator_spice.kit_pins(KIT_SPICE.read_text())
+    lines = rotator_spice.subckt(small_netlist({"$u1": FLOP, "$u2": BUFFER}), kit)
+    assert [line.split()[0] for line in lines if " clk_i " in line] == ["Xu1", "XCLKBUF"]
+    assert lines[-1].split()[1] == "clk" and lines[-1].split()[-2] == "clk_i"
+    lacking = {name: pins for name, pins in kit.items() if name != "sky130_fd_sc_hd__clkbuf_16"}
+    with pytest.raises(rotator_spice.NetlistError, match="lacks sky130_fd_sc_hd__clkbuf_16"):
+        rotator_spice.subckt(small_netlist({"$u1": FLOP}), lacking)
+    odd = {**kit, "sky130_fd_sc_hd__clkbuf_16": "A B VGND VNB VPB VPWR X".split()}
+    with pytest.raises(rotator_spice.NetlistError, match="has pins"):
+        rotator_spice.subckt(small_netlist({"$u1": FLOP}), odd)

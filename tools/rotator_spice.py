@@ -6,7 +6,9 @@
 JSON is the netlist of kniva_rotator mapped to sky130_fd_sc_hd (tools/synth_rotator.tcl);
 KIT_SPICE is the kit's netlist of those cells, which gives each cell's pin order. OUT gets
 one .subckt kniva_rotator with its ports in the channel's order, one X line per cell, VPWR
-and VPB on vddd, VGND and VNB on vssd. The kit's cell definitions are not copied: the
+and VPB on vddd, VGND and VNB on vssd. It adds one cell that synthesis does not make: a
+sky130_fd_sc_hd__clkbuf_16 from the clk port to every flop's clock pin (net clk_i); driven
+straight from the port, the flops skipped a tick at ff_cold. The kit's cell definitions are not copied: the
 simulator's set-up supplies them. Any cell or pin the kit does not know, an unconnected
 input, or an undefined bit stops the run with an error.
 """
@@ -22,6 +24,9 @@ PORTS = ("clk rst_n rng smp0 smp1 smp2 smp3 rst0 rst1 rst2 rst3 grp0 grp1 grp2 g
          "trk0 trk1 trk2 trk3 az fb held1 held0 hrng valid vddd vssd").split()
 SUPPLIES = {"VPWR": "vddd", "VPB": "vddd", "VGND": "vssd", "VNB": "vssd"}
 RAILS = {"0": "vssd", "1": "vddd"}
+CLOCK_PINS = ("CLK", "CLK_N")
+CLOCK_BUFFER = "sky130_fd_sc_hd__clkbuf_16"
+CLOCK_NET = "clk_i"
 
 
 class NetlistError(Exception):
@@ -116,13 +121,21 @@ def subckt(netlist, kit):
                 bits = connections[pin]
                 if len(bits) != 1:
                     raise NetlistError(f"pin {pin} of cell {instance} has {len(bits)} bits")
-                nodes.append(node(bits[0], names, f"pin {pin} of cell {instance}"))
+                net = node(bits[0], names, f"pin {pin} of cell {instance}")
+                # flops take the buffered clock
+                nodes.append(CLOCK_NET if pin in CLOCK_PINS and net == "clk" else net)
             elif directions.get(pin) == "output":
                 spare += 1
                 nodes.append(f"nc{spare}")
             else:
                 raise NetlistError(f"input {pin} of cell {instance} ({kind}) is not connected")
         lines.append(f"X{spice_name(instance)} {' '.join(nodes)} {kind}")
+    if CLOCK_BUFFER not in kit:
+        raise NetlistError(f"the kit netlist lacks {CLOCK_BUFFER}")
+    pins = {"A": "clk", "X": CLOCK_NET} | SUPPLIES
+    if sorted(pins) != sorted(kit[CLOCK_BUFFER]):
+        raise NetlistError(f"{CLOCK_BUFFER} has pins {kit[CLOCK_BUFFER]}, not {sorted(pins)}")
+    lines.append(f"XCLKBUF {' '.join(pins[pin] for pin in kit[CLOCK_BUFFER])} {CLOCK_BUFFER}")
     return lines
 
 

@@ -10,13 +10,13 @@ gain 2.28 V/pC, the low-capacitance corner). At tt, ss_hot and ss_cold the same 
 the table through all 12 frames, and the RTL in d_cosim kept it at ff_cold through 44 frames
 (inl_high, inl_low, settle).
 
-**Cause:** not found yet. The tick counter's flops are sky130_fd_sc_hd__dfstp_1 with their
-asynchronous set on the reset synchroniser's output (rel2); a tick skipped ahead is what a
-short pulse on that net, or a hold race on the counter's short paths at the fast corner,
-would do. The bench saves only the rotator's outputs, not its inner nets.
+**Cause:** the 53 flops' clock pins hung straight on the clk port (about 95 fF), driven by
+the bench's kit inverter; at the fast corner the flops' short paths (the tick counter feeds
+back through one gate) raced the slow clock edge. The tick counter's flops are dfstp_1 with
+their set on the reset synchroniser's output, so the count jumped ahead by one.
 
-**Attempt:** one scratch run with a clkbuf_16 between the clk pin and the 53 flops (a sharper,
-stronger clock) at ff_cold; its result is in the README's record of this run, or it had not
-finished when this was written.
-
-**Status:** open; function_all at ff_cold is in signoff/pending as not measured.
+**Fix:** tools/rotator_spice.py puts one sky130_fd_sc_hd__clkbuf_16 between the clk port and
+every flop's clock pin (net clk_i); tests/test_rotator.py checks it. The same function bench
+at ff_cold with that buffer kept the phase table through all 12 frames: gain_err_pct 13.78 %
+(limit 15), idd 2.835 mA (`signoff sim` of the bench on a copy of the netlist with the
+buffer, at ff_cold).
