@@ -39,7 +39,57 @@ out = vref + Q/Cf, rising as the detector draws charge from `in`; vref = 0.45 V,
 for the low range, emptied into vref in discharge and held there when unselected.
 
 ## Results
-RESULTS_TABLE
+
+Every row of the specification (locked in signoff/kniva.limits.toml) and the project's own
+rows, as `signoff run signoff/kniva.toml` printed them in a run of `.ci/run` on a fresh
+clone of commit 42e7662 with an empty HOME (27 min 34 s on 8 cores). Every figure is from the
+schematic: nothing is drawn yet, so no row is held on an extracted layout. Corners: tt (1.8 V,
+27 C), ss_hot (1.62 V, 85 C, res and cap high), ss_cold (1.62 V, -20 C, res and cap high),
+ff_cold (1.98 V, -20 C, res and cap low); the mismatch rows are 8 fixed-seed samples at tt;
+"Where" is the corner of the worst figure. The noise row is an estimate from .noise.
+
+That run ended SIGNOFF FAIL, because function_all gave no figure at ss_cold (the transistor-
+level rotator presented the wrong slice in frame 3) and was not yet on the pending list; it
+is now (signoff/pending), with its figures at the other corners: tt 0.32 %, ss_hot 14.61 %,
+ff_cold 13.78 % (limit 15). Every other missed or unmeasured row below is on that list, with
+its reason: inl_high and input_noise at ss_hot, and the rows of the parts not built yet (the
+model, the rotator's logic bench and its flow). Only SIGNOFF PASS is signed off; this first
+cut is not. The table is that run's build/signoff/kniva/spec/table.md, written by signoff.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| High-range gain of each of the four integrators against 2 V/pC, worst (typical) | at most 2 | 0.32048 | % | tt | 0.32048 | 0.32048 | met on the schematic |
+| High-range gain of each of the four integrators against 2 V/pC, worst (every corner; the MIM corners move Cf by +13/-12%) | at most 15 |  | % |  |  |  | not measured |
+| Supply current, analog and digital, averaged over running frames | at most 3.4 | 2.7862 | mA | tt | 2.7862 | 2.7862 | met on the schematic |
+| Integral nonlinearity, high range (0.4 pC FS), worst integrator | at most 0.1 | 1.2297 | % FS | ss_hot | 0.039641 | 1.2297 | missed on the schematic |
+| Integral nonlinearity, low range (6.4 pC FS), worst integrator | at most 0.1 | 0.034565 | % FS | ff_cold | 0.010924 | 0.034565 | met on the schematic |
+| Integral nonlinearity, high range, stretch | at most 0.05 | 1.2297 | % FS | ss_hot | 0.039641 | 1.2297 | missed on the schematic (stretch) |
+| Integral nonlinearity, low range, stretch | at most 0.05 | 0.034565 | % FS | ff_cold | 0.010924 | 0.034565 | met on the schematic (stretch) |
+| Held output on the 2 pF load, 120 ns into hold to its end, against its final value, other integrators switching | at most 0.025 | 0.019391 | % FS | ff_cold | 0.011417 | 0.019391 | met on the schematic |
+| Gain spread among the four integrators, either range, before trim (mismatch) | at most 0.2 | 0.19975 | % | tt sample 5 | 0.11576 | 0.19975 | met on the schematic |
+| Low-to-high range ratio against 16, worst integrator, before trim (mismatch) | at most 0.5 | 0.38615 | % | tt sample 7 | 0.3044 | 0.38615 | met on the schematic |
+| Output offset spread among the four at zero input, high range, before trim (mismatch) | at most 30 | 25.83 | mV | tt sample 3 | 11.434 | 25.83 | met on the schematic |
+| High-range input-referred noise with 2 pF detector (estimate from .noise) | at most 0.3 | 0.31805 | fC | ss_hot | 0.24799 | 0.31805 | missed on the schematic |
+| Real-number model against the transistors' held output, worst frame | at most 0.1 |  | % FS |  |  |  | not measured |
+| Phase margin of the integrator loop, worst of its configurations | at least 60 | 62.811 | deg | ff_cold | 62.811 | 83.099 | met on the schematic |
+| Phase margin of the output buffer loop with the 2 pF ADC load, worst of its configurations | at least 60 | 62.024 | deg | ff_cold | 62.024 | 67.489 | met on the schematic |
+| Failures of the self-checking bench of the rotator around the channel model | at most 0 |  | count |  |  |  | not measured |
+| Unknown outputs after reset, in Icarus | at most 0 |  | count |  |  |  | not measured |
+| Routing and DRC violations of the rotator through the kit's stock OpenROAD flow | at most 0 |  | count |  |  |  | not measured |
+| Worst setup slack of the rotator, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the rotator, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Input switch Ron at vref | at most 500 | 358.91 | ohm | ss_cold | 358.91 | 358.91 | met on the schematic |
+| Reset switch Ron, worst over 0.43-1.40 V | at most 5000 | 3738.6 | ohm | ss_cold | 3738.6 | 3738.6 | met on the schematic |
+| Output (mux) switch Ron, worst over 0.43-1.40 V | at most 1000 | 849.4 | ohm | ss_cold | 849.4 | 849.4 | met on the schematic |
+| Flip switch Ron, worst over 0.43-1.40 V | at most 1000 | 849.4 | ohm | ss_cold | 849.4 | 849.4 | met on the schematic |
+| Range-group shunt switch Ron at vref | at most 1000 | 358.91 | ohm | ss_cold | 358.91 | 358.91 | met on the schematic |
+| Range-group series switches, Ron(xt-sum) at vref plus worst Ron(xb-out) over 0.43-1.40 V | at most 200 | 193.69 | ohm | ss_cold | 193.69 | 193.69 | met on the schematic |
+| Source-drain voltage of the OTA's tail device, inputs at vref | at least 0.15 | 0.48734 | V | ss_cold | 0.48734 | 0.48734 | met on the schematic |
+
+![out over the frames of the function bench at tt](docs/plots/function_tt.png)
+
+docs/plots/function_tt.png: v(out) of the function bench at tt (schematic), with the charge
+injected in each frame and the frames where `valid` is high; made by `make`.
 
 ## Set-up
 

@@ -1,4 +1,4 @@
-# Transistor-level rotator skips a tick at ff_cold
+# Transistor-level rotator: a skipped tick at ff_cold, a wrong slice at ss_cold
 
 **Seen in:** the function bench at ff_cold (1.98 V, -20 C; `signoff sim signoff/kniva.toml
 function --corner ff_cold`), the only bench that runs the rotator as its 210 synthesised
@@ -10,13 +10,23 @@ gain 2.28 V/pC, the low-capacitance corner). At tt, ss_hot and ss_cold the same 
 the table through all 12 frames, and the RTL in d_cosim kept it at ff_cold through 44 frames
 (inl_high, inl_low, settle).
 
-**Cause:** the 53 flops' clock pins hung straight on the clk port (about 95 fF), driven by
-the bench's kit inverter; at the fast corner the flops' short paths (the tick counter feeds
-back through one gate) raced the slow clock edge. The tick counter's flops are dfstp_1 with
-their set on the reset synchroniser's output, so the count jumped ahead by one.
+**Cause:** not shown on the rotator's inner nets, which the bench does not save. The 53
+flops' clock pins hung straight on the clk port (about 95 fF) behind the bench's kit
+inverter, and a stronger, sharper clock removed the slip (below); the likeliest mechanism is
+a race of the tick counter's short feedback paths against the clock edge at the fast corner.
 
 **Fix:** tools/rotator_spice.py puts one sky130_fd_sc_hd__clkbuf_16 between the clk port and
 every flop's clock pin (net clk_i); tests/test_rotator.py checks it. The same function bench
 at ff_cold with that buffer kept the phase table through all 12 frames: gain_err_pct 13.78 %
 (limit 15), idd 2.835 mA (`signoff sim` of the bench on a copy of the netlist with the
 buffer, at ff_cold).
+
+**Then:** the signoff run at 42e7662 (with the buffer) met function_all at tt (0.32 %),
+ss_hot (14.61 %) and ff_cold (13.78 %), but at ss_cold the rotator presented slice 3 in
+frame 3 where the table has slice 2 ("frame 3 presents held index 3, schedule says slice 2"),
+so that run gave no figure; without the buffer the same corner had read 11.59 %. The buffer
+delays every flop's clock by a few hundred ps at the slow corner against the inputs and
+rst_n, which enter the flops unbuffered; that is where to look next (reset release and the
+rotator's inner nets at ss_cold).
+
+**Status:** open; function_all is in signoff/pending as not measured at ss_cold.
