@@ -22,7 +22,7 @@ README's table of results unless another run is named.
 | R11 | the noise budget was inconsistent and short of terms | noise bench prints each term beside the total, as an estimate: sample, hand-over, reset, hold (C_s kT/C and buffer in az), buffer in flip | open: input_noise is met at tt, ss_cold and ff_cold (0.248-0.282 fC) and missed at ss_hot (0.318 fC) |
 | R12 | the integrator's bandwidth was not budgeted | ota bench (gbw_mhz); the frame orders of R1 make the memory show in inl and mismatch | open: GBW 74 MHz at tt and 54 MHz at ss_hot against 100 / 75; inl_high at ss_hot is 1.23 % (docs/notes/ota-gbw-budget.md) |
 | R13 | the phase rule contradicted the table | rtl/kniva_rotator.sv follows the table, with a dual-edge flip-flop where a phase moves on both clock edges; tests/test_rotator.py checks az break < trk break < fb make in every frame | closed for the RTL; the logic bench around the model is not built yet |
-| R14 | the transistor-level rotator costs too much CI time | the function bench runs the 210 kit cells at every corner; inl, settle and mismatch run the RTL in d_cosim into the same drivers and say so; .ci/run prints its wall time | open: the function bench took 20-27 minutes a corner in the signoff run at 42e7662 against the 5 minutes aimed at (signoff/pending: function_bench_time); the transistor-level rotator also gave no figure at ss_cold there (signoff/pending: function_all) |
+| R14 | the transistor-level rotator costs too much CI time | the function bench runs the 211 kit cells at every corner; inl, settle and mismatch run the RTL in d_cosim into the same drivers and say so; .ci/run prints its wall time | open: the function bench took 20-27 minutes a corner in the signoff run at 42e7662 against the 5 minutes aimed at (signoff/pending: function_bench_time); the transistor-level rotator also gave no figure at ss_cold there (signoff/pending: function_all) |
 
 ## Second review of the plan
 
