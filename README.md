@@ -89,7 +89,9 @@ cut is not. The table is that run's build/signoff/kniva/spec/table.md, written b
 ![out over the frames of the function bench at tt](docs/plots/function_tt.png)
 
 docs/plots/function_tt.png: v(out) of the function bench at tt (schematic), with the charge
-injected in each frame and the frames where `valid` is high; made by `make`.
+injected in each frame and the frames where `valid` is high; drawn by tools/plot_function.py
+from the function bench's tt waveform of the signoff run at 42e7662. `make` draws it again
+from its own run.
 
 ## Set-up
 
