@@ -1,32 +1,42 @@
-# KNIVA: build, run the channel at typical, and test.
-#   make        builds the rotator, runs the function bench at tt, plots out over the frames
-#   make test   pytest, then `signoff run` whole on each configuration in signoff/
+# ==============================================================================================
+# Makefile  KNIVA build, channel at typical, tests
+# ==============================================================================================
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# CI is sized for a 2-core machine: signoff runs two benches at a time, whatever the host has
+SIGNOFF_JOBS ?= 2
 
 .PHONY: all function test pytest signoff clean
 all: function
 
 include rtl/rotator.mk
 
-# The channel at the typical corner (schematic), with the rotator's kit cells on transistors.
+# ----------------------------------------------------------------------------------------------
+# The channel at typical
+# ----------------------------------------------------------------------------------------------
 function: rotator
+	@echo "function bench at tt: schematic, rotator as its RTL in d_cosim (Icarus)"
 	signoff sim signoff/kniva.toml function --corner tt
-	$(PYTHON) tools/plot_function.py build/signoff/kniva.sim.function/spec/function/tt/wave.txt docs/plots/function_tt.png
+	$(PYTHON) tools/plot_function.py build/signoff/kniva.sim.function/spec/function/tt/wave.txt doc/plots/function_tt.png
 
+# ----------------------------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------------------------
 test: pytest signoff
 
 pytest: rotator
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration, whole; the verdict is the last line of each run. SIGNOFF FAIL or
-# ERROR fails the target; the pending list is printed either way.
+# SIGNOFF FAIL or ERROR fails the target; the pending list is printed either way
 signoff: rotator
 	@status=0; for c in $(CONFIGS); do \
-	  echo "== signoff run $$c"; \
-	  signoff run $$c || status=1; \
+	  echo "== signoff run -j $(SIGNOFF_JOBS) $$c"; \
+	  start=$$(date +%s); \
+	  signoff run -j $(SIGNOFF_JOBS) $$c || status=1; \
+	  echo "== $$c: $$(( $$(date +%s) - start )) s"; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

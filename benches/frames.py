@@ -11,8 +11,9 @@ Timing (fixed by the channel and its rotator):
   - Nominal transfer: out = vref + Q/Cf, vref = 0.45 V; Cf = 0.5 pF on the high range
     (FS 0.4 pC), 8 pF on the low range (FS 6.4 pC); full scale spans 0.8 V.
 
-Frames 0-3 are warm-up zeros in every schedule: each slice's first sample after reset is zero
-and no figure uses it. A deck stops at tstop = T0 + (N+1)*TF, the end of the frame that
+Frames 0-3 are warm-up zeros in every schedule read for held values: each slice's first
+sample after reset is zero and no figure uses it (the supply schedule is read for current and
+phase edges only). A deck stops at tstop = T0 + (N+1)*TF, the end of the frame that
 presents the last sample.
 
 A schedule runs on one range, or on a range per frame (the mismatch schedule: one transient,
@@ -73,30 +74,30 @@ W = [0, 0, 0, 0]  # warm-up
 FUNCTION = W + [0.75, 0, 0.75, 0,
                 0, 0.75, 0, 0.75]
 
-# inl_high, inl_low: levels 0, 1/7 ... 7/7 FS and 0.9 FS, ten samples per slice. Each slice's
-# own order is a different shuffle (fixed, from a seeded search), so that its previous own
-# sample and the frame before vary (nine distinct predecessors of ten on average). Each slice
-# holds the run 0.9 FS, 0, 0 in its own sequence, at a different place: a zero after its own
-# 0.9 FS and a zero after its own zero, for the memory figure (design review R1).
-#   slice 0: 5/7 6/7 1/7 4/7 0.9 0 0 7/7 3/7 2/7
-#   slice 1: 0.9 0 0 3/7 2/7 7/7 4/7 6/7 1/7 5/7
-#   slice 2: 7/7 6/7 5/7 2/7 3/7 4/7 0.9 0 0 1/7
-#   slice 3: 3/7 2/7 6/7 4/7 5/7 7/7 1/7 0.9 0 0
-INL = W + [5/7, 0.9, 7/7, 3/7,
-           6/7, 0,   6/7, 2/7,
-           1/7, 0,   5/7, 6/7,
-           4/7, 3/7, 2/7, 4/7,
-           0.9, 2/7, 3/7, 5/7,
-           0,   7/7, 4/7, 7/7,
-           0,   4/7, 0.9, 1/7,
-           7/7, 6/7, 0,   0.9,
-           3/7, 1/7, 0,   0,
-           2/7, 5/7, 1/7, 0]
+# inl_high, inl_low: seven levels, 0 to FS in sixths, and a second zero: eight samples per
+# slice. Each slice's own order is a different shuffle, chosen so that neither its previous
+# own sample nor the frame before it correlates with its level (a memory term then shows as
+# scatter, not as bow). Each slice holds the run FS, 0, 0 in its own sequence, at a
+# different place: a zero after its own FS and a zero after its own zero, for the memory
+# figure (design review R1).
+#   slice 0: 3/6 4/6 6/6 0 0 2/6 5/6 1/6
+#   slice 1: 6/6 0 0 1/6 2/6 3/6 5/6 4/6
+#   slice 2: 4/6 1/6 2/6 3/6 5/6 6/6 0 0
+#   slice 3: 1/6 5/6 2/6 4/6 6/6 0 0 3/6
+INL = W + [3/6, 6/6, 4/6, 1/6,
+           4/6, 0,   1/6, 5/6,
+           6/6, 0,   2/6, 2/6,
+           0,   1/6, 3/6, 4/6,
+           0,   2/6, 5/6, 6/6,
+           2/6, 3/6, 6/6, 0,
+           5/6, 5/6, 0,   0,
+           1/6, 4/6, 0,   3/6]
+INL_LOADED = 1       # the memory figure's loaded predecessor: full scale
 
 # settle (high range): full scale and zero alternating, so that every presented frame steps
 # the output by the whole 0.8 V span from the one before (and the buffer's auto-zero starts
 # each frame from either end of the span).
-SETTLE = W + [1, 0] * 8
+SETTLE = W + [1, 0] * 4
 
 # mismatch: one transient on both ranges. Frames 0-3 warm-up; frames 4-23 the high-range
 # part; frames 24-27 zeros while the range changes; frames 28-47 the low-range part. The deck
@@ -108,6 +109,7 @@ SETTLE = W + [1, 0] * 8
 # predecessor, its own (4 frames earlier) and the frame before (design review R1, R5). Five
 # samples per slice per part, two or three of each level.
 _M = 0.9
+MISMATCH_LOADED = _M  # the memory figure's loaded predecessor
 MISMATCH_PART = [0,  0,  _M, 0,
                  _M, _M, _M, _M,
                  0,  _M, 0,  _M,
@@ -123,6 +125,10 @@ MISMATCH_NOTE = (f"rng rises at {round(T_RNG * 1e9)} ns (middle of frame 23); ea
                  "latches it entering discharge,",
                  "two frames before it samples. High-range part frames 4-23, low-range part "
                  "frames 28-47.")
+
+# supply: the low range, so that every phase line moves (grp too), half of full scale in
+# frames 0-2; the deck runs from reset to the end of frame 3.
+SUPPLY = [0.5, 0.5, 0.5]
 
 
 class Schedule:
@@ -193,6 +199,7 @@ SCHEDULES = {
     "settle": Schedule("settle", "high", SETTLE),
     "mismatch": Schedule("mismatch", None, MISMATCH, ranges=MISMATCH_RANGES,
                          note=MISMATCH_NOTE),
+    "supply": Schedule("supply", "low", SUPPLY),
 }
 
 

@@ -1,10 +1,12 @@
-KNIVA low-range linearity bench: the whole channel, levels 0 to FS on every slice
-* Eight levels from 0 to 6.4 pC on each slice in a fixed shuffled order (benches/frames.py);
-* a 0.9 FS sample precedes a zero on every slice (design review R1: the group must be
-* emptied in D). Figures by benches/post.py inl_low: inl_pct and memory_pct.
-* The rotator runs as its RTL in d_cosim (Icarus), driving the same transistor phase
-* drivers through kit buffers (benches/rotator_cosim.spice; design review R14); every
-* analog block is transistors.
+KNIVA low-range linearity bench
+* ==============================================================================
+* inl_low.sp  INL of every slice, low range
+* ==============================================================================
+* The rotator runs as its RTL in d_cosim (benches/rotator_cosim.spice) into the
+* slices' transistor phase drivers; every analog block is transistors.
+* Seven levels and a second zero on every slice, shuffled (benches/frames.py); a zero
+* follows a full-scale sample on every slice, so a group not emptied in discharge shows.
+
 .param rng0=1 rng1=1 t_rng=1
 .include $ROOT/benches/rotator_cosim.spice
 .include $ROOT/cells/kniva_nov.spice
@@ -15,19 +17,16 @@ KNIVA low-range linearity bench: the whole channel, levels 0 to FS on every slic
 .include $ROOT/benches/det_inl_low.inc
 XDET in det_inl_low
 
+* ------------------------------------------------------------------------------
+* run
+* ------------------------------------------------------------------------------
 .control
 set num_threads=1
 save v(out) v(xdut.xbuf.sn) v(held1) v(held0) v(hrng) v(valid)
-tran 0.1n 9.2u 0 2n
+tran 0.1n 7.6u 0 2n
 linearize v(out) v(xdut.xbuf.sn) v(held1) v(held0) v(hrng) v(valid)
-let vout = v(out)
-let vsn = v(xdut.xbuf.sn)
-let held1 = v(held1)
-let held0 = v(held0)
-let hrng = v(hrng)
-let valid = v(valid)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt vout vsn held1 held0 hrng valid
+wrdata wave.txt v(out) v(xdut.xbuf.sn) v(held1) v(held0) v(hrng) v(valid)
 .endc
 .end

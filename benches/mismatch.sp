@@ -1,13 +1,12 @@
-KNIVA mismatch bench: gain, range ratio and offset of the four integrators, both ranges
-* One transient: zero and 0.9 FS on every slice, each level with both a zero and a 0.9 FS
-* predecessor, its own and the frame before (benches/frames.py; design review R1, R5), first
-* on the high range (frames 4-23), then on the low range (frames 28-47): the range pin rises
-* in the middle of frame 23 and acts on each slice as it enters discharge, two frames before
-* it samples. signoff runs it with a fixed-seed mismatch draw per sample. Figures by
-* benches/post.py mismatch: gain_spread_pct, ratio_err_pct, offset_spread_mv and memory_pct.
-* The rotator runs as its RTL in d_cosim (Icarus), driving the same transistor phase
-* drivers through kit buffers (benches/rotator_cosim.spice; design review R14); every
-* analog block is transistors.
+KNIVA mismatch bench
+* ==============================================================================
+* mismatch.sp  gain, ratio and offset of the four slices
+* ==============================================================================
+* The rotator runs as its RTL in d_cosim (benches/rotator_cosim.spice) into the
+* slices' transistor phase drivers; every analog block is transistors.
+* High range in frames 4-23, low range in frames 28-47 of one transient: rng rises in the
+* middle of frame 23 and acts on each slice as it enters discharge.
+
 .param rng0=0 rng1=1 t_rng=4.9u
 .include $ROOT/benches/rotator_cosim.spice
 .include $ROOT/cells/kniva_nov.spice
@@ -18,19 +17,16 @@ KNIVA mismatch bench: gain, range ratio and offset of the four integrators, both
 .include $ROOT/benches/det_mismatch.inc
 XDET in det_mismatch
 
+* ------------------------------------------------------------------------------
+* run
+* ------------------------------------------------------------------------------
 .control
 set num_threads=1
 save v(out) v(xdut.xbuf.sn) v(held1) v(held0) v(hrng) v(valid)
 tran 0.1n 10u 0 2n
 linearize v(out) v(xdut.xbuf.sn) v(held1) v(held0) v(hrng) v(valid)
-let vout = v(out)
-let vsn = v(xdut.xbuf.sn)
-let held1 = v(held1)
-let held0 = v(held0)
-let hrng = v(hrng)
-let valid = v(valid)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt vout vsn held1 held0 hrng valid
+wrdata wave.txt v(out) v(xdut.xbuf.sn) v(held1) v(held0) v(hrng) v(valid)
 .endc
 .end

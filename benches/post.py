@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """KNIVA channel measurements: figures from the channel benches' waveforms.
 
-    python3 benches/post.py BENCH      BENCH: function inl_high inl_low settle mismatch
+    python3 benches/post.py BENCH      BENCH: function inl_high inl_low settle mismatch supply
 
 Run from the project's root after the bench's deck, with SIGNOFF_DIR set to the run's folder.
 Reads SIGNOFF_DIR/wave.txt (mismatch: one transient on both ranges), written by ngspice
@@ -23,6 +23,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import frames as fr  # noqa: E402
+import phases  # noqa: E402
 
 COLUMNS = ("time", "vout", "vsn", "held1", "held0", "hrng", "valid")
 MAX_STEP = 0.15e-9     # linearized at 0.1 ns
@@ -40,6 +41,7 @@ BENCHES = {
     "inl_low": [("wave.txt", "inl_low")],
     "settle": [("wave.txt", "settle")],
     "mismatch": [("wave.txt", "mismatch")],
+    "supply": [("phases.txt", "supply")],
 }
 
 
@@ -49,17 +51,18 @@ class MeasError(Exception):
 
 # --- reading --------------------------------------------------------------------------------
 def _column_name(raw):
-    """A header name as the contract spells it: v(out) and v(sn) are vout and vsn, v(held1) is
-    held1; a vector saved under its own name (let vout = ...) stands as it is."""
+    """A header name as the contract spells it: v(out) and v(xdut.xbuf.sn) are vout and vsn,
+    v(held1) is held1, v(xdut.smp0) is smp0; a vector saved under its own name (let vout = ...)
+    stands as it is."""
     name = raw.strip().lower()
     if name.startswith("v(") and name.endswith(")"):
-        name = name[2:-1]
+        name = name[2:-1].split(".")[-1]
         if name in ("out", "sn"):
             name = "v" + name
     return name
 
 
-def read_wave(path):
+def read_wave(path, columns=COLUMNS):
     """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) as name -> array."""
     try:
         with open(path) as f:
@@ -75,7 +78,7 @@ def read_wave(path):
     for n in set(names):
         if names.count(n) > 1:
             raise MeasError(f"{path}: column {n!r} appears {names.count(n)} times")
-    missing = [c for c in COLUMNS if c not in names]
+    missing = [c for c in columns if c not in names]
     if missing:
         raise MeasError(f"{path}: missing column(s) {' '.join(missing)}; "
                         f"header has {' '.join(names)}")
@@ -96,7 +99,7 @@ def read_wave(path):
     if not np.all(np.isfinite(data)):
         i = int(np.argwhere(~np.isfinite(data))[0][0])
         raise MeasError(f"{path}:{i + 2}: NaN or infinite value")
-    wave = {n: data[:, names.index(n)] for n in COLUMNS}
+    wave = {n: data[:, names.index(n)] for n in columns}
     t = wave["time"]
     steps = np.diff(t)
     if np.any(steps <= 0):
@@ -206,16 +209,16 @@ def fig_function(sched, held):
     return _finite(figs)
 
 
-def _memory(sched, held, k, span, part=None):
-    """(zero after own 0.9 FS - zero after own zero) / span, in %, for slice k (its zeros within
-    part; the own predecessor n-4 may lie before it)."""
+def _memory(sched, held, k, span, loaded, part=None):
+    """(zero after own loaded level - zero after own zero) / span, in %, for slice k (its zeros
+    within part; the own predecessor n-4 may lie before it). loaded is a fraction of FS."""
     f = sched.fractions
     ns = [n for n in _frames_of(sched, k, part) if f[n] == 0]
-    after_full = [n for n in ns if _is(f[n - fr.SLICES], 0.9)]
+    after_full = [n for n in ns if _is(f[n - fr.SLICES], loaded)]
     after_zero = [n for n in ns if f[n - fr.SLICES] == 0]
     if not after_full or not after_zero:
-        raise MeasError(f"schedule {sched.name}: slice {k} lacks a zero after its own 0.9 FS "
-                        "or after its own zero")
+        raise MeasError(f"schedule {sched.name}: slice {k} lacks a zero after its own "
+                        f"{loaded:g} FS or after its own zero")
     return (held[after_full].mean() - held[after_zero].mean()) / span * 100
 
 
@@ -237,7 +240,7 @@ def fig_inl(sched, held):
                             f"(slope {slope * 1e-12:.4g} V/pC)")
         resid = v - (vm + slope * (q - qm))
         inl = np.max(np.abs(resid)) / span * 100
-        mem = _memory(sched, held, k, span)
+        mem = _memory(sched, held, k, span, fr.INL_LOADED)
         figs[f"inl_s{k}_pct"] = inl
         figs[f"memory_s{k}_pct"] = mem
         figs[f"gain_s{k}_vpc"] = slope * 1e-12
@@ -294,12 +297,12 @@ def _range_estimates(sched, held, rng, part):
         raise MeasError(f"schedule {sched.name}: frame {wrong[0]} of the {rng}-range part is "
                         f"on the {sched.range_of(wrong[0])} range")
     qfs = fr.QFS[rng]
-    level = 0.9 * qfs
+    level = fr.MISMATCH_LOADED * qfs
     out = []
     for k in range(fr.SLICES):
         ns = _frames_of(sched, k, part)
         zeros = [n for n in ns if sched.fractions[n] == 0]
-        fulls = [n for n in ns if _is(sched.fractions[n], 0.9)]
+        fulls = [n for n in ns if _is(sched.fractions[n], fr.MISMATCH_LOADED)]
         if not zeros or not fulls:
             raise MeasError(f"schedule {sched.name}: slice {k} needs zero and 0.9 FS samples")
         offset = held[zeros].mean()
@@ -307,7 +310,7 @@ def _range_estimates(sched, held, rng, part):
         if not gains.mean() > 0:
             raise MeasError(f"{sched.name}: {rng} range: slice {k}: held value does not rise "
                             "with charge")
-        mem = _memory(sched, held, k, gains.mean() * qfs, part)
+        mem = _memory(sched, held, k, gains.mean() * qfs, fr.MISMATCH_LOADED, part)
         out.append({"zeros": held[zeros], "gains": gains, "memory": mem})
     return out
 
@@ -348,6 +351,16 @@ def measure(bench, folder):
     """Figures of one bench run from the waveform file(s) in folder."""
     if bench not in BENCHES:
         raise MeasError(f"unknown bench {bench!r}; one of {' '.join(BENCHES)}")
+    if bench == "supply":
+        sched = fr.SCHEDULES["supply"]
+        wave = read_wave(os.path.join(folder, BENCHES[bench][0][0]), ("time",) + phases.SIGNALS)
+        try:
+            per, total = phases.count_off(wave, sched.range == "low", sched.n_frames + 1)
+        except ValueError as e:
+            raise MeasError(f"{wave['_path']}: {e}") from None
+        figs = {f"edges_off_{name}": float(v) for name, v in per.items() if v}
+        figs["edges_off"] = float(total)
+        return figs
     loaded = []
     for fname, sname in BENCHES[bench]:
         sched = fr.SCHEDULES[sname]

@@ -35,29 +35,6 @@ AIAZ b_az d_az kniva_rotator_inv
 AIFB b_fb d_fb kniva_rotator_inv
 AOUT [d_smp0 d_smp1 d_smp2 d_smp3 d_rst0 d_rst1 d_rst2 d_rst3 d_grp0 d_grp1 d_grp2 d_grp3
 + d_trk0 d_trk1 d_trk2 d_trk3 d_az d_fb d_held1 d_held0 d_hrng d_valid]
-+ [a_smp0 a_smp1 a_smp2 a_smp3 a_rst0 a_rst1 a_rst2 a_rst3 a_grp0 a_grp1 a_grp2 a_grp3
-+ a_trk0 a_trk1 a_trk2 a_trk3 a_az a_fb a_held1 a_held0 a_hrng a_valid] kniva_rotator_out
-* output buffers (pins: A VGND VNB VPB VPWR X)
-XBSMP0 a_smp0 vssd vssd vddd vddd smp0 sky130_fd_sc_hd__buf_2
-XBSMP1 a_smp1 vssd vssd vddd vddd smp1 sky130_fd_sc_hd__buf_2
-XBSMP2 a_smp2 vssd vssd vddd vddd smp2 sky130_fd_sc_hd__buf_2
-XBSMP3 a_smp3 vssd vssd vddd vddd smp3 sky130_fd_sc_hd__buf_2
-XBRST0 a_rst0 vssd vssd vddd vddd rst0 sky130_fd_sc_hd__buf_2
-XBRST1 a_rst1 vssd vssd vddd vddd rst1 sky130_fd_sc_hd__buf_2
-XBRST2 a_rst2 vssd vssd vddd vddd rst2 sky130_fd_sc_hd__buf_2
-XBRST3 a_rst3 vssd vssd vddd vddd rst3 sky130_fd_sc_hd__buf_2
-XBGRP0 a_grp0 vssd vssd vddd vddd grp0 sky130_fd_sc_hd__buf_2
-XBGRP1 a_grp1 vssd vssd vddd vddd grp1 sky130_fd_sc_hd__buf_2
-XBGRP2 a_grp2 vssd vssd vddd vddd grp2 sky130_fd_sc_hd__buf_2
-XBGRP3 a_grp3 vssd vssd vddd vddd grp3 sky130_fd_sc_hd__buf_2
-XBTRK0 a_trk0 vssd vssd vddd vddd trk0 sky130_fd_sc_hd__buf_2
-XBTRK1 a_trk1 vssd vssd vddd vddd trk1 sky130_fd_sc_hd__buf_2
-XBTRK2 a_trk2 vssd vssd vddd vddd trk2 sky130_fd_sc_hd__buf_2
-XBTRK3 a_trk3 vssd vssd vddd vddd trk3 sky130_fd_sc_hd__buf_2
-XBAZ a_az vssd vssd vddd vddd az sky130_fd_sc_hd__buf_2
-XBFB a_fb vssd vssd vddd vddd fb sky130_fd_sc_hd__buf_2
-XBHELD1 a_held1 vssd vssd vddd vddd held1 sky130_fd_sc_hd__buf_2
-XBHELD0 a_held0 vssd vssd vddd vddd held0 sky130_fd_sc_hd__buf_2
-XBHRNG a_hrng vssd vssd vddd vddd hrng sky130_fd_sc_hd__buf_2
-XBVALID a_valid vssd vssd vddd vddd valid sky130_fd_sc_hd__buf_2
++ [smp0 smp1 smp2 smp3 rst0 rst1 rst2 rst3 grp0 grp1 grp2 grp3
++ trk0 trk1 trk2 trk3 az fb held1 held0 hrng valid] kniva_rotator_out
 .ends kniva_rotator

@@ -6,7 +6,7 @@
 * vbp carries 35-40 pF of current-source gates, and every OTA output step kicks it through
 * the second-stage loads' Cgd; the diode's 200 uA (eight units) keeps its recovery near 15 ns.
 * With two units (50 uA) the kicks took 60-80 ns to die and showed as memory and INL of
-* 0.3-0.8 % FS (docs/notes/bias-kick-recovery.md).
+* 0.3-0.8 % FS (doc/notes/bias-kick-recovery.md).
 * Ports: ibias vbp vdda vssa.
 .subckt kniva_bias ibias vbp vdda vssa
 * nfet diode for the 10 uA bench current: L=2 for ro and matching to the 1:20 copy

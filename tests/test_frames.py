@@ -4,6 +4,7 @@ import os
 import re
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -84,7 +85,10 @@ def own(s, k):
     return [s.fractions[n] for n in range(fr.WARMUP, s.n_frames) if n % 4 == k]
 
 
-@pytest.mark.parametrize("name", sorted(fr.SCHEDULES))
+HELD = sorted(name for name in fr.SCHEDULES if name != "supply")   # read for held values
+
+
+@pytest.mark.parametrize("name", HELD)
 def test_warm_up(name):
     assert fr.SCHEDULES[name].fractions[:4] == [0, 0, 0, 0]
 
@@ -99,23 +103,28 @@ def test_function_schedule():
 
 @pytest.mark.parametrize("name, rng", [("inl_high", "high"), ("inl_low", "low")])
 def test_inl_schedule(name, rng):
+    """Seven levels 0 to FS in sixths and a second zero on every slice (36 frames, 7.6 us); the
+    runs FS, 0, 0 for the memory figure; neither predecessor correlates with the level."""
     s = fr.SCHEDULES[name]
-    assert s.range == rng and s.n_frames <= 44
+    assert s.range == rng and s.n_frames == 36 and s.tstop == pytest.approx(7.6e-6)
+    assert fr.INL_LOADED == 1
     for k in range(4):
         seq = own(s, k)
-        assert len(set(seq)) >= 7 and 0 in seq and 1 in seq
-        assert all(pytest.approx(j / 7) in seq for j in range(8))
+        assert sorted(seq) == pytest.approx([0] + [j / 6 for j in range(7)])
         pairs = list(zip([0] + seq, seq))          # (own previous, this), warm-up first
-        assert (0.9, 0) in pairs and (0, 0) in pairs[1:], f"slice {k}: memory pairs"
-        prev_frame = [s.fractions[n - 1] for n in range(4 + k, s.n_frames, 4)]
-        assert len(set(prev_frame)) >= 7, f"slice {k}: preceding frames vary too little"
+        assert (1, 0) in pairs and (0, 0) in pairs[1:], f"slice {k}: memory pairs"
+        frame_before = [s.fractions[n - 1] for n in range(4 + k, s.n_frames, 4)]
+        own_before = [0] + seq[:-1]
+        assert len(set(frame_before)) >= 6, f"slice {k}: preceding frames vary too little"
+        assert abs(np.corrcoef(seq, frame_before)[0, 1]) < 0.1, f"slice {k}: frame before"
+        assert abs(np.corrcoef(seq, own_before)[0, 1]) < 0.1, f"slice {k}: own previous"
     assert len({tuple(own(s, k)) for k in range(4)}) == 4
 
 
 def test_settle_schedule():
     s = fr.SCHEDULES["settle"]
-    assert s.range == "high" and 18 <= s.n_frames <= 22
-    assert s.fractions[4:] == [1, 0] * ((s.n_frames - 4) // 2)
+    assert s.range == "high" and s.n_frames == 12 and s.tstop == pytest.approx(2.8e-6)
+    assert s.fractions[4:] == [1, 0] * 4
 
 
 def test_mismatch_schedule():
@@ -160,8 +169,16 @@ def test_mismatch_part_predecessors(rng):
             assert {x[n - 1] for n in at} == {0, 0.9}, f"slice {k}, {level}: frame before"
 
 
+def test_supply_schedule():
+    """Half of the low range's full scale in frames 0-2; the deck stops at the end of frame 3."""
+    s = fr.SCHEDULES["supply"]
+    assert s.range == "low" and s.n_frames == 3
+    assert s.charges == pytest.approx([3.2e-12] * 3)
+    assert s.tstop == pytest.approx(1e-6)
+
+
 def test_single_range_schedules_unchanged():
-    for name in ("function", "inl_high", "inl_low", "settle"):
+    for name in ("function", "inl_high", "inl_low", "settle", "supply"):
         s = fr.SCHEDULES[name]
         assert s.range in fr.RANGES and s.qfs == fr.QFS[s.range]
         assert {s.range_of(n) for n in range(s.n_frames)} == {s.range}

@@ -26,14 +26,16 @@ TAU = 2e-9            # ideal buffer's flip settling
 def ideal_held(sched, gain=(0, 0, 0, 0), offset=(0, 0, 0, 0), bow=(0, 0, 0, 0),
                memory=(0, 0, 0, 0)):
     """Held voltage per frame. gain: relative error per slice; offset: V per slice; bow: peak of
-    4x(1-x) in V per slice (x = Q/FS); memory: V added to a zero after its slice's own 0.9 FS."""
+    4x(1-x) in V per slice (x = Q/FS); memory: V added to a zero after its slice's own loaded
+    sample (FS in the inl schedules, 0.9 FS in the others)."""
+    loaded = fr.INL_LOADED if sched.name.startswith("inl") else fr.MISMATCH_LOADED
     v = []
     for n, q in enumerate(sched.charges):
         g0 = 1 / fr.CF[sched.range_of(n)]
         k = n % 4
         x = sched.fractions[n]
         val = fr.VREF + offset[k] + g0 * (1 + gain[k]) * q + bow[k] * 4 * x * (1 - x)
-        if n >= 4 and x == 0 and abs(sched.fractions[n - 4] - 0.9) < 1e-9:
+        if n >= 4 and x == 0 and abs(sched.fractions[n - 4] - loaded) < 1e-9:
             val += memory[k]
         v.append(val)
     return np.array(v)
@@ -153,11 +155,11 @@ def test_function_reads_the_held_instant(tmp_path):
 
 
 # --- inl ---------------------------------------------------------------------------------------
-SMALL = fr.Schedule("small", "high", [0] * 4 + [0.9] * 4 + [0] * 4 + [0] * 4 + [0.5] * 4 + [1] * 4)
+SMALL = fr.Schedule("small", "high", [0] * 4 + [1] * 4 + [0] * 4 + [0] * 4 + [0.5] * 4 + [0.9] * 4)
 
 
 def test_inl_known_bow_small():
-    """Per slice x = 0.9, 0, 0, 0.5, 1 (FS); +0.8 mV at x = 0.5 on slice 2 only. By hand: mean
+    """Per slice x = 1, 0, 0, 0.5, 0.9 (FS); +0.8 mV at x = 0.5 on slice 2 only. By hand: mean
     x 0.48, Sxx 0.908, slope 0.8 V + 0.02 d / 0.908 per FS, residual at 0.5 is d (0.8 - 0.02^2 /
     0.908) = 0.79956 d; 0.79956 * 0.8 mV / 0.8000176 V = 0.079954 % FS."""
     held = ideal_held(SMALL)
@@ -219,7 +221,7 @@ def test_settle_ideal(tmp_path):
     assert figs["az_residual_uv"] < 0.01
 
 
-@pytest.mark.parametrize("m", [4, 11, 20])       # first, middle and last presented frame
+@pytest.mark.parametrize("m", [4, 9, 12])       # first, middle and last presented frame
 def test_settle_known_step(tmp_path, m):
     """0.4 mV off from 150 to 170 ns of one frame: 0.4 mV / 0.8 V = 0.05 %."""
     s, w = settle_wave()

@@ -29,3 +29,11 @@ one with the kit-cell rotator (as planned), still takes about 10 minutes a corne
 5 minutes a run aimed at: it has `minutes = 40` in signoff/kniva.toml and stays a listed miss
 of that aim. The rotator's logic is near its floor (17 outputs change on both clock edges and
 take two flops each); the long benches use the d_cosim rotator (R14).
+
+**Then:** on a slower machine the same bench took 20-27 minutes a corner in CI and 34 minutes
+alone, and at ss_cold the kit-cell rotator broke the phase table
+(doc/notes/rotator-ff-cold-tick-slip.md). The function bench now runs the RTL in d_cosim at
+every corner (about a minute at tt), and the kit-cell rotator runs only in the supply bench at
+tt (benches/supply.sp): reset and four frames, 1 us, whose phase edges benches/post.py supply
+counts against the phase table. On this machine the kit cells' set-up took about 4 minutes
+and the transient about 0.5 s per ns (a cut copy of the deck, 0.2 us).

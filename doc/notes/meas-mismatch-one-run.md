@@ -22,3 +22,5 @@ predecessor, its own and the frame before, counting the zeros just before the pa
 review R1, R5). The measurement checks hrng against each presented sample's own range and
 takes each range's figures from its own part only, on its own full scale; the figure names
 are unchanged. Each part has five samples per slice, where each range's run had eight.
+
+**Later:** parts of 17 frames were tried for CI time and put back (doc/notes/ci-channel-bench-cost.md).
