@@ -147,7 +147,7 @@ table of results unless another run is named.
      - medium
      - The function bench runs the RTL in d_cosim at every corner.
      - function bench run times
-     - closed: about 1 minute a corner
+     - closed: 40-43 s a corner in the CI run
    * - R19
      - One Miller capacitor cannot give the 16 MHz sample loop with the margin, noise and
        current rows.
@@ -174,8 +174,10 @@ table of results unless another run is named.
      - high
      - 80 CPU-minutes for the whole of CI; every bench run under 5 minutes on one core (the
        supply bench under 15); `signoff run -j 2`.
-     - .ci/run (signoff run -j 2, wall time printed)
-     - see the README's CI run
+     - .ci/run (signoff run -j 2, wall time printed); doc/runs/signoff-j2.md
+     - closed for what is built: 63.5 CPU-minutes, signoff run -j 2 in 32 min, every run
+       under 5 minutes (mismatch 4.5, the closest); the slice, faults, model and flow are
+       not in it yet
    * - S1
      - A 5 pC, 20 ns low-range pulse centred on a frame edge: 4.70 pC delivered over the two
        frames at tt (6 % lost), `in` down to -0.59 V.
