@@ -1,19 +1,18 @@
-* kniva_rotator as its RTL (rtl/kniva_rotator.sv) run by Icarus inside ngspice through the
-* XSPICE d_cosim model, for the long benches (inl, settle, mismatch, model), which say so in
-* their headers (design review R14). The function bench runs the synthesised kit cells
-* instead (build/rotator/kniva_rotator.spice); both have this name and these ports.
-* Needs build/rotator/kniva_rotator.vvp (make rotator). $ROOT is the project's root: the
-* sign-off tool writes it in, and links the image into each run's folder, since ngspice
-* lowers the case of a path in sim_args.
-* Inputs: clk, rst_n and rng cross into the logic at {vdd}/2. Outputs: each bit leaves
-* d_cosim 10 ps after the clock edge that moved it, becomes 0 or {vdd} with 100 ps edges,
-* and drives a kit buf_2 on vddd/vssd, the gate that drives each phase line in the
-* synthesised netlist, so that the phase drivers downstream see a real gate's edge.
-* The bits that are high in reset (smp0, rst0-3, az, fb) come out of d_cosim inverted (see
-* tools/rotator_cosim.sv) and are turned back by a digital inverter (1 ps), so that the
-* operating point, where d_cosim's outputs are all 0, is the reset state. (A dac_bridge with
-* its levels swapped would do the same, but switches in well under 1 ps.)
-* The RTL has no delays: an output moves at the input edge that moved it, plus the above.
+* ==============================================================================
+* rotator_cosim.spice  kniva_rotator as its RTL in d_cosim
+* ==============================================================================
+* Used by every channel bench (function, inl, settle, mismatch); the supply bench runs the
+* synthesised kit cells instead (build/rotator/kniva_rotator.spice), with this name and
+* these ports. Needs build/rotator/kniva_rotator.vvp (make rotator). $ROOT is written in by
+* signoff, which links the image into each run's folder, since ngspice lowers the case of a
+* path in sim_args.
+* Each output leaves d_cosim 10 ps after the clock edge that moved it and drives its phase
+* line through a bridge with 100 ps edges, straight into the slices' own transistor drivers;
+* kit buffers here cost a third of each run (doc/notes/ci-channel-bench-cost.md).
+* The bits that are high in reset (smp0, rst0-3, az, fb) leave d_cosim inverted (see
+* tools/rotator_cosim.sv) and are turned back by a 1 ps digital inverter, so that the
+* operating point, where d_cosim's outputs are all 0, is the reset state. A dac_bridge with
+* its levels swapped would switch in well under 1 ps.
 .model kniva_rotator_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rotator/kniva_rotator.vvp"] delay=10p
 .model kniva_rotator_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model kniva_rotator_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
