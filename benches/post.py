@@ -251,9 +251,10 @@ def fig_inl(sched, held):
     return _finite(figs)
 
 
-def settle_frames(wave, sched):
-    """Per presented frame m (4..N): max |out - out at its end| from 120 ns on, in % of 0.8 V."""
-    t, v = wave["time"], wave["vout"]
+def settle_frames(wave, sched, column="vout", scale=100 / fr.SPAN):
+    """Per presented frame m (4..N): max |column - its value at the frame's end| from 120 ns
+    on, times scale (default: out in % of the 0.8 V span)."""
+    t, v = wave["time"], wave[column]
     out = {}
     for m in range(fr.WARMUP, sched.n_frames + 1):
         s = fr.frame_start(m)
@@ -261,7 +262,7 @@ def settle_frames(wave, sched):
         inside = (t >= a) & (t <= b)
         ends = np.interp([a, b], t, v)
         window = np.concatenate([v[inside], ends])
-        out[m] = np.max(np.abs(window - ends[1])) / fr.SPAN * 100
+        out[m] = np.max(np.abs(window - ends[1])) * scale
     return out
 
 
@@ -284,8 +285,10 @@ def az_residual(wave, sched):
 
 def fig_settle(wave, sched):
     per = settle_frames(wave, sched)
+    bias = settle_frames(wave, sched, "vbpb", 1e6)
     return _finite({"settle_pct": max(per.values()),
-                    "az_residual_uv": abs(az_residual(wave, sched)) * 1e6})
+                    "az_residual_uv": abs(az_residual(wave, sched)) * 1e6,
+                    "buf_bias_move_uv": max(bias.values())})
 
 
 def _range_estimates(sched, held, rng, part):
@@ -362,9 +365,10 @@ def measure(bench, folder):
         figs["edges_off"] = float(total)
         return figs
     loaded = []
+    columns = COLUMNS + (("vbpb",) if bench == "settle" else ())
     for fname, sname in BENCHES[bench]:
         sched = fr.SCHEDULES[sname]
-        wave = read_wave(os.path.join(folder, fname))
+        wave = read_wave(os.path.join(folder, fname), columns)
         check_wave(wave, sched)
         loaded.append((sched, wave))
     if bench == "function":

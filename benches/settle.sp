@@ -21,11 +21,11 @@ XDET in det_settle
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(out) v(xdut.xbuf.sn) v(held1) v(held0) v(hrng) v(valid)
+save v(out) v(xdut.xbuf.sn) v(held1) v(held0) v(hrng) v(valid) v(xdut.xbuf.vbpb)
 tran 0.1n 2.8u 0 2n
-linearize v(out) v(xdut.xbuf.sn) v(held1) v(held0) v(hrng) v(valid)
+linearize v(out) v(xdut.xbuf.sn) v(held1) v(held0) v(hrng) v(valid) v(xdut.xbuf.vbpb)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(out) v(xdut.xbuf.sn) v(held1) v(held0) v(hrng) v(valid)
+wrdata wave.txt v(out) v(xdut.xbuf.sn) v(held1) v(held0) v(hrng) v(valid) v(xdut.xbuf.vbpb)
 .endc
 .end

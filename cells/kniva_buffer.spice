@@ -1,28 +1,53 @@
-* kniva_buffer: flip-around track-and-hold buffer into the 2 pF ADC load.
-* az (ticks 0.5-3.5): the OTA in unity feedback (out = sn = vref + Vos); the presented
-* slice drives bus through its trk switch (ticks 0.5-4), so C_s holds Vslice - sn.
-* az opens first (bottom-plate sampling on sn), then trk, then fb (4.5-16) puts bus onto
-* out: out = sn + (Vslice - sn) = Vslice. C_s cancels, and so do the OTA's offset and 1/f
-* noise; every OTA input stays at vref, so out may swing to 1.40 V at a 1.62 V supply.
-* Ports: bus vref out vbp az fb vdda vssa.
-* Include after kniva_ota, kniva_tgate, kniva_capbank and kniva_drv.
-.subckt kniva_buffer bus vref out vbp az fb vdda vssa
-* amplifier: 650 uA version (slew >= 60 V/us into 2 pF + C_s at ss_hot, design review R5);
-* its input pair is small (40/1, one finger group): its offset and 1/f noise cancel
-XOTA vref sn out vbp vdda vssa kniva_ota wi=40 li=1 ni=1 mt=6 m2=20 wl=10 ll=2 wd=16 ld=0.5
-+ wc=12 lc=0.5 cc=25 lz=6
-* C_s: two 0.5 pF units; kT/C of 1 pF is 64 uV at out (0.03 fC at the input on the high
-* range); top plate on sn, the node that must not pick up substrate noise
+* ==============================================================================
+* kniva_buffer.spice  flip-around buffer into the ADC load
+* ==============================================================================
+* Every OTA input stays at vref (az on sn, flip through C_s), so out may swing to 1.40 V
+* at a 1.62 V supply, and the OTA's offset and 1/f noise cancel.
+* Include after kniva_ota, kniva_tgate and kniva_drv.
+.subckt kniva_buffer bus vref out ibias az fb vdda vssa
+
+* ------------------------------------------------------------------------------
+* own bias branch
+* ------------------------------------------------------------------------------
+* The integrators' output steps kick their vbp line through the stage-2 loads' Cgd, so
+* the buffer takes its own copy of the bench current (design review R21). ibias is the
+* gate of kniva_bias's nfet diode (4/2).
+* 10:1 copy, 100 uA: four 25 uA units
+XMN1 vbpb ibias vssa vssa sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 m=8
++ ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)} nrd={0.29/5} nrs={0.29/5}
+* diode, four units for a load of 27: the flip kicks vbpb by about 4 mV, and the tail
+* follows it into sn through the pair's Cgs; three units left 190 uV of it after 120 ns at
+* ss_hot (hold_settling 0.016 %), four leave 70 uV (0.0067 %)
+XMP0 vbpb vbpb vdda vdda sky130_fd_pr__pfet_01v8 W=96 L=1 nf=8 m=4
++ ad={96*0.29} as={96*0.29} pd={96+0.58*8} ps={96+0.58*8} nrd={0.29/96} nrs={0.29/96}
+* decoupling, about 6.5 pF
+XMC vdda vbpb vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=10 nf=1 m=4
++ ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} nrd={0.29/20} nrs={0.29/20}
+
+* ------------------------------------------------------------------------------
+* amplifier and sampling capacitor
+* ------------------------------------------------------------------------------
+* 650 uA: slew >= 60 V/us into 2 pF + C_s at ss_hot (R5); small pair, its offset cancels.
+* The stage-2 cascode gate vc takes a whole 25 uA unit (wvb=96, diode 7/4): the flip step
+* kicks vc by about 45 mV through the cascodes' Cgd, and with the OTA's default 3 uA branch
+* it recovered over 100 ns and moved sn, the held output and the az residual with it.
+XOTA vref sn out vbpb vdda vssa kniva_ota wi=40 li=1 ni=1 mt=6 m2=20 wl=10 ll=2 wd=16 ld=0.5
++ wc=12 lc=0.5 cc=25 lz=6 wvb=96 wvc=7
+* C_s, two 0.5 pF units: kT/C 64 uV at out; top plate on sn
 XCS1 sn bus sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCS2 sn bus sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
-* az switch, out-sn: both ends at vref when it opens, so its injection is a fixed offset
+
+* ------------------------------------------------------------------------------
+* switches and drivers
+* ------------------------------------------------------------------------------
+* az, out-sn: opens with both ends at vref, a fixed injection
 XAZ out sn az_en az_enb vdda vssa kniva_tgate wn=4 nl=0.15 wp=8 pl=0.35
-* fb switch, bus-out: carries 0.43-1.40 V; Ron <= 1 kohm at ss_cold, and its pole with the
-* 2 pF load stays far above the loop's crossing
+* fb, bus-out: Ron <= 1 kohm over 0.43-1.40 V at ss_cold
 XFB bus out fb_en fb_enb vdda vssa kniva_tgate wn=12 nl=0.15 wp=24 pl=0.35
 XDAZ az az_en az_enb vdda vssa kniva_drv wn=1 wp=2
 XDFB fb fb_en fb_enb vdda vssa kniva_drv wn=2 wp=4
-* estimated wire loads (estimates: not drawn yet)
-CWSN sn vssa 10f
+
+* estimated wire loads (not drawn)
+CWSN  sn  vssa 10f
 CWOUT out vssa 50f
 .ends kniva_buffer

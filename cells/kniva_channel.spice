@@ -12,7 +12,7 @@ XS0 in vref bus vbp smp0 rst0 grp0 trk0 vdda vssa kniva_slice
 XS1 in vref bus vbp smp1 rst1 grp1 trk1 vdda vssa kniva_slice
 XS2 in vref bus vbp smp2 rst2 grp2 trk2 vdda vssa kniva_slice
 XS3 in vref bus vbp smp3 rst3 grp3 trk3 vdda vssa kniva_slice
-XBUF bus vref out vbp az fb vdda vssa kniva_buffer
+XBUF bus vref out ibias az fb vdda vssa kniva_buffer
 XBIAS ibias vbp vdda vssa kniva_bias
 * vref decoupling: 16 units (8 pF) beside the slices; the OTAs' inputs and the shunts
 * draw on vref at every edge, and the pin comes from outside through its own resistance

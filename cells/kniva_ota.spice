@@ -19,13 +19,14 @@
 *   wd ld      second-stage driver, one 25 uA unit (m2 of them)
 *   wc lc      second-stage cascode, one unit (m2 of them)
 *   wvc lvc    diode that sets the stage-2 cascode gate vc
+*   wvb        width of the vc branch's pfet source (L=1; 12 is an eighth of a unit)
 *   wx lx      diode that sets the stage-1 cascode gate vcp below the tail
 *   cc         Miller MIM side in um: C = 2 fF/um2 (cc+0.15)^2 (2.07 pF at 32)
 *   lz         nulling resistor length in um (res_generic_po, w=0.5; 870 ohm at 8, tt)
 * Supply at tt: 150 + 300 uA plus two 3 uA bias branches, 456 uA.
 * Junctions: multi-finger estimate, ad = as = 0.29 um x W, pd = ps = W + 0.58 um per finger.
 .subckt kniva_ota inp inn out vbp vdda vssa wi=100 li=1 ni=4 mt=6 m2=12
-+ wk=100 lk=0.35 wl=10 ll=2 wd=16 ld=0.5 wc=12 lc=0.5 wvc=1 lvc=4 wx=3 lx=1 cc=32 lz=8
++ wk=100 lk=0.35 wl=10 ll=2 wd=16 ld=0.5 wc=12 lc=0.5 wvc=1 lvc=4 wvb=12 wx=3 lx=1 cc=32 lz=8
 *
 * --- stage 1 ---
 * tail: mt units; Vsd 0.48 V at ss_cold with the inputs at 0.45 V (R4 asks >= 0.15 V)
@@ -82,8 +83,8 @@ XM6 out vbp vdda vdda sky130_fd_pr__pfet_01v8 W=96 L=1 nf=8 m={m2}
 + ad={96*0.29} as={96*0.29} pd={96+0.58*8} ps={96+0.58*8} nrd={0.29/96} nrs={0.29/96}
 * cascode gate: 3 uA into a long lvt diode (vc near 0.85 V at tt), decoupled by an nfet
 * gate capacitor (about 0.7 pF) against the cascodes' Cgd from out
-XMB vc vbp vdda vdda sky130_fd_pr__pfet_01v8 W=12 L=1 nf=1
-+ ad={12*0.29} as={12*0.29} pd={2*(12+0.29)} ps={2*(12+0.29)} nrd={0.29/12} nrs={0.29/12}
+XMB vc vbp vdda vdda sky130_fd_pr__pfet_01v8 W={wvb} L=1 nf=1
++ ad={wvb*0.29} as={wvb*0.29} pd={2*(wvb+0.29)} ps={2*(wvb+0.29)} nrd={0.29/wvb} nrs={0.29/wvb}
 XMD vc vc vssa vssa sky130_fd_pr__nfet_01v8_lvt W={wvc} L={lvc} nf=1
 + ad={wvc*0.29} as={wvc*0.29} pd={2*(wvc+0.29)} ps={2*(wvc+0.29)} nrd={0.29/wvc} nrs={0.29/wvc}
 XMCV vssa vc vssa vssa sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1

@@ -66,7 +66,9 @@ def make_wave(sched, held, vdd=1.8, n_frames=None):
     }
 
 
-def write_wave(path, wave, columns=post.COLUMNS):
+def write_wave(path, wave, columns=None):
+    if columns is None:
+        columns = post.COLUMNS + tuple(c for c in wave if c not in post.COLUMNS)
     data = np.column_stack([wave[c] for c in columns])
     with open(path, "w") as f:
         f.write(" " + "".join(f"{c:<16s}" for c in columns) + "\n")
@@ -211,7 +213,9 @@ def test_inl_inverted_slice_fails():
 # --- settle ----------------------------------------------------------------------------------
 def settle_wave():
     s = fr.SCHEDULES["settle"]
-    return s, make_wave(s, ideal_held(s))
+    w = make_wave(s, ideal_held(s))
+    w["vbpb"] = np.full_like(w["time"], 0.95)
+    return s, w
 
 
 def test_settle_ideal(tmp_path):
@@ -267,6 +271,24 @@ def test_az_residual_after_the_az_window_not_counted(tmp_path):
         if s.fractions[m - 2] == 1:
             w["vsn"][frame_slice(m, 43.8, 60)] += 1e-3
     assert run(tmp_path, "settle", {"wave.txt": w})["az_residual_uv"] < 0.01
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_buffer_bias_move(tmp_path, sign):
+    """The buffer's bias 300 uV off from 130 to 140 ns of frame 9, 1 mV off before 120 ns."""
+    s, w = settle_wave()
+    w["vbpb"][frame_slice(9, 130, 140)] += sign * 300e-6
+    w["vbpb"][frame_slice(6, 60, 119.9)] += 1e-3
+    figs = run(tmp_path, "settle", {"wave.txt": w})
+    assert figs["buf_bias_move_uv"] == pytest.approx(300, abs=0.5)
+    assert figs["settle_pct"] < 1e-5
+
+
+def test_buffer_bias_column_missing(tmp_path):
+    s, w = settle_wave()
+    del w["vbpb"]
+    with pytest.raises(post.MeasError, match="vbpb"):
+        run(tmp_path, "settle", {"wave.txt": w})
 
 
 def post_wave(tmp_path, w):
@@ -401,8 +423,10 @@ def test_short_file(tmp_path):
 def test_wrong_schedule_file(tmp_path):
     """The inl run's file where the settle run's belongs: too long."""
     s = fr.SCHEDULES["inl_high"]
+    w = make_wave(s, ideal_held(s))
+    w["vbpb"] = np.full_like(w["time"], 0.95)
     with pytest.raises(post.MeasError, match="past the schedule"):
-        run(tmp_path, "settle", {"wave.txt": make_wave(s, ideal_held(s))})
+        run(tmp_path, "settle", {"wave.txt": w})
 
 
 def test_wrong_held_index(tmp_path):
