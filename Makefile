@@ -13,6 +13,7 @@ SIGNOFF_JOBS ?= 2
 all: function
 
 include rtl/rotator.mk
+include layout/layout.mk
 
 # ----------------------------------------------------------------------------------------------
 # The channel at typical

@@ -41,11 +41,4 @@ XDSMP smp smp_en smp_enb vdda vssa kniva_drv wn=2 wp=4
 XDRST rst rst_en rst_enb vdda vssa kniva_drv wn=1 wp=2
 XDTRK trk trk_en trk_enb vdda vssa kniva_drv wn=2 wp=4
 XNOV grp ser ser_b sh sh_b vdda vssa kniva_nov wn=6 wp=12
-* estimated wire loads (estimates until the slice is drawn and extracted)
-CWSUM sum vssa 20f
-CWO o vssa 40f
-CWX xt vssa 10f
-CWB xb vssa 10f
-* sum routed beside o: estimate of the coupling beside unit 0 (budget 0.5 fF, R8)
-CWSO sum o 0.3f
 .ends kniva_slice
