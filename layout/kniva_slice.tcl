@@ -3,13 +3,15 @@
 # ----------------------------------------------------------------------------------------------
 file mkdir build/layout
 cd build/layout
+# cells are drawn afresh: load would read an old copy
+foreach f [glob -nocomplain *.mag] { file delete $f }
 
 # ----------------------------------------------------------------------------------------------
 # Sizes (um)
 # ----------------------------------------------------------------------------------------------
 set ::CU    15.66 ;# feedback unit side, 0.5 pF
 set ::CPX   20.52 ;# unit pitch across: 3 um gap for the metal2 exits
-set ::CPY   19.80 ;# unit pitch up: two trunks below each row, 1.34 um clear of capm
+set ::CPY   20.40 ;# unit pitch up: two trunks below each row, 1.34 um clear of capm
 set ::LSN   0.15  ;# switch nfet length
 set ::LSP   0.35  ;# switch pfet length
 set ::WI    100   ;# input pair, one unit of ni a side
@@ -37,7 +39,7 @@ set ::GAP   1.0   ;# between device cells
 set ::TP    0.9   ;# metal4 track and metal3 spine pitch
 # row offsets: array, switches, drivers, logic, OTA rows; set so that no two metal3 wires of
 # different nets meet in a channel
-set ::ROWDX {7 4.2 0 1.05 0 0 0 0 0 0 0 0}
+set ::ROWDX {3.5 4.2 0 1.05 0 0 0 0 0 0 0 0}
 set ::portnets {in vref bus vbp smp rst grp trk vdda vssa}
 set ::leftnets {o vdda in bus trk rst smp}
 # Drawing primitives (microns, on the 5 nm grid)
@@ -87,7 +89,7 @@ proc mag_rects {file} {
 # One device a cell, centred on its origin. Gate contacts all on top, joined by one poly, li
 # and metal1 bar; drains (even columns) on a metal2 bar that leaves on the left, sources (odd
 # columns) on one that leaves on the right; body from the guard ring's lower side.
-# Pins: G top centre, B bottom centre, D left, S right; each where an m3 wire lands.
+# Pins: G above the gate bar (clear of narrow drains), B bottom centre, D left, S right; each where an m3 wire lands.
 set ::pins [dict create]
 proc device {type w l nf} {
     set cell [string map {. p} "d_${type}_w${w}_l${l}_f${nf}"]
@@ -133,35 +135,37 @@ proc device {type w l nf} {
     rect poly [expr {$gx1 - 0.08}] [expr {$gy1 - 0.08}] [expr {$gx2 + 0.08}] [expr {$gy2 + 0.08}]
     rect li   [expr {$gx1 - 0.08}] $gy1 [expr {$gx2 + 0.08}] $gy2
     rect m1   [expr {$gx1 - 0.06}] [expr {$gy1 - 0.03}] [expr {$gx2 + 0.06}] [expr {$gy2 + 0.03}]
-    set yg [expr {($gy1 + $gy2) / 2.0}]
+    set yg [expr {($gy1 + $gy2) / 2.0 + 0.5}]
+    rect m1 -0.13 [expr {$gy1 - 0.03}] 0.13 [expr {$yg + 0.18}]
     via1 0 $yg
 
     # source and drain bars
-    set yoff [expr {$nf > 1 ? 0.25 : 0.0}]
+    # one finger: both pads low, clear of the gate bar on a narrow device
+    if {$nf > 1} { set yd 0.25; set ys -0.25 } else { set yd -0.1; set ys -0.1 }
     if {$nf > 1 && $w < 0.9} { error "$cell: w under 0.9 um with several fingers" }
     set xd {}; set xs {}
     for {set i 0} {$i < [llength $cols]} {incr i} {
         set x [lindex $cols $i]
         if {$i % 2 == 0} {
-            crect via1 $x $yoff 0.26 0.26; crect m1 $x $yoff 0.26 0.36; crect m2 $x $yoff 0.26 0.36
+            crect via1 $x $yd 0.26 0.26; crect m1 $x $yd 0.26 0.36; crect m2 $x $yd 0.26 0.36
             lappend xd $x
         } else {
-            crect via1 $x -$yoff 0.26 0.26; crect m1 $x -$yoff 0.26 0.36; crect m2 $x -$yoff 0.26 0.36
+            crect via1 $x $ys 0.26 0.26; crect m1 $x $ys 0.26 0.36; crect m2 $x $ys 0.26 0.36
             lappend xs $x
         }
     }
     set xdl [expr {$bx1 - 0.8}]
     set xsr [expr {$bx2 + 0.8}]
-    hwire m2 $yoff $xdl [expr {[lindex $xd end] + 0.13}] 0.26
-    hwire m2 -$yoff [expr {[lindex $xs 0] - 0.13}] $xsr 0.26
-    crect m2 [expr {$xdl + 0.2}] $yoff 0.40 0.40
-    crect m2 [expr {$xsr - 0.2}] -$yoff 0.40 0.40
+    hwire m2 $yd $xdl [expr {[lindex $xd end] + 0.13}] 0.26
+    hwire m2 $ys [expr {[lindex $xs 0] - 0.13}] $xsr 0.26
+    crect m2 [expr {$xdl + 0.2}] $yd 0.40 0.40
+    crect m2 [expr {$xsr - 0.2}] $ys 0.40 0.40
 
     # body
     via1 0 $yb
     save $cell
     dict set ::pins $cell [dict create G [list 0 $yg] B [list 0 $yb] \
-        D [list [expr {$xdl + 0.2}] $yoff] S [list [expr {$xsr - 0.2}] -$yoff] \
+        D [list [expr {$xdl + 0.2}] $yd] S [list [expr {$xsr - 0.2}] $ys] \
         bbox [list [expr {$bx1 - 0.8}] $by1 [expr {$bx2 + 0.8}] $by2]]
     return $cell
 }
@@ -247,8 +251,10 @@ proc mim_device {w l} {
     vwire m3 $xb [expr {$yp + 0.5}] $ypin 0.6
     save $cell
     set xr [expr {$w / 2.0 + 0.93}]
+    # bbox 1.6 um wider than the plate: other nets' metal3 keeps 1.34 um from capm
+    set xr [expr {$xr + 1.6}]
     dict set ::pins $cell [dict create T [list 0 $ypin] P [list $xb $ypin] \
-        bbox [list [expr {-$xr}] [expr {$ypin - 0.3}] $xr [expr {-$yp}]]]
+        bbox [list [expr {-$xr}] [expr {$ypin - 0.3}] $xr [expr {-$yp + 1.6}]]]
     dict set ::pinlayer $cell m3
     return $cell
 }
@@ -274,13 +280,13 @@ proc capbank {} {
     for {set c 1} {$c < 6} {incr c} { set gx($c) [expr {($cx([expr {$c - 1}]) + $cx($c)) / 2.0}] }
     set xl [expr {$cx(0) - $hx - 1.5}]
     set xr [expr {$cx(5) + $hx + 1.5}]
-    set ybot [expr {$cy(0) - $hy - 3.2}]
+    set ybot [expr {$cy(0) - $hy - 3.8}]
     set ytop [expr {$cy(5) + $hy}]
 
     # units and their stubs
     for {set r 0} {$r < 6} {incr r} {
-        set yb($r) [expr {$cy($r) - $hy - 0.9}]
-        set yt($r) [expr {$cy($r) - $hy - 2.1}]
+        set yb($r) [expr {$cy($r) - $hy - 1.5}]
+        set yt($r) [expr {$cy($r) - $hy - 2.7}]
         for {set c 0} {$c < 6} {incr c} {
             box values 0 0 0 0
             getcell $unit child 0 0 parent [g $cx($c)]um [g $cy($r)]um
@@ -323,7 +329,7 @@ proc capbank {} {
         [list xb  [expr {$gx(4) + 0.5}] {} {1 2 3 4}] \
         [list xt  $gx(2)                {2} {}] \
         [list xb  [expr {$gx(2) - 1.0}] {} {2}] \
-        [list out [expr {$gx(2) + 1.0}] {} {2}] \
+        [list o   [expr {$gx(2) + 1.0}] {} {2}] \
         [list sum $gx(3)                {2} {}]]
     set pl {}
     foreach e $exits {
@@ -335,7 +341,7 @@ proc capbank {} {
         via2 $x $ybot
         lappend pl [list $net $x $ybot]
     }
-    lappend pl [list vssa $xl $ybot] [list vssa $xr $ybot]
+    lappend pl [list vssa $xr $ybot]
     save $cell
     set p [dict create bbox [list [expr {$xl - 0.5}] [expr {$ybot - 0.3}] [expr {$xr + 0.5}] $ytop]]
     set i 0
@@ -507,15 +513,16 @@ proc route {xleft xright} {
         lappend m3 [list $net $xs $ya $yb]
         dict set ::spinex $net [list $xs $ya $yb]
     }
-    # metal3 clearance between nets
+    # metal3 clearance, between nets and within one (a notch)
     set bad 0
     set n [llength $m3]
     for {set i 0} {$i < $n} {incr i} {
         lassign [lindex $m3 $i] na xa ya1 ya2
         for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
             lassign [lindex $m3 $j] nb xb yb1 yb2
-            if {$na eq $nb} { continue }
-            if {abs($xa - $xb) < 0.82 && $ya1 < $yb2 + 0.5 && $yb1 < $ya2 + 0.5} {
+            set dx [expr {abs($xa - $xb)}]
+            if {$na eq $nb && ($dx < 0.05 || $dx > 0.82)} { continue }
+            if {$dx < 0.82 && $ya1 < $yb2 + 0.5 && $yb1 < $ya2 + 0.5} {
                 puts "CLASH $na ($xa $ya1..$ya2) with $nb ($xb $yb1..$yb2)"
                 incr bad
             }
