@@ -4,40 +4,45 @@ KNIVA slice bench: range ratio of one drawn slice
 * ------------------------------------------------------------------------------------------------
 * The output is read on bus through the closed trk switch (no load but 1 Gohm), and each
 * gain is the step from just after rst opens to the end of sample, so the OTA's offset and the
-* reset switch's injection, which differ between the ranges, stay out of the ratio.
+* reset switch's injection, which differ between the ranges, stay out of the ratio. Each
+* sample runs 250 ns past its pulse: the high-range sample loop is slow at ss_hot (tau near
+* 23 ns), and a shorter read would weigh that residue instead of the capacitor ratio. The
+* step starts 58 ns after rst opens, once the reset's injection has settled (tau near 15 ns
+* on the high range, where the feedback factor is 0.14).
 
 .param vref = 0.45
 .param qhigh = 0.2p
 .param qlow  = 3.2p
 .param tq    = 20n
 
-* supply, reference, bias
+* supply, reference, bias: one 25 uA unit into the kit's pfet diode, the OTA's own unit
 Vdd   vdda 0 {vdd}
 Vref  vref 0 {vref}
-Ibias vdda ibias 10u
-XBIAS ibias vbp vdda 0 kniva_bias
+XMB   vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 W=96 L=1 nf=8
++ ad={96*0.29} as={96*0.29} pd={96+0.58*8} ps={96+0.58*8} nrd={0.29/96} nrs={0.29/96}
+Ibias vbp 0 25u
 
 * detector: 2 pF, charge drawn from in
 Cdet  in 0 2p
-Ihigh in 0 PULSE(0 {qhigh/tq} 60n 0.2n 0.2n {tq} 1)
-Ilow  in 0 PULSE(0 {qlow/tq} 240n 0.2n 0.2n {tq} 1)
+Ihigh in 0 PULSE(0 {qhigh/tq} 110n 0.2n 0.2n {tq} 1)
+Ilow  in 0 PULSE(0 {qlow/tq} 520n 0.2n 0.2n {tq} 1)
 
-* phases: high range 0-160 ns, low range 160-340 ns
+* phases: high range 0-390 ns, low range 390-800 ns
 Vsmp  smp 0 {vdd}
 Vtrk  trk 0 {vdd}
-Vrst  rst 0 PWL(0 {vdd} 50n {vdd} 50.2n 0 160n 0 160.2n {vdd} 230n {vdd} 230.2n 0)
-Vgrp  grp 0 PWL(0 0 170n 0 170.2n {vdd})
+Vrst  rst 0 PWL(0 {vdd} 50n {vdd} 50.2n 0 390n 0 390.2n {vdd} 460n {vdd} 460.2n 0)
+Vgrp  grp 0 PWL(0 0 400n 0 400.2n {vdd})
 Rbus  bus vref 1g
 
 XS in vref bus vbp smp rst grp trk vdda 0 kniva_slice
 
 .control
 set num_threads=1
-tran 0.2n 340n
-meas tran v0h find v(bus) at=55n
-meas tran v1h find v(bus) at=150n
-meas tran v0l find v(bus) at=235n
-meas tran v1l find v(bus) at=330n
+tran 0.2n 800n
+meas tran v0h find v(bus) at=108n
+meas tran v1h find v(bus) at=380n
+meas tran v0l find v(bus) at=518n
+meas tran v1l find v(bus) at=790n
 let gain_high = (v1h - v0h) / 0.2
 let gain_low  = (v1l - v0l) / 3.2
 let ratio     = gain_high / gain_low
