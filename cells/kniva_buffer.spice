@@ -9,7 +9,7 @@
 .subckt kniva_buffer bus vref out vbp az fb vdda vssa
 * amplifier: 650 uA version (slew >= 60 V/us into 2 pF + C_s at ss_hot, design review R5);
 * its input pair is small (40/1, one finger group): its offset and 1/f noise cancel
-XOTA vref sn out vbp vdda vssa kniva_ota wi=40 li=1 ni=1 mt=6 m2=20 wl=10 ll=2 wd=16 ld=0.5
+XOTA vref sn out o1 vbp vdda vssa kniva_ota wi=40 li=1 ni=1 mt=6 m2=20 wl=10 ll=2 wd=16 ld=0.5
 + wc=12 lc=0.5 cc=25 lz=6
 * C_s: two 0.5 pF units; kT/C of 1 pF is 64 uV at out (0.03 fC at the input on the high
 * range); top plate on sn, the node that must not pick up substrate noise

@@ -7,10 +7,13 @@
 * xb-out closed (series); grp low: xt-vref and xb-vref closed (shunt), so an unselected
 * group holds zero charge and every off switch has vref, an AC ground, on one side.
 * Ports: in vref bus vbp smp rst grp trk vdda vssa.
-* Include after kniva_ota, kniva_tgate, kniva_capbank, kniva_drv and kniva_nov.
+* Include after kniva_ota, kniva_ccsw, kniva_tgate, kniva_capbank, kniva_drv and kniva_nov.
 .subckt kniva_slice in vref bus vbp smp rst grp trk vdda vssa
 * integrator amplifier: non-inverting input at vref, inverting input is the sum node
-XOTA vref sum o vbp vdda vssa kniva_ota
+XOTA vref sum o o1 vbp vdda vssa kniva_ota
+* second Miller capacitor, in while rst is closed or the group is in the loop; the high
+* range's sample, hold and wait run on the OTA's own Cc alone (design review R15, R19)
+XCCSW o1 o rst_en grp vbp vdda vssa kniva_ccsw
 * feedback array: unit 0 sum-o, group xt-xb
 XCAP sum o xt xb vssa kniva_capbank
 * input switch, in-sum: both ends sit at vref when it switches, so Ron (nmos at Vgs = 1.35 V:
