@@ -28,8 +28,9 @@ XBIAS ibias vbp vdd 0 kniva_bias
 Von on 0 {vdd}
 Voff off 0 0
 
-* --- A: slice in sample, high range (smp closed, rst open, group shunted) ---
-XOA vref suma oa vbp vdd 0 kniva_ota
+* --- A: slice in sample, high range (smp closed, rst open, group shunted; second Cc out) ---
+XOA vref suma oa o1a vbp vdd 0 kniva_ota
+XCXA o1a oa off off vbp vdd 0 kniva_ccsw
 XCA suma oa xta xba 0 kniva_capbank
 XSMPA ina suma on off vdd 0 kniva_tgate wn=4 nl=0.15 wp=8 pl=0.35
 XRSTA oa suma off on vdd 0 kniva_tgate wn=3 nl=0.15 wp=6 pl=0.35
@@ -44,8 +45,9 @@ CBUSA busa 0 100f
 RFA oa fa 1G noisy=0
 VFA fa suma DC {vo-0.45}
 
-* --- B: slice in reset (rst closed, smp open, group shunted) ---
-XOB vref sumb ob vbp vdd 0 kniva_ota
+* --- B: slice in reset (rst closed, smp open, group shunted; second Cc in) ---
+XOB vref sumb ob o1b vbp vdd 0 kniva_ota
+XCXB o1b ob on off vbp vdd 0 kniva_ccsw
 XCB sumb ob xtb xbb 0 kniva_capbank
 XSMPB inb sumb off on vdd 0 kniva_tgate wn=4 nl=0.15 wp=8 pl=0.35
 XRSTB ob sumb on off vdd 0 kniva_tgate wn=3 nl=0.15 wp=6 pl=0.35
@@ -60,14 +62,16 @@ CBUSB busb 0 100f
 
 * --- B': input capacitance of the OTA at the sum node (a copy held at vref by 1 Gohm
 * and 1 uF at DC; the AC source sees the input at 1 MHz) ---
-XOM vref nm om vbp vdd 0 kniva_ota
+XOM vref nm om o1m vbp vdd 0 kniva_ota
+XCXM o1m om on off vbp vdd 0 kniva_ccsw
 CMO om 0 1p
 RMF om nm2 1G noisy=0
 CMF nm2 0 1u
 VM nm nm2 DC 0 AC 1
 
-* --- C: slice in hold, high range; trk closed onto C_s; the buffer in az ---
-XOC vref sumc oc vbp vdd 0 kniva_ota
+* --- C: slice in hold, high range (second Cc out); trk closed onto C_s; the buffer in az ---
+XOC vref sumc oc o1c vbp vdd 0 kniva_ota
+XCXC o1c oc off off vbp vdd 0 kniva_ccsw
 XCC sumc oc xtc xbc 0 kniva_capbank
 XSMPC inc sumc off on vdd 0 kniva_tgate wn=4 nl=0.15 wp=8 pl=0.35
 XRSTC oc sumc off on vdd 0 kniva_tgate wn=3 nl=0.15 wp=6 pl=0.35
@@ -83,7 +87,7 @@ VFC fc sumc DC {vo-0.45}
 CBUSC busc 0 100f
 XCS1C snc busc sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCS2C snc busc sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
-XOBC vref snc outc vbp vdd 0 kniva_ota wi=40 li=1 ni=1 mt=6 m2=20 wl=10 ll=2 wd=16
+XOBC vref snc outc o1bc vbp vdd 0 kniva_ota wi=40 li=1 ni=1 mt=6 m2=20 wl=10 ll=2 wd=16
 + ld=0.5 wc=12 lc=0.5 cc=25 lz=6
 XAZC outc snc on off vdd 0 kniva_tgate wn=4 nl=0.15 wp=8 pl=0.35
 XFBC busc outc off on vdd 0 kniva_tgate wn=12 nl=0.15 wp=24 pl=0.35
@@ -92,7 +96,7 @@ XLC outc 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 * --- D: buffer in flip (az open, fb closed: C_s from sn to out) ---
 XCS1D snd busd sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCS2D snd busd sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
-XOBD vref snd outd vbp vdd 0 kniva_ota wi=40 li=1 ni=1 mt=6 m2=20 wl=10 ll=2 wd=16
+XOBD vref snd outd o1bd vbp vdd 0 kniva_ota wi=40 li=1 ni=1 mt=6 m2=20 wl=10 ll=2 wd=16
 + ld=0.5 wc=12 lc=0.5 cc=25 lz=6
 XAZD outd snd off on vdd 0 kniva_tgate wn=4 nl=0.15 wp=8 pl=0.35
 XFBD busd outd on off vdd 0 kniva_tgate wn=12 nl=0.15 wp=24 pl=0.35

@@ -1,5 +1,6 @@
 KNIVA OTA bench: open-loop gain, GBW, phase margin and operating point of kniva_ota
-* The integrator's OTA (the cell's defaults) with inp at vref (0.45 V through 50 ohm, AC 1),
+* The integrator's OTA (the cell's defaults, its own Cc alone: the high-range sample loop's
+* compensation) with inp at vref (0.45 V through 50 ohm, AC 1),
 * out loaded with 1 pF. Bench-only fixture: 1 Gohm from out to inn with a DC source in series
 * that places out at its level, and 1 F from inn to ground, so inn is an AC ground and the
 * DC loop is closed only far below 1 Hz.
@@ -32,7 +33,7 @@ XBIAS ibias vbp vdda 0 kniva_bias
 Vmeas vdda vddo DC 0
 Vin vin 0 DC {vref} AC 1
 Rin vin inp 50
-XOTA inp inn out vbp vddo 0 kniva_ota
+XOTA inp inn out o1 vbp vddo 0 kniva_ota
 CL out 0 1p
 * R6-style fixture (bench only)
 Vlvl out fx DC {lvl-vref}

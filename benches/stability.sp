@@ -11,8 +11,8 @@ KNIVA stability bench: loop gain of every feedback amplifier by the Tian probe
 * with v = v(OTA side), i = i(vprb), 1 = voltage run, 2 = current run. Phase margin is
 * 180 deg plus the phase of T where |T| crosses 0 dB, taken at the first and at the last
 * crossing (the worse counts).
-* Every case is its own copy of the real leaf cells (kniva_ota, kniva_tgate, kniva_capbank,
-* kniva_bias), with its own supply (vdd through 0.5 ohm), vref (0.45 V through 50 ohm) and
+* Every case is its own copy of the real leaf cells (kniva_ota, kniva_ccsw, kniva_tgate,
+* kniva_capbank, kniva_bias), with its own supply (vdd through 0.5 ohm), vref (0.45 V through 50 ohm) and
 * bias (10 uA bench current): the cases share nothing, and one netlist holds them all.
 * Switch gates sit at vdd (closed) or 0 (open).
 * Integrator cases (probe at the slice OTA output; level = slice output):
@@ -22,6 +22,9 @@ KNIVA stability bench: loop gain of every feedback amplifier by the Tian probe
 *                  of the loop (hi) or in it (lo), trk open
 *   hold_hi/lo     smp and rst open, trk closed onto the bus: C_s (two units) to sn, held by
 *                  the buffer OTA in unity feedback (az closed), 2 pF MIM on its output
+*   wait_hi/lo     smp, rst and trk open: unit 0 (and the group on the low range) alone
+* kniva_ccsw takes its gates from the case (rst, grp), so its second Miller capacitor is in
+* for reset and the low range and out for the high range's sample, hold and wait.
 * Buffer cases (probe at the buffer OTA output; 2 pF MIM on its output):
 *   track          az closed, C_s from sn to the bus, the bus driven through trk by a slice
 *                  in hold (high range) whose output is at the level; the buffer output
@@ -80,7 +83,8 @@ Vazb gazb 0 {(1-az)*vdd}
 Vfb gfb 0 {fb*vdd}
 Vfbb gfbb 0 {(1-fb)*vdd}
 * slice: OTA output oa, probe between oa and o (the rest of the loop)
-XOI vref sum oa vbp vdda 0 kniva_ota
+XOI vref sum oa o1 vbp vdda 0 kniva_ota
+XCX o1 oa grst ggrp vbp vdda 0 kniva_ccsw
 Vprbi oa o DC 0 AC {vac*pi}
 Iprbi 0 oa DC 0 AC {iac*pi}
 XCAP sum o xt xb 0 kniva_capbank
@@ -108,7 +112,7 @@ CWOUT out 0 50f
 XCS1 sn bus sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCS2 sn bus sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 * buffer: OTA output ob, probe between ob and out
-XOB vref sn ob vbp vdda 0 kniva_ota wi={b_wi} li={b_li} ni={b_ni} mt={b_mt} m2={b_m2}
+XOB vref sn ob o1b vbp vdda 0 kniva_ota wi={b_wi} li={b_li} ni={b_ni} mt={b_mt} m2={b_m2}
 + wl={b_wl} ll={b_ll} wd={b_wd} ld={b_ld} wc={b_wc} lc={b_lc} cc={b_cc} lz={b_lz}
 Vprbb ob out DC 0 AC {vac*pb}
 Iprbb 0 ob DC 0 AC {iac*pb}
@@ -143,6 +147,12 @@ XHHI135  stbcase lvl=1.35 lvb=1.35 grp=0 trk=1 pi=1
 XHLO045  stbcase lvl=0.45 lvb=0.45 grp=1 trk=1 pi=1
 XHLO090  stbcase lvl=0.90 lvb=0.90 grp=1 trk=1 pi=1
 XHLO135  stbcase lvl=1.35 lvb=1.35 grp=1 trk=1 pi=1
+XWHI045  stbcase lvl=0.45 grp=0 pi=1
+XWHI090  stbcase lvl=0.90 grp=0 pi=1
+XWHI135  stbcase lvl=1.35 grp=0 pi=1
+XWLO045  stbcase lvl=0.45 grp=1 pi=1
+XWLO090  stbcase lvl=0.90 grp=1 pi=1
+XWLO135  stbcase lvl=1.35 grp=1 pi=1
 * ---- buffer cases ----
 XTRK045  stbcase lvl=0.45 lvb=0.45 grp=0 trk=1 pb=1
 XTRK090  stbcase lvl=0.90 lvb=0.90 grp=0 trk=1 pb=1
@@ -156,7 +166,7 @@ set num_threads=1
 * operating point: every OTA output of the loop under test must lie in 0.40-1.40 V
 op
 let bad = 0
-foreach c xres045 xshi045 xshi090 xshi135 xslo045 xslo090 xslo135 xhhi045 xhhi090 xhhi135 xhlo045 xhlo090 xhlo135
+foreach c xres045 xshi045 xshi090 xshi135 xslo045 xslo090 xslo135 xhhi045 xhhi090 xhhi135 xhlo045 xhlo090 xhlo135 xwhi045 xwhi090 xwhi135 xwlo045 xwlo090 xwlo135
   let vo = v({$c}.o)
   echo out_{$c}_v = $&vo
   if vo < 0.40
@@ -192,7 +202,7 @@ let pm_buf = 1000
 let nfail = 0
 let ncase = 0
 * slice loops: probe at the slice OTA output (oa, vprbi)
-foreach c xres045 xshi045 xshi090 xshi135 xslo045 xslo090 xslo135 xhhi045 xhhi090 xhhi135 xhlo045 xhlo090 xhlo135
+foreach c xres045 xshi045 xshi090 xshi135 xslo045 xslo090 xslo135 xhhi045 xhhi090 xhhi135 xhlo045 xhlo090 xhlo135 xwhi045 xwhi090 xwhi135 xwlo045 xwlo090 xwlo135
   let v1 = ac1.v({$c}.oa)
   let i1 = ac1.i(v.{$c}.vprbi)
   let v2 = ac2.v({$c}.oa)
@@ -272,8 +282,8 @@ if nfail > 0
   echo ERROR: $&nfail loop-gain measure(s) failed
   quit 1
 end
-if ncase < 19
-  echo ERROR: only $&ncase of 19 cases measured
+if ncase < 25
+  echo ERROR: only $&ncase of 25 cases measured
   quit 1
 end
 echo pm_int_deg = $&pm_int
