@@ -53,3 +53,42 @@ its operating point there.
 Rejected; the OTA stays as it is, and inl_high at ss_hot and input_noise at ss_hot stay in
 signoff/pending with their figures. A faster integrator needs a new first stage (more
 current at the same inversion level, so a wider pair, with its Cgs counted in beta).
+
+## Attempts five to nine: a faster first stage and a switched Miller capacitor
+
+The rule is now the loop (design review R15, R19): the high-range sample loop crosses at
+16 MHz or more at every corner, with 60 deg in every configuration. Runs: `signoff sim` of
+the ota, stability and noise benches at all four corners, schematic, on the ota branch before
+its first commit (build/signoff/run_*); inl_high where said.
+
+5. Tail 12 units, stage 2 ten, pair 8 x 100/1 (800 um2), Cc 1.69 pF, a second 2.45 pF switched
+   in unless smp is closed with the group out: sample loop 13.7 MHz at ss_hot (21.2 tt). The
+   wider pair's gate capacitance on sum took a fifth of beta; reset fell to 38.9 deg at
+   ss_cold (Rz shortened to lz = 6 put the zero under the crossing).
+6. Pair 8 x 100/0.5 (400 um2), mirror W/L 20, lz 4.5: sample loop 17.4-28.1 MHz, pm_int 69.6
+   deg, but 66.9 dB at ss_hot, out = 1.40 V: the stage-1 cascode sat at Vsd 0.11 V, in triode.
+7. Pair 6 x 100/0.7 (420 um2), driver W/L 64 a unit, the stage-1 cascode one device per six
+   tail units, Cc 1.80 + 2.67 pF: sample loop 24.9 / 20.1 / 26.5 / 30.6 MHz (tt, ss_hot,
+   ss_cold, ff_cold), pm_int 71.2 / 77.4 / 72.9 / 64.1 deg, gain 85.3 / 75.2 / 82.0 / 88.6 dB,
+   qn_fc 0.271 / 0.284 / 0.232 / 0.261 fC. inl_high 0.180 % FS at ss_hot, 0.113 ff_cold,
+   0.144 tt, 0.096 ss_cold: the residue on the detector was gone, but the held value now
+   followed the previous frame (-0.25 % FS per FS at ss_hot), and the high-range hold loop,
+   slowed by the second capacitor, recovered from the bus step 2.3x worse than the first cut
+   in a scratch transient of one slice (1.3 mV against 0.8 mV at tick 3.5, ss_hot).
+8. The second capacitor only in reset and on the low range (gate NOR(rst, grp)), sharing the
+   OTA's Rz: high-range hold 55 deg at ff_cold with Cc 1.80 pF alone; with Cc 2.15 pF and
+   lz 6 the high-range loops held 66 deg, but the shared Rz left the connected loops a shelf
+   (reset 15.7 deg, low-range wait below 0 at ss_cold).
+9. As 8 with the second capacitor on o1 through its own switch and resistor (kniva_ccsw,
+   3.5 pF, lz2 6.5), Cc 2.15 pF, lz 6: the cell as it stands. Sample loop 21.2 / 17.3 / 22.8 /
+   26.1 MHz; pm_int 69.9 / 74.1 / 74.6 / 64.8 deg; GBW of the OTA alone 148 / 119 / 147 /
+   188 MHz; gain 85.3 / 75.2 / 82.0 / 88.6 dB; tail Vsd 0.50 V at ss_cold; qn_sample_fc
+   0.167 / 0.180 / 0.154 / 0.160 and qn_fc 0.276 / 0.290 / 0.239 / 0.266 fC; idd 553 uA at tt
+   plus 12.5 uA of the park replica. inl_high 0.159 % FS at ss_hot and 0.092 at ff_cold.
+
+**Remaining at ss_hot.** A least-squares fit of the inl_high residuals of run 9 on the charges
+of the frames before gives -0.21 % FS per FS of the previous frame at ss_hot (-0.11 at
+ff_cold), and nothing left of the own slice's predecessor (0.005). sn at the end of az moves
+by -0.42 mV per FS of the previous presentation at ss_hot (R5's az residual), and the held
+value by -1.5 mV: the previous presentation still reaches the next one through the bus and the
+buffer's az, which the buffer's rework (R16, R21) takes up. inl_high at ss_hot stays pending.
