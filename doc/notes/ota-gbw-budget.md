@@ -92,3 +92,10 @@ ff_cold), and nothing left of the own slice's predecessor (0.005). sn at the end
 by -0.42 mV per FS of the previous presentation at ss_hot (R5's az residual), and the held
 value by -1.5 mV: the previous presentation still reaches the next one through the bus and the
 buffer's az, which the buffer's rework (R16, R21) takes up. inl_high at ss_hot stays pending.
+
+**Also seen with run 9.** The mismatch bench at tt (8 samples) gave gain_mismatch 0.246-0.352 %
+against 0.2 (0.195 % before), range_ratio 0.168 % and offset_spread 24.6 mV. The spread
+hardly moves between samples (sigma 0.034 %): it is the previous-presentation term above,
+which the mismatch schedule gives each slice in a different measure (memory -0.20 % on slices
+0 and 1, +0.09 % on slice 3). function_all at ss_hot: 11.34 % (was 14.74); inl_low at tt:
+0.030 % FS.
