@@ -15,22 +15,25 @@ set ::CPY   20.40 ;# unit pitch up: two trunks below each row, 1.34 um clear of 
 set ::LSN   0.15  ;# switch nfet length
 set ::LSP   0.35  ;# switch pfet length
 set ::WI    100   ;# input pair, one unit of ni a side
-set ::LI    1
+set ::LI    0.7
 set ::NFI   10
-set ::WK    100   ;# stage-1 cascode
+set ::WK    100   ;# stage-1 cascode, mt/6 devices
 set ::LK    0.35
 set ::NFK   10
-set ::WL    10    ;# mirror load, two fingers
+set ::WL    40    ;# mirror load, as four fingers of 10 um
 set ::LL    2
-set ::W6F   12    ;# tail and load current sources: 12 um fingers, 12 a cell
+set ::W6F   12    ;# tail: 12 units as 8 cells of 12 fingers of 12 um
 set ::NF6   12
-set ::WDF   8     ;# second-stage driver, 12 units of 2 x 8 um as 2 cells of 12 fingers
+set ::NF6L  10    ;# load: 10 units as 8 cells of 10 fingers
+set ::WDF   8     ;# second-stage driver, 10 units of 32 um as 2 cells of 20 fingers
 set ::LD    0.5
-set ::WCF   6     ;# second-stage cascode, the same
+set ::WCF   3     ;# second-stage cascode, the same
 set ::LC    0.5
-set ::NF5   12
-set ::CC    32    ;# Miller MIM side
-set ::LZ    8     ;# nulling resistor length
+set ::NF5   20
+set ::CC    32.5  ;# Miller MIM side
+set ::LZ    6     ;# nulling resistor length
+set ::CC2   41.7  ;# switched Miller MIM side (kniva_ccsw)
+set ::LZ2   6.5   ;# its nulling resistor length
 
 # ----------------------------------------------------------------------------------------------
 # Routing
@@ -39,7 +42,7 @@ set ::GAP   1.0   ;# between device cells
 set ::TP    0.9   ;# metal4 track and metal3 spine pitch
 # row offsets: array, switches, drivers, logic, OTA rows; set so that no two metal3 wires of
 # different nets meet in a channel
-set ::ROWDX {3.5 4.2 0 1.05 0 0 0 0 0 0 0 0}
+set ::ROWDX {3.5 4.2 0 1.05 0.5 0 0 0 0 0 0 0 0 0}
 set ::portnets {in vref bus vbp smp rst grp trk vdda vssa}
 set ::leftnets {o vdda in bus trk rst smp}
 # Drawing primitives (microns, on the 5 nm grid)
@@ -571,36 +574,66 @@ proc drv {in en enb wn wp} {
 # ----------------------------------------------------------------------------------------------
 # Integrator amplifier (kniva_ota)
 # ----------------------------------------------------------------------------------------------
-# Rows of the OTA under the slice's logic. The input pair is two rows of ABBA / BAAB, each
-# unit ni = 4 per side of nf = 10 fingers, so both sides share one centroid.
+# Rows of the OTA under the slice's logic. The input pair is three rows of ABBA / BAAB / ABBA,
+# each unit one of ni = 6 a side of nf = 10 fingers, so both sides share one centroid.
 proc ota {} {
-    set m6 [mos $::P $::W6F 1 $::NF6 o vbp vdda vdda]
+    set rows {}
+    set m6 [mos $::P $::W6F 1 $::NF6L o vbp vdda vdda]
     set cc [list [mim_device $::CC $::CC] 0 [list T z down P o down]]
     set rz [list [resistor 0.5 $::LZ] 0 [list D o1 down S z down B vssa down]]
-    row [list $m6 $m6 $m6 $m6 $cc $rz]
-    row [list $m6 $m6 $m6 $m6]
+    lappend rows [list $m6 $m6 $m6 $m6 $cc $rz]
+    lappend rows [list $m6 $m6 $m6 $m6]
     set mt [mos $::P $::W6F 1 $::NF6 tail vbp vdda vdda]
-    row [list $mt $mt $mt $mt \
+    lappend rows [list $mt $mt $mt $mt \
         [mos $::P 6 1 2 vc vbp vdda vdda] \
         [mos $::P 6 1 2 vs vbp vdda vdda]]
+    lappend rows [list $mt $mt $mt $mt]
     set wf [expr {double($::WI) / $::NFI}]
     set a [mos $::PL $wf $::LI $::NFI d1 sum  tail tail]
     set b [mos $::PL $wf $::LI $::NFI p2 vref tail tail]
-    row [list $a $b $b $a]
-    row [list $b $a $a $b]
-    row [list \
-        [mos $::PL [expr {double($::WK) / $::NFK}] $::LK $::NFK o1 vcp p2 p2 0 up up] \
-        [mos $::PL 3 1 1 vcp vcp tail tail 0 up up]]
-    row [list \
-        [mos $::NL [expr {$::WL / 2.0}] $::LL 2 d1 d1 vssa vssa] \
-        [mos $::NL [expr {$::WL / 2.0}] $::LL 2 o1 d1 vssa vssa] \
+    lappend rows [list $a $b $b $a]
+    lappend rows [list $b $a $a $b]
+    lappend rows [list $a $b $b $a]
+    set k2 [mos $::PL [expr {double($::WK) / $::NFK}] $::LK $::NFK o1 vcp p2 p2 0 up up]
+    lappend rows [list $k2 $k2 [mos $::PL 3 1 1 vcp vcp tail tail 0 up up]]
+    lappend rows [list \
+        [mos $::NL [expr {$::WL / 4.0}] $::LL 4 d1 d1 vssa vssa] \
+        [mos $::NL [expr {$::WL / 4.0}] $::LL 4 o1 d1 vssa vssa] \
         [mos $::NL 4 2 1 vcp vs vssa vssa] \
         [mos $::NL 4 2 1 vs vs vssa vssa] \
         [mos $::NL 1 4 1 vc vc vssa vssa] \
         [mos $::N 10 10 1 vssa vc vssa vssa]]
     set m5 [mos $::NL $::WDF $::LD $::NF5 x o1 vssa vssa]
     set m7 [mos $::NL $::WCF $::LC $::NF5 o vc x vssa 0 down up]
-    row [list $m5 $m7 $m7 $m5]
+    lappend rows [list $m5 $m7 $m7 $m5]
+    return $rows
+}
+
+# ----------------------------------------------------------------------------------------------
+# Switched Miller capacitor (kniva_ccsw)
+# ----------------------------------------------------------------------------------------------
+# Its rows sit at the right of the OTA's, row for row: the MIM beside the load's second row,
+# the park source beside the tail, switches and gate beside the cascode, mirror and driver.
+proc ccsw {} {
+    set cc2 [list [mim_device $::CC2 $::CC2] 0 [list T zc down P o down]]
+    set r2  [list [resistor 0.5 $::LZ2] 0 [list D zs down S zc down B vssa down]]
+    return [list \
+        [list $r2] \
+        [list $cc2] \
+        [list [mos $::P 12 1 4 park vbp vdda vdda]] \
+        {} {} {} {} \
+        [list \
+            [mos $::P 2.6 0.15 1 nor1 rst_en vdda vdda] \
+            [mos $::P 2.6 0.15 1 fast grp nor1 vdda 0 up up] \
+            [mos $::P 2 0.15 1 con fast vdda vdda]] \
+        [list \
+            [mos $::NL 5 0.15 2 o1 con zs vssa] \
+            [mos $::NL 2 0.15 1 zc fast park vssa] \
+            [mos $::NL 16 0.5 1 park park vssa vssa]] \
+        [list \
+            [mos $::N 0.65 0.15 1 fast rst_en vssa vssa] \
+            [mos $::N 0.65 0.15 1 fast grp vssa vssa] \
+            [mos $::N 1 0.15 1 con fast vssa vssa]]]
 }
 
 # ----------------------------------------------------------------------------------------------
@@ -648,7 +681,7 @@ row [list \
     [mos $::P 2.6 0.15 1 nb1 grp vdda vdda] \
     [mos $::P 2.6 0.15 1 b ser nb1 vdda 0 up up]]
 
-ota
+foreach r1 [ota] r2 [ccsw] { row [concat $r1 $r2] }
 
 load kniva_slice
 set x0 0.0
