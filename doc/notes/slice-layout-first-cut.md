@@ -23,3 +23,28 @@ layout/kniva_slice.tcl, and the first full `signoff run signoff/slice.toml`.
    5 ns after rst opened, while the high range (feedback factor 0.14) was still settling from
    the reset's injection, so the high-range step read large. Fix: the pulse comes 60 ns after
    rst opens and the start is read 2 ns before it. The row then reads -0.16 to -0.24 %.
+
+## Second cut: the new OTA sizes and kniva_ccsw
+
+**Seen in:** `make layout` and `signoff run signoff/slice.toml` after the OTA's new sizes and
+the switched Miller capacitor (kniva_ccsw) went into the schematic.
+
+What changed: the tail is 8 cells of 12 fingers of 12 um, the load 8 cells of 10; the input
+pair is three rows, ABBA / BAAB / ABBA, six units a side at L = 0.7, so both sides keep one
+centroid; two stage-1 cascodes; the mirror is four fingers of 10 um at L = 2; Cc 32.5 um, Rz
+6 um. kniva_ccsw's devices sit at the right of the OTA's rows: its 41.7 um MIM beside the
+load's second row, its resistor beside Rz, the half-unit park source beside the tail, and its
+switches, replica and NOR gate beside the cascode, mirror and driver rows. The slice grew from
+about 151 x 353 um to 156 x 454 um (69 800 um2).
+
+8. **Driver and cascode twice their width (LVS).** The script drew wd and wc as one finger's
+   width, but the schematic's W is the whole device's over its nf fingers, so XM5 came out 640 um against
+   320 and XM7 240 against 120. Fix: 2 cells of 20 fingers of 8 um (driver) and 3 um
+   (cascode).
+9. **o on vssa's metal3 (clash check).** The load's new cells in the first OTA row put a vssa
+   drop 0.34 um from one of o's. Fix: that row is offset 0.5 um (ROWDX).
+10. **C(sum, o) beside unit 0 up to 0.58 fF.** Not traced yet: only the channel under the
+   array carries both nets' tracks, as before; sum's spine now runs down three pair rows,
+   past the rows where kniva_ccsw's MIM brings o's bottom plate to the right. It stays open
+   against the 0.5 fF budget (signoff/pending). The ratio row reads -0.22 to -0.28 % over
+   the four corners.
