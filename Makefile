@@ -32,7 +32,7 @@ pytest: rotator
 	$(PYTHON) -m pytest -q tests
 
 # SIGNOFF FAIL or ERROR fails the target; the pending list is printed either way
-signoff: rotator layout
+signoff: rotator layout extract
 	@status=0; for c in $(CONFIGS); do \
 	  echo "== signoff run -j $(SIGNOFF_JOBS) $$c"; \
 	  start=$$(date +%s); \

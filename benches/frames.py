@@ -99,32 +99,32 @@ INL_LOADED = 1       # the memory figure's loaded predecessor: full scale
 # each frame from either end of the span).
 SETTLE = W + [1, 0] * 4
 
-# mismatch: one transient on both ranges. Frames 0-3 warm-up; frames 4-23 the high-range
-# part; frames 24-27 zeros while the range changes; frames 28-47 the low-range part. The deck
-# raises rng at T_RNG, the middle of frame 23: slices entering discharge from frame 24 on latch
-# the low range, so the samples of frames 0-25 are high range and 26-47 low range (frames 24
-# and 25 are high-range zeros, 26 and 27 low-range zeros).
-# Both parts run the same 20 frames of zero and 0.9 FS (found by search): given zeros in the 4
-# frames before the part, on each slice each level, 0 and 0.9 FS, has both a zero and a 0.9 FS
-# predecessor, its own (4 frames earlier) and the frame before (design review R1, R5). Five
-# samples per slice per part, two or three of each level.
+# mismatch: one transient on both ranges. Frames 0-3 warm-up; frames 4-20 the high-range
+# part; frames 21-24 zeros while the range changes; frames 25-41 the low-range part. The deck
+# raises rng at T_RNG, the middle of frame 20: slices entering discharge from frame 21 on latch
+# the low range, so the samples of frames 0-22 are high range and 23-41 low range (frames 21
+# and 22 are high-range zeros, 23 and 24 low-range zeros).
+# Both parts run the same 17 frames of zero and 0.9 FS, the shortest that an exhaustive search
+# finds: given zeros in the 4 frames before the part, on each slice each level, 0 and 0.9 FS,
+# has both a zero and a 0.9 FS predecessor, its own (4 frames earlier) and the frame before
+# (design review R1, R5). Four or five samples per slice per part.
 _M = 0.9
 MISMATCH_LOADED = _M  # the memory figure's loaded predecessor
 MISMATCH_PART = [0,  0,  _M, 0,
                  _M, _M, _M, _M,
                  0,  _M, 0,  _M,
                  _M, 0,  0,  0,
-                 _M, _M, 0,  0]
-T_RNG = T0 + 23.5 * TF   # rng rises (4.9 us)
-MISMATCH_LOW_FROM = 26   # first frame sampled on the low range
-MISMATCH_PARTS = {"high": range(4, 24), "low": range(28, 48)}
+                 _M]
+T_RNG = T0 + 20.5 * TF   # rng rises (4.3 us)
+MISMATCH_LOW_FROM = 23   # first frame sampled on the low range
+MISMATCH_PARTS = {"high": range(4, 21), "low": range(25, 42)}
 MISMATCH = W + MISMATCH_PART + [0, 0, 0, 0] + MISMATCH_PART
 MISMATCH_RANGES = (["high"] * MISMATCH_LOW_FROM
                    + ["low"] * (len(MISMATCH) - MISMATCH_LOW_FROM))
-MISMATCH_NOTE = (f"rng rises at {round(T_RNG * 1e9)} ns (middle of frame 23); each slice "
+MISMATCH_NOTE = (f"rng rises at {round(T_RNG * 1e9)} ns (middle of frame 20); each slice "
                  "latches it entering discharge,",
-                 "two frames before it samples. High-range part frames 4-23, low-range part "
-                 "frames 28-47.")
+                 "two frames before it samples. High-range part frames 4-20, low-range part "
+                 "frames 25-41.")
 
 # supply: the low range, so that every phase line moves (grp too), half of full scale in
 # frames 0-2; the deck runs from reset to the end of frame 3.

@@ -19,6 +19,9 @@ XDET in det_inl_high
 * ------------------------------------------------------------------------------
 * run
 * ------------------------------------------------------------------------------
+* KLU: the transient runs about a fifth faster with the drawn slices' parasitics
+.options klu
+
 .control
 set num_threads=1
 save v(out) v(xdut.xbuf.sn) v(held1) v(held0) v(hrng) v(valid)

@@ -4,10 +4,10 @@ KNIVA mismatch bench
 * ==============================================================================
 * The rotator runs as its RTL in d_cosim (benches/rotator_cosim.spice) into the
 * slices' transistor phase drivers; every analog block is transistors.
-* High range in frames 4-23, low range in frames 28-47 of one transient: rng rises in the
-* middle of frame 23 and acts on each slice as it enters discharge.
+* High range in frames 4-20, low range in frames 25-41 of one transient: rng rises in the
+* middle of frame 20 and acts on each slice as it enters discharge.
 
-.param rng0=0 rng1=1 t_rng=4.9u
+.param rng0=0 rng1=1 t_rng=4.3u
 .include $ROOT/benches/rotator_cosim.spice
 .include $ROOT/cells/kniva_nov.spice
 .include $ROOT/cells/kniva_slice.spice
@@ -20,10 +20,13 @@ XDET in det_mismatch
 * ------------------------------------------------------------------------------
 * run
 * ------------------------------------------------------------------------------
+* KLU: the transient runs about a fifth faster with the drawn slices' parasitics
+.options klu
+
 .control
 set num_threads=1
 save v(out) v(xdut.xbuf.sn) v(held1) v(held0) v(hrng) v(valid)
-tran 0.1n 10u 0 2n
+tran 0.1n 8.8u 0 2n
 linearize v(out) v(xdut.xbuf.sn) v(held1) v(held0) v(hrng) v(valid)
 set wr_singlescale
 set wr_vecnames

@@ -88,7 +88,7 @@ CBUSC busc 0 100f
 XCS1C snc busc sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCS2C snc busc sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XOBC vref snc outc o1bc vbp vdd 0 kniva_ota wi=40 li=1 ni=1 mt=6 m2=20 wl=10 ll=2 wd=16
-+ ld=0.5 wc=12 lc=0.5 cc=25 lz=6 wvb=96 wvc=7
++ ld=0.5 wc=12 lc=0.5 cc=25 lz=6 wvb=48 wvc=3.5
 XAZC outc snc on off vdd 0 kniva_tgate wn=4 nl=0.15 wp=8 pl=0.35
 XFBC busc outc off on vdd 0 kniva_tgate wn=12 nl=0.15 wp=24 pl=0.35
 XLC outc 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
@@ -97,7 +97,7 @@ XLC outc 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 XCS1D snd busd sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCS2D snd busd sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XOBD vref snd outd o1bd vbp vdd 0 kniva_ota wi=40 li=1 ni=1 mt=6 m2=20 wl=10 ll=2 wd=16
-+ ld=0.5 wc=12 lc=0.5 cc=25 lz=6 wvb=96 wvc=7
++ ld=0.5 wc=12 lc=0.5 cc=25 lz=6 wvb=48 wvc=3.5
 XAZD outd snd off on vdd 0 kniva_tgate wn=4 nl=0.15 wp=8 pl=0.35
 XFBD busd outd on off vdd 0 kniva_tgate wn=12 nl=0.15 wp=24 pl=0.35
 CBUSD busd 0 100f

@@ -50,7 +50,7 @@ KNIVA stability bench: loop gain of every feedback amplifier by the Tian probe
 * small pair (its offset and 1/f noise cancel in the flip-around), tail 150 uA, stage 2
 * 500 uA for the 2 pF + C_s load (650 uA), Cc 1.27 pF
 .param b_wi=40 b_li=1 b_ni=1 b_mt=6 b_m2=20 b_wl=10 b_ll=2 b_wd=16 b_ld=0.5 b_wc=12 b_lc=0.5
-+ b_cc=25 b_lz=6 b_wvb=96 b_wvc=7
++ b_cc=25 b_lz=6 b_wvb=48 b_wvc=3.5
 * ---- probe magnitudes: voltage run first, then current run (alterparam) ----
 .param vac=1 iac=0
 .param vref=0.45

@@ -28,11 +28,11 @@ XMC vdda vbpb vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=10 nf=1 m=4
 * amplifier and sampling capacitor
 * ------------------------------------------------------------------------------
 * 650 uA: slew >= 60 V/us into 2 pF + C_s at ss_hot (R5); small pair, its offset cancels.
-* The stage-2 cascode gate vc takes a whole 25 uA unit (wvb=96, diode 7/4): the flip step
+* The stage-2 cascode gate vc takes half a 25 uA unit (wvb=48, diode 3.5/4): the flip step
 * kicks vc by about 45 mV through the cascodes' Cgd, and with the OTA's default 3 uA branch
 * it recovered over 100 ns and moved sn, the held output and the az residual with it.
 XOTA vref sn out o1 vbpb vdda vssa kniva_ota wi=40 li=1 ni=1 mt=6 m2=20 wl=10 ll=2 wd=16 ld=0.5
-+ wc=12 lc=0.5 cc=25 lz=6 wvb=96 wvc=7
++ wc=12 lc=0.5 cc=25 lz=6 wvb=48 wvc=3.5
 * C_s, two 0.5 pF units: kT/C 64 uV at out; top plate on sn
 XCS1 sn bus sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCS2 sn bus sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
