@@ -39,12 +39,13 @@ set ::LZ2   6.5   ;# its nulling resistor length
 # Routing
 # ----------------------------------------------------------------------------------------------
 set ::GAP   1.0   ;# between device cells
+set ::GAPIN 8.0   ;# before the sampling switch: in 13 um from xt
 set ::TP    0.9   ;# metal4 track and metal3 spine pitch
 # row offsets: array, switches, drivers, logic, OTA rows; set so that no two metal3 wires of
 # different nets meet in a channel
 set ::ROWDX {3.5 4.2 0 1.05 0.5 0 0 0 0 0 0 0 0 0}
 set ::portnets {in vref bus vbp smp rst grp trk vdda vssa}
-set ::leftnets {o vdda in bus trk rst smp}
+set ::leftnets {o vdda bus trk rst smp}
 # Drawing primitives (microns, on the 5 nm grid)
 # ----------------------------------------------------------------------------------------------
 proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
@@ -400,12 +401,14 @@ proc build_rows {x0} {
         incr k
     }
     # tracks: nets reached from above first, then from both sides, then from below; o on
-    # the top track and sum on the bottom one, as far apart as the channel allows
+    # the top track and sum on the bottom one, as far apart as the channel allows. in goes
+    # above o: no drop from below then crosses it, and o's track ends well left of its own.
     for {set k 0} {$k < $nrow} {incr k} {
         set ord {}
-        foreach want {first above both below last} {
+        foreach want {top first above both below last} {
             dict for {net sides} $chan($k) {
                 set s [expr {[llength $sides] == 2 ? "both" : [lindex $sides 0]}]
+                if {$net eq "in"} { set s top }
                 if {$net eq "o"} { set s first }
                 if {$net eq "sum"} { set s last }
                 if {$s eq $want} { lappend ord $net }
@@ -424,6 +427,7 @@ proc build_rows {x0} {
         set top -1e9; set bot 1e9
         foreach d $devs {
             lassign $d cell flip
+            if {$cell eq "gap"} { continue }
             lassign [extent $cell $flip] x1 y1 x2 y2
             set top [expr {max($top, $y2)}]; set bot [expr {min($bot, $y1)}]
         }
@@ -431,6 +435,7 @@ proc build_rows {x0} {
         set x [expr {$x0 + [lindex $::ROWDX $k]}]
         foreach d $devs {
             lassign $d cell flip conns
+            if {$cell eq "gap"} { set x [expr {$x + $flip}]; continue }
             lassign [extent $cell $flip] x1 y1 x2 y2
             set xo [expr {$x - $x1}]
             box values 0 0 0 0
@@ -470,7 +475,11 @@ proc route {xleft xright} {
     set spine [dict create]
     set sl [expr {$xleft - 2.0}]
     set sr [expr {$xright + 1.0}]
-    foreach net [lsort [dict keys $chans]] {
+    # innermost spines: in on the right, so that its track crosses no other; vdda on the
+    # left, between o's spine and the rows
+    set nets [lsort [dict keys $chans]]
+    set nets [concat in vdda [lsearch -all -inline -not -regexp $nets {^(in|vdda)$}]]
+    foreach net $nets {
         set cl [lsort -unique [dict get $chans $net]]
         if {[llength $cl] < 2 && [lsearch $::portnets $net] < 0} { continue }
         if {[lsearch $::leftnets $net] >= 0} {
@@ -660,6 +669,7 @@ row [concat \
     [tgate xb vref sh sh_b 4 2 8 2] \
     [tgate xt vref sh sh_b 4 2 8 2] \
     [tgate xt sum ser ser_b 40 8 8 2] \
+    [list [list gap $::GAPIN]] \
     [tgate in sum smp_en smp_enb 4 2 8 2]]
 
 # drivers, and the range group's non-overlap logic
