@@ -48,3 +48,20 @@ about 151 x 353 um to 156 x 454 um (69 800 um2).
    past the rows where kniva_ccsw's MIM brings o's bottom plate to the right. It stays open
    against the 0.5 fF budget (signoff/pending). The ratio row reads -0.22 to -0.28 % over
    the four corners.
+
+## Third cut: in kept from o, bus, xb and xt
+
+**Seen in:** build/extracted/kniva_slice.spice and the channel's inl_high at ss_hot (0.21 %
+against 0.1 %; schematic 0.07 %).
+
+11. **in coupled to the nets that step.** C(in, o) 0.810, C(in, bus) 0.184, C(in, xb) 0.547,
+    C(in, xt) 0.300 fF a slice. in had a left spine, so its track ran the whole channel under
+    the array, next to last, and every switch drop to a higher track (eight of o, six of xb,
+    four of xt, two of bus) crossed it. in is the sampling slice's virtual ground: the other
+    slices' o and the bus stepped charge into it. The sampling switch also sat 2.5 um from
+    xt's outer drain. Fix: in takes the top track of that channel and the innermost right
+    spine, so its track runs from the sampling switch to the right edge and crosses only
+    vssa; an 8 um gap (GAPIN) before the sampling switch. The four read 0 (no C line).
+12. **C(sum, o) beside unit 0, 0.58 to 0.51 fF.** Moving in off the left let o's spine step
+    0.9 um closer to the rows and their sum tracks. Fix: vdda takes the innermost left spine,
+    between o's and the rows. The ratio row reads -0.06 to -0.10 %.
