@@ -62,6 +62,6 @@ against 0.1 %; schematic 0.07 %).
     xt's outer drain. Fix: in takes the top track of that channel and the innermost right
     spine, so its track runs from the sampling switch to the right edge and crosses only
     vssa; an 8 um gap (GAPIN) before the sampling switch. The four read 0 (no C line).
-12. **C(sum, o) beside unit 0, 0.58 to 0.51 fF.** Moving in off the left let o's spine step
-    0.9 um closer to the rows and their sum tracks. Fix: vdda takes the innermost left spine,
-    between o's and the rows. The ratio row reads -0.06 to -0.10 %.
+12. **C(sum, o) beside unit 0 up from 0.58 to 0.62 fF.** With in's spine gone from the left,
+    o's moved 0.9 um closer to the rows and their sum tracks. Fix: vdda takes the innermost
+    left spine, between o's and the rows; 0.51 fF. The ratio row reads -0.06 to -0.10 %.
