@@ -81,23 +81,31 @@ def crossings(t, v, threshold):
     return out
 
 
-def off_table(actual, expected, start_level, want_start):
-    """Edges of one signal off the table: expected edges with no actual edge of the same sense
-    within EDGE_WINDOW after them, actual edges matched by none, and a wrong level at the start
-    of the run (one more)."""
+def match_edges(actual, expected):
+    """Expected edges paired with the first actual edge of the same sense within EDGE_WINDOW
+    after them: (delays of the matched edges, expected edges missed, actual edges left over)."""
     free = list(actual)
-    missed = 0
+    delays, missed = [], 0
     for te, level in expected:
         hit = next((a for a in free if a[1] == level and te <= a[0] <= te + EDGE_WINDOW), None)
         if hit is None:
             missed += 1
         else:
             free.remove(hit)
-    return missed + len(free) + int(start_level != want_start)
+            delays.append(hit[0] - te)
+    return delays, missed, len(free)
 
 
-def count_off(wave, lo, n_frames):
-    """Per signal and in all, the edges of a run off the table over frames 0..n_frames-1."""
+def off_table(actual, expected, start_level, want_start):
+    """Edges of one signal off the table: expected edges with no actual edge of the same sense
+    within EDGE_WINDOW after them, actual edges matched by none, and a wrong level at the start
+    of the run (one more)."""
+    _, missed, extra = match_edges(actual, expected)
+    return missed + extra + int(start_level != want_start)
+
+
+def _run_edges(wave, lo, n_frames):
+    """{signal: (actual edges, expected edges, level at the start)} over frames 0..n_frames-1."""
     t = wave["time"]
     end = fr.frame_start(n_frames)
     if t[0] > 0 or t[-1] < end - 1e-12:
@@ -109,9 +117,22 @@ def count_off(wave, lo, n_frames):
     threshold = top / 2
     keep = t <= end
     want = expected_edges(n_frames, lo)
+    return {name: (crossings(t[keep], wave[name][keep], threshold), want[name],
+                   int(wave[name][0] > threshold)) for name in SIGNALS}
+
+
+def count_off(wave, lo, n_frames):
+    """Per signal and in all, the edges of a run off the table over frames 0..n_frames-1."""
     start = reset_levels()
-    per = {}
-    for name in SIGNALS:
-        actual = crossings(t[keep], wave[name][keep], threshold)
-        per[name] = off_table(actual, want[name], int(wave[name][0] > threshold), start[name])
+    per = {name: off_table(actual, want, level, start[name])
+           for name, (actual, want, level) in _run_edges(wave, lo, n_frames).items()}
     return per, sum(per.values())
+
+
+def edge_delays(wave, lo, n_frames):
+    """Delays (s) after the table's clock edge of every edge that matches the table, all
+    signals together, over frames 0..n_frames-1."""
+    delays = []
+    for actual, want, _ in _run_edges(wave, lo, n_frames).values():
+        delays += match_edges(actual, want)[0]
+    return delays

@@ -2,6 +2,7 @@
 """KNIVA channel measurements: figures from the channel benches' waveforms.
 
     python3 benches/post.py BENCH      BENCH: function inl_high inl_low settle mismatch supply
+                                              rotator_kit
 
 Run from the project's root after the bench's deck, with SIGNOFF_DIR set to the run's folder.
 Reads SIGNOFF_DIR/wave.txt (mismatch: one transient on both ranges), written by ngspice
@@ -42,7 +43,9 @@ BENCHES = {
     "settle": [("wave.txt", "settle")],
     "mismatch": [("wave.txt", "mismatch")],
     "supply": [("phases.txt", "supply")],
+    "rotator_kit": [("phases.txt", None)],
 }
+ROTATOR_KIT_FRAMES = 12   # benches/rotator_kit.sp: reset, then frames 0-11 on the low range
 
 
 class MeasError(Exception):
@@ -346,6 +349,23 @@ def fig_mismatch(sched, held):
     return _finite(figs)
 
 
+def fig_rotator_kit(wave):
+    """Edges off the table, edges matched and their delay after the table's clock edge."""
+    try:
+        per, total = phases.count_off(wave, 1, ROTATOR_KIT_FRAMES)
+        delays = phases.edge_delays(wave, 1, ROTATOR_KIT_FRAMES)
+    except ValueError as e:
+        raise MeasError(f"{wave['_path']}: {e}") from None
+    if not delays:
+        raise MeasError(f"{wave['_path']}: no edge matches the table")
+    figs = {f"edges_off_{name}": float(v) for name, v in per.items() if v}
+    figs["edges_off"] = float(total)
+    figs["edges_matched"] = float(len(delays))
+    figs["delay_min_ns"] = min(delays) * 1e9
+    figs["delay_max_ns"] = max(delays) * 1e9
+    return figs
+
+
 # --- the bench's figures -------------------------------------------------------------------
 def measure(bench, folder):
     """Figures of one bench run from the waveform file(s) in folder."""
@@ -361,6 +381,9 @@ def measure(bench, folder):
         figs = {f"edges_off_{name}": float(v) for name, v in per.items() if v}
         figs["edges_off"] = float(total)
         return figs
+    if bench == "rotator_kit":
+        return fig_rotator_kit(read_wave(os.path.join(folder, BENCHES[bench][0][0]),
+                                         ("time",) + phases.SIGNALS))
     loaded = []
     for fname, sname in BENCHES[bench]:
         sched = fr.SCHEDULES[sname]

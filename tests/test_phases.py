@@ -187,3 +187,43 @@ def test_supply_measure_bad_inputs(tmp_path):
     write_phases(tmp_path / "phases.txt", table_wave(frames=2))
     with pytest.raises(post.MeasError, match="the table needs"):
         post.measure("supply", str(tmp_path))
+
+
+# --- the kit-cell rotator bench ---------------------------------------------------------------
+def test_edge_delays_known_answer():
+    """Every edge 0.8 ns after its clock edge; one az edge 1.9 ns: the crossing is mid-ramp."""
+    ramp = 50e-12
+    delays = phases.edge_delays(table_wave(), 1, FRAMES)
+    assert len(delays) == sum(len(e) for e in phases.expected_edges(FRAMES, 1).values())
+    assert min(delays) == pytest.approx(DELAY + ramp, abs=5e-12)
+    assert max(delays) == pytest.approx(DELAY + ramp, abs=5e-12)
+    late = phases.edge_delays(table_wave(moved={"az": {1: 1.1e-9}}), 1, FRAMES)
+    assert max(late) == pytest.approx(1.9e-9 + ramp, abs=5e-12)
+    assert min(late) == pytest.approx(DELAY + ramp, abs=5e-12)
+
+
+def test_edge_delays_leave_out_edges_off_the_table():
+    moved = table_wave(moved={"rst1": {1: 3.5e-9}})
+    assert len(phases.edge_delays(moved, 1, FRAMES)) == len(phases.edge_delays(table_wave(), 1, FRAMES)) - 1
+
+
+def test_rotator_kit_measure(tmp_path):
+    frames = post.ROTATOR_KIT_FRAMES
+    write_phases(tmp_path / "phases.txt", table_wave(frames=frames))
+    figs = post.measure("rotator_kit", str(tmp_path))
+    assert figs["edges_off"] == 0
+    assert figs["edges_matched"] == sum(len(e) for e in phases.expected_edges(frames, 1).values())
+    assert figs["delay_max_ns"] == pytest.approx(0.85, abs=0.01)
+    slipped = table_wave(frames=frames, moved={"held1": {4: fr.TICK}})
+    write_phases(tmp_path / "phases.txt", slipped)
+    figs = post.measure("rotator_kit", str(tmp_path))
+    assert figs["edges_off_held1"] == 2 and figs["edges_off"] == 2
+
+
+def test_rotator_kit_measure_bad_inputs(tmp_path):
+    write_phases(tmp_path / "phases.txt", table_wave(frames=FRAMES))
+    with pytest.raises(post.MeasError, match="the table needs"):
+        post.measure("rotator_kit", str(tmp_path))
+    write_phases(tmp_path / "phases.txt", table_wave(frames=post.ROTATOR_KIT_FRAMES, vdd=0.5))
+    with pytest.raises(post.MeasError, match="no phase line exceeds"):
+        post.measure("rotator_kit", str(tmp_path))
