@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # CI is sized for a 2-core machine: signoff runs two benches at a time, whatever the host has
 SIGNOFF_JOBS ?= 2
 
-.PHONY: all function test pytest signoff clean
+.PHONY: all function test pytest signoff crossings clean
 all: function
 
 include rtl/rotator.mk
@@ -40,6 +40,13 @@ signoff: rotator
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# ----------------------------------------------------------------------------------------------
+# Recorded runs outside CI
+# ----------------------------------------------------------------------------------------------
+# block benches at the crossings of supply, temperature and passives (doc/runs/crossings.md)
+crossings: rotator
+	tclsh doc/runs/crossings/run.tcl -j $(SIGNOFF_JOBS)
 
 clean:
 	rm -rf build
