@@ -9,7 +9,10 @@ doc/runs/crossings/crossings.toml, which holds these corners, the project's cell
 the benches, and no rows. One command runs every bench at every crossing, two at a time, and
 writes the table of section 2 to build/crossings/table.md:
 
-    make crossings        (tclsh doc/runs/crossings/run.tcl; about 17 minutes on one core)
+    make crossings        (tclsh doc/runs/crossings/run.tcl -j 2)
+
+The runs add up to about 18 minutes of one core (inl_high 105-128 s a crossing, settle
+40-47 s, stability 16-79 s, the others a few seconds). The crossings are these:
 
 | crossing     | process | vdd    | temp   | res, cap | against the transistors     |
 |--------------|---------|--------|--------|----------|-----------------------------|
@@ -66,8 +69,13 @@ bench the outputs sit at 0.059, 0.272 and 0.763 V where the fixture asks for 0.4
 gmin stepping; the bias and tail look normal (idd 458 uA, tail Vsd 0.84 V). A node set at
 the wanted levels gave the same operating point. The channel's high-range gain in transient
 is 0.007 V/pC against 2, so the failure is not the operating-point search's alone: inl_high
-reads 23-27 % FS and hold settling 0.30-0.44 % FS. The cause is not found; the OTA at this
-crossing is the first thing to examine before the locked corners are called closed.
+reads 23-27 % FS and hold settling 0.30-0.44 % FS. Three more runs of the ota bench at ff
+with the passives low (`--at`) place the edge in temperature: at 27 C and 1.62 V it works,
+though its outputs sit 13-17 mV under their levels (0.417, 0.887 and 1.387 V); at 60 C one
+output leaves the range; at 85 C and 1.98 V all three do. An error that grows so fast with
+temperature looks like leakage into a high-impedance node of the OTA. The cause is not
+found; the OTA at this crossing is the first thing to examine before the locked corners are
+called closed.
 ff_cold (1.98 V, -20 C) and every slow crossing work.
 
 **Passives low against slow transistors (R10's case) meets inl_high, barely.** At ss, -20 C,
@@ -86,5 +94,5 @@ and the OTA's GBW 67.7 MHz against the 75 MHz budget; hold settling meets its ro
 **Fast and cold at 1.98 V with the passives high meets every row.**
 
 The rows missed here are listed in signoff/pending as the project's own (crossing_*).
-What was not run: inl_low, mismatch, function and supply at the crossings; any crossing at
-1.98 V and 85 C, or at 27 C.
+What was not run: inl_low, mismatch, function and supply at the crossings; the block benches
+at 1.98 V and 85 C or at 27 C, beyond the three ota runs above.
