@@ -94,7 +94,9 @@ table of results unless another run is named.
      - medium
      - Linear range 0.43-1.40 V at 1.62 V, load Vdsat <= 0.12 V.
      - crossing runs under doc/runs/
-     - not built
+     - open: inl_high 0.0945 % at this crossing; the channel does not work at ff, 85 C,
+       1.62 V; stability, inl_high and noise miss at the slow crossings with the passives low
+       (doc/runs/crossings.md)
    * - R11
      - The noise budget missed the handed-over, C_s and flip terms.
      - medium
@@ -141,7 +143,9 @@ table of results unless another run is named.
      - Find the race on the inner nets and remove it; the flow's slack rows time the routed
        rotator at the slow and fast corners.
      - flow_setup, flow_hold; recorded runs at ss_cold and ff_cold
-     - open: not run since the function bench left the kit cells
+     - closed for the Yosys netlist: the ss_cold failure was the trapezoidal integration,
+       not a race; 0 edges off over 12 frames at ss_cold, ff_cold and tt with Gear
+       (doc/runs/rotator-kit-12frames.md); the flow's slack rows are not built
    * - R18
      - The function bench with the kit-cell rotator took 20-27 minutes a corner.
      - medium

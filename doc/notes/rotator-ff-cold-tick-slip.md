@@ -29,4 +29,8 @@ delays every flop's clock by a few hundred ps at the slow corner against the inp
 rst_n, which enter the flops unbuffered; that is where to look next (reset release and the
 rotator's inner nets at ss_cold).
 
-**Status:** open; function_all is in signoff/pending as not measured at ss_cold.
+**Status:** the ss_cold failure was the trapezoidal integration at a long time step, not a
+race in the netlist (doc/notes/rotator-trapezoidal-step.md); with Gear the netlist with the
+buffer keeps the phase table over 12 frames at ss_cold, ff_cold and tt
+(doc/runs/rotator-kit-12frames.md). The skipped tick at ff_cold without the buffer was not
+run again.
