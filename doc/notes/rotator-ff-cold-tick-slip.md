@@ -32,5 +32,5 @@ rotator's inner nets at ss_cold).
 **Status:** the ss_cold failure was the trapezoidal integration at a long time step, not a
 race in the netlist (doc/notes/rotator-trapezoidal-step.md); with Gear the netlist with the
 buffer keeps the phase table over 12 frames at ss_cold, ff_cold and tt
-(doc/runs/rotator-kit-12frames.md). The skipped tick at ff_cold without the buffer was not
-run again.
+(doc/runs/rotator-kit-12frames.md). Without the buffer, the rotator alone under Gear kept
+the table at ff_cold too, so the skipped tick was most likely the same artefact.

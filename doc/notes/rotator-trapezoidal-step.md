@@ -41,5 +41,6 @@ ff_cold and tt are in doc/runs/rotator-kit-12frames.md.
 trapezoidal rule and a 2 ns maximum step. It reads edges_off = 0 at tt (idd 2.786 mA,
 `signoff sim signoff/kniva.toml supply --corner tt` at commit a34125a), but the hazard is
 the same, and a bench that runs the kit-cell rotator at another corner should use Gear or a
-finer step. Whether the first cut's skipped tick at ff_cold without the clock buffer was the
-same artefact is not known: that netlist was not run again here.
+finer step. Without the clock buffer, the same netlist under Gear at ff_cold also kept all
+180 edges (0.353-0.636 ns), so the first cut's skipped tick there was most likely the same
+artefact; the whole channel with a 2 ns step was not run again.

@@ -47,7 +47,9 @@ the two kit inverters and the clkbuf_16).
 Two shorter runs of the same deck, cut to 1 us (reset and frames 0-3), at ss_cold: with the
 trapezoidal rule and a 0.1 ns maximum step, 0 edges off, 57 matched, 0.854-1.412 ns (18.8
 min); with Gear at the 1 ns step, 0 off, 57 matched, 0.833-1.411 ns, every delay within
-79 ps of the 0.1 ns run (11.1 min).
+79 ps of the 0.1 ns run (11.1 min). One more run with Gear at ff_cold took the clkbuf_16
+out of the same netlist (every flop's clock pin on the clk port, as in the first cut that
+skipped a tick at ff_cold): 0 edges off, 180 matched, 0.353-0.636 ns (26.2 min).
 
 The table below gives the inner nets' edges at mid-supply, from the after runs, against the
 clock at the flops (clk_i).
@@ -79,6 +81,7 @@ and tt. The edges come 0.36-1.43 ns after the source clock's edges, well inside 
 of the tightest non-overlap. The netlist needed no change, so the channel's RTL and its
 tests are as before.
 
-Not run: the first cut's netlist without the clock buffer at ff_cold, whose skipped tick
-may have been the same artefact; any corner besides these three; the flow's routed netlist
-and its slack rows, which do not exist yet.
+Without the clock buffer the netlist also keeps the table at ff_cold under Gear, so the
+first cut's skipped tick there was most likely the same artefact; it was seen in the whole
+channel with a 2 ns step, which was not run again. Not run: any corner besides these three;
+the flow's routed netlist and its slack rows, which do not exist yet.
