@@ -25,6 +25,7 @@ set ::LL    2
 set ::W6F   12    ;# tail: 12 units as 8 cells of 12 fingers of 12 um
 set ::NF6   12
 set ::NF6L  10    ;# load: 10 units as 8 cells of 10 fingers
+set ::LDC   0.36  ;# its drain contacts, of the 12 um finger
 set ::WDF   8     ;# second-stage driver, 10 units of 32 um as 2 cells of 20 fingers
 set ::LD    0.5
 set ::WCF   3     ;# second-stage cascode, the same
@@ -95,8 +96,9 @@ proc mag_rects {file} {
 # columns) on one that leaves on the right; body from the guard ring's lower side.
 # Pins: G above the gate bar (clear of narrow drains), B bottom centre, D left, S right; each where an m3 wire lands.
 set ::pins [dict create]
-proc device {type w l nf} {
+proc device {type w l nf {dlen 0}} {
     set cell [string map {. p} "d_${type}_w${w}_l${l}_f${nf}"]
+    if {$dlen > 0} { append cell [string map {. p} "_d$dlen"] }
     if {[dict exists $::pins $cell]} { return $cell }
     load $cell -quiet
     box values 0 0 0 0
@@ -144,8 +146,21 @@ proc device {type w l nf} {
     via1 0 $yg
 
     # source and drain bars
-    # one finger: both pads low, clear of the gate bar on a narrow device
     if {$nf > 1} { set yd 0.25; set ys -0.25 } else { set yd -0.1; set ys -0.1 }
+    # short drain contacts: each drain column's li and metal1 beside the gates, not the
+    # gate overlap, carry most of the extracted gate-drain capacitance
+    if {$dlen > 0} {
+        for {set i 0} {$i < [llength $cols]} {incr i 2} {
+            set x [lindex $cols $i]
+            foreach {e1 e2} [list [expr {-$w / 2.0 - 0.25}] [expr {$yd - $dlen / 2.0}] \
+                                  [expr {$yd + $dlen / 2.0}] [expr {$w / 2.0 - 0.1}]] {
+                box values [g [expr {$x - 0.14}]]um [g $e1]um [g [expr {$x + 0.14}]]um [g $e2]um
+                erase metal1
+                erase locali
+            }
+        }
+    }
+    # one finger: both pads low, clear of the gate bar on a narrow device
     if {$nf > 1 && $w < 0.9} { error "$cell: w under 0.9 um with several fingers" }
     set xd {}; set xs {}
     for {set i 0} {$i < [llength $cols]} {incr i} {
@@ -553,8 +568,8 @@ set ::PL sky130_fd_pr__pfet_01v8_lvt
 
 # a transistor; gate and body leave on the sides the flip gives them, drain up and source down
 # unless told
-proc mos {type w l nf d gate s b {flip 0} {ddir ""} {sdir ""}} {
-    set cell [device $type $w $l $nf]
+proc mos {type w l nf d gate s b {flip 0} {ddir ""} {sdir ""} {dlen 0}} {
+    set cell [device $type $w $l $nf $dlen]
     set up [expr {$flip ? "down" : "up"}]
     set dn [expr {$flip ? "up" : "down"}]
     if {$ddir eq ""} { set ddir up }
@@ -587,7 +602,7 @@ proc drv {in en enb wn wp} {
 # each unit one of ni = 6 a side of nf = 10 fingers, so both sides share one centroid.
 proc ota {} {
     set rows {}
-    set m6 [mos $::P $::W6F 1 $::NF6L o vbp vdda vdda]
+    set m6 [mos $::P $::W6F 1 $::NF6L o vbp vdda vdda 0 up down $::LDC]
     set cc [list [mim_device $::CC $::CC] 0 [list T z down P o down]]
     set rz [list [resistor 0.5 $::LZ] 0 [list D o1 down S z down B vssa down]]
     lappend rows [list $m6 $m6 $m6 $m6 $cc $rz]

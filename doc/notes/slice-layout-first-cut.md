@@ -65,3 +65,20 @@ against 0.1 %; schematic 0.07 %).
 12. **C(sum, o) beside unit 0 up from 0.58 to 0.62 fF.** With in's spine gone from the left,
     o's moved 0.9 um closer to the rows and their sum tracks. Fix: vdda takes the innermost
     left spine, between o's and the rows; 0.51 fF. The ratio row reads -0.06 to -0.10 %.
+
+## Fourth cut: o kept from vbp
+
+**Seen in:** build/extracted/kniva_slice.spice (C(o, vbp) 62.1 fF a slice) and the channel's
+inl_high at ss_hot on the extraction (0.19 % FS; 0.089 % with that capacitor alone taken out).
+
+13. **C(o, vbp) 62.1 fF.** Not the wiring between the load rows: one load cell extracted alone
+    gives 7.18 fF gate to drain, 57.5 fF for the eight, and the channels add 4.6 fF. Of each
+    finger's 0.65 fF, 0.40 is the drain column's li and contacts beside the gate, 0.25 its
+    metal1, full 12 um each; the kit model holds the overlap under the gate, not these. Fix:
+    the load's drain columns keep li, contacts and metal1 over 0.36 um at the drain bar only
+    (LDC); the pdiff still joins the finger, and the few ohms it adds sit in series with a
+    current source. 10.69 fF, of which 6.05 in the cells (pads, drain bar over the gates).
+    C(o, vdda) falls from 132.9 to 59.2 fF with it; C(o, sum), C(o, in), C(bus, in) and
+    C(sum, vbp) do not move. Flipping the load rows, so that vbp and o meet in fewer
+    channels, read 15.6 fF, and a 0.14 um drain bar 10.75 fF; both were left. The ratio row
+    reads -0.04 to -0.07 %.
