@@ -128,24 +128,24 @@ def test_settle_schedule():
 
 
 def test_mismatch_schedule():
-    """One run: frames 0-3 warm-up, 4-23 high part, 24-27 zeros, 28-47 low part; samples of
-    frames 0-25 high range, 26-47 low; stop at T0 + 49 TF = 10 us; rng rises mid-frame 23."""
+    """One run: frames 0-3 warm-up, 4-20 high part, 21-24 zeros, 25-41 low part; samples of
+    frames 0-22 high range, 23-41 low; stop at T0 + 43 TF = 8.8 us; rng rises mid-frame 20."""
     s = fr.SCHEDULES["mismatch"]
-    assert s.range is None and s.n_frames == 48
-    assert s.tstop == pytest.approx(10e-6)
-    assert [s.range_of(n) for n in range(48)] == ["high"] * 26 + ["low"] * 22
-    assert fr.T_RNG == pytest.approx(4.9e-6)
-    assert fr.T_RNG == pytest.approx(fr.frame_start(23) + fr.TF / 2)
-    # the first slice to enter discharge after rng rises does so at frame 24 and samples at 26
+    assert s.range is None and s.n_frames == 42
+    assert s.tstop == pytest.approx(8.8e-6)
+    assert [s.range_of(n) for n in range(42)] == ["high"] * 23 + ["low"] * 19
+    assert fr.T_RNG == pytest.approx(4.3e-6)
+    assert fr.T_RNG == pytest.approx(fr.frame_start(20) + fr.TF / 2)
+    # the first slice to enter discharge after rng rises does so at frame 21 and samples at 23
     assert fr.frame_start(fr.MISMATCH_LOW_FROM - 3) < fr.T_RNG < fr.frame_start(
         fr.MISMATCH_LOW_FROM - 2)
     assert {r: (p.start, p.stop) for r, p in fr.MISMATCH_PARTS.items()} == \
-        {"high": (4, 24), "low": (28, 48)}
+        {"high": (4, 21), "low": (25, 42)}
     x = s.fractions
-    assert x[:4] == [0] * 4 and x[24:28] == [0] * 4
-    assert x[4:24] == x[28:48] == [0, 0, 0.9, 0, 0.9, 0.9, 0.9, 0.9, 0, 0.9,
-                                   0, 0.9, 0.9, 0, 0, 0, 0.9, 0.9, 0, 0]
-    assert s.charges[6] == pytest.approx(0.36e-12) and s.charges[30] == pytest.approx(5.76e-12)
+    assert x[:4] == [0] * 4 and x[21:25] == [0] * 4
+    assert x[4:21] == x[25:42] == [0, 0, 0.9, 0, 0.9, 0.9, 0.9, 0.9, 0, 0.9,
+                                   0, 0.9, 0.9, 0, 0, 0, 0.9]
+    assert s.charges[6] == pytest.approx(0.36e-12) and s.charges[27] == pytest.approx(5.76e-12)
     with pytest.raises(ValueError, match="qfs_of"):
         s.qfs
 
@@ -162,7 +162,7 @@ def test_mismatch_part_predecessors(rng):
     assert {s.range_of(n) for n in part} == {rng}
     for k in range(4):
         ns = [n for n in part if n % 4 == k]
-        assert len(ns) == 5
+        assert len(ns) in (4, 5)
         for level in (0, 0.9):
             at = [n for n in ns if x[n] == level]
             assert {x[n - 4] for n in at} == {0, 0.9}, f"slice {k}, {level}: own predecessor"
@@ -200,10 +200,10 @@ def test_bad_ranges_fail(args, words):
 def test_mismatch_inc_shows_ranges():
     text = open(fr.inc_path("mismatch")).read()
     assert ".subckt det_mismatch in\n" in text and ".ends det_mismatch\n" in text
-    assert "high (FS 0.4 pC) in frames 0-25, low (FS 6.4 pC) in frames 26-47" in text
-    assert "rng rises at 4900 ns" in text
-    assert "frames 24-27 (high high low low): 0 0 0 0\n" in text
-    assert "frames 28-31 (low): 0 0 5.76 0\n" in text
+    assert "high (FS 0.4 pC) in frames 0-22, low (FS 6.4 pC) in frames 23-41" in text
+    assert "rng rises at 4300 ns" in text
+    assert "frames 20-23 (high high high low): 0.36 0 0 0\n" in text
+    assert "frames 24-27 (low): 0 0 0 5.76\n" in text
     assert not os.path.exists(fr.inc_path("mismatch_high"))
     assert not os.path.exists(fr.inc_path("mismatch_low"))
 

@@ -323,7 +323,7 @@ def test_mismatch_known_answers(tmp_path, order):
     Spread: high 0.002 / mean 1.0005 = 0.19990 %, low 0.1 / 0.99975 = 0.10003 %; ratio worst
     1.002 / 1 = +0.2 % (slice 1) and 1 / 0.999 = +0.1001 % (slice 2). Gain and offset faults
     make every sample's own estimate exact, so these do not depend on the samples per slice
-    (five per part: two or three zeros, the rest 0.9 FS)."""
+    (four or five per part: one to three zeros, the rest 0.9 FS)."""
     high = {"gain": (0, 0.002, 0, 0), "offset": (0.004, -0.006, 0, 0.002)}
     low = {"gain": (0, 0, -0.001, 0)}
     if order:  # the other range worse, the worst slice elsewhere
@@ -341,23 +341,23 @@ def test_mismatch_known_answers(tmp_path, order):
 def test_mismatch_memory_shows(tmp_path):
     """A zero after the slice's own 0.9 FS reads 0.8 mV high on the low range's slice 3: the
     memory figure reads 0.1 %, and the offset estimate and every gain of that slice move. Slice
-    3 of the low part samples 0, 0.9, 0.9, 0, 0 FS (frames 31-47), after a zero in frame 27:
-    one of its three zeros follows its own 0.9 FS."""
+    3 of the low part samples 0.9, 0.9, 0, 0 FS (frames 27-39): one of its two zeros follows
+    its own 0.9 FS."""
     figs = run(tmp_path, "mismatch", mismatch_waves(low={"memory": (0, 0, 0, 0.8e-3)}))
     assert figs["memory_low_s3_pct"] == pytest.approx(0.1, abs=2e-4)
     assert figs["memory_pct"] == pytest.approx(0.1, abs=2e-4)
-    # slice 3's offset up by 0.8/3 mV (one of its three zeros): its gains down by that of 0.72 V
-    assert figs["gain_spread_low_pct"] == pytest.approx(0.8e-3 / 3 / 0.72 * 100, rel=0.01)
+    # slice 3's offset up by 0.8/2 mV (one of its two zeros): its gains down by that of 0.72 V
+    assert figs["gain_spread_low_pct"] == pytest.approx(0.8e-3 / 2 / 0.72 * 100, rel=0.01)
     assert figs["gain_spread_high_pct"] < 1e-4
     assert figs["memory_high_s3_pct"] == pytest.approx(0, abs=1e-6)
     assert figs["offset_spread_mv"] < 1e-4
 
 
-@pytest.mark.parametrize("frames", [[0, 1, 2, 3, 24, 25, 26, 27], [27, 26, 25, 24, 3, 2, 1, 0]])
+@pytest.mark.parametrize("frames", [[0, 1, 2, 3, 21, 22, 23, 24], [24, 23, 22, 21, 3, 2, 1, 0]])
 def test_mismatch_parts_only(tmp_path, frames):
-    """Held values outside the two parts (warm-up, frames 24-27) enter no figure: about 50 mV on
-    each, unequal, moves nothing. 0.8 mV on frame 28, the low part's first, does: it is slice
-    0's only zero after its own zero (frame 24, before the part), so memory_low_s0 reads
+    """Held values outside the two parts (warm-up, frames 21-24) enter no figure: about 50 mV on
+    each, unequal, moves nothing. 0.8 mV on frame 25, the low part's first, does: it is slice
+    1's only zero after its own zero (frame 21, before the part), so memory_low_s1 reads
     -0.8 mV / 0.8 V = -0.1 %."""
     held = mismatch_held()
     for i, n in enumerate(frames):
@@ -366,16 +366,16 @@ def test_mismatch_parts_only(tmp_path, frames):
     figs = post.fig_mismatch(s, held)
     assert figs["gain_spread_pct"] < 1e-4 and figs["ratio_err_pct"] < 1e-4
     assert figs["offset_spread_mv"] < 1e-4 and figs["memory_pct"] < 1e-4
-    held[28] += 0.8e-3
+    held[25] += 0.8e-3
     figs = post.fig_mismatch(s, held)
-    assert figs["memory_low_s0_pct"] == pytest.approx(-0.1, abs=2e-4)
+    assert figs["memory_low_s1_pct"] == pytest.approx(-0.1, abs=2e-4)
     assert figs["memory_pct"] == pytest.approx(0.1, abs=2e-4)
 
 
-@pytest.mark.parametrize("switch, frame", [(None, 27),   # hrng stays high range throughout
-                                           (26, 26)])    # low range one frame early
+@pytest.mark.parametrize("switch, frame", [(None, 24),   # hrng stays high range throughout
+                                           (23, 23)])    # low range one frame early
 def test_mismatch_range_switch(tmp_path, switch, frame):
-    """Frame m presents frame m-1's sample: hrng must say low range from frame 27 on."""
+    """Frame m presents frame m-1's sample: hrng must say low range from frame 24 on."""
     s = fr.SCHEDULES["mismatch"]
     w = make_wave(s, mismatch_held())
     assert run(tmp_path, "mismatch", {"wave.txt": w})["ratio_err_pct"] < 1e-4
