@@ -1,30 +1,44 @@
-* Bench fixture of the KNIVA channel (included by the channel decks; not part of the IP).
-* The architecture's bench: vdda and vddd each from {vdd} through their own 0.5 ohm; vref
-* from a 0.45 V source through 50 ohm; the 10 uA bias current with a 10 Mohm shunt; clk,
-* rst_n and rng through kit inverter pairs (real edges); the detector is 2 pF (a kit MIM)
-* beside the schedule's current pulses; out drives a 2 pF kit MIM (the ADC's sampling
-* capacitor); the digital outputs each drive a kit inverter.
-* Timing contract: clk rises at every multiple of 12.5 ns, rst_n rises at 181.25 ns, so
-* frame 0 tick 0 is the rising edge at 200 ns. The deck sets .param rng0 (the range pin
-* from the start: 0 high range, 1 low range), rng1 (its level after t_rng) and t_rng before
-* including this file.
+* ==============================================================================
+* channel_fixture.spice  bench fixture of the KNIVA channel
+* ==============================================================================
+* Set .param rng0, rng1 and t_rng before including this file. rng0 is the range pin
+* from the start (0 high range, 1 low range), and rng1 its level after t_rng.
+
+* ------------------------------------------------------------------------------
+* Supplies, reference and bias
+* ------------------------------------------------------------------------------
+* vdda and vddd each through 0.5 ohm
 Vsup vdd 0 {vdd}
 Rdda vdd vdda 0.5
 Rddd vdd vddd 0.5
+* vref through 50 ohm
 Vref vref_src 0 0.45
 Rref vref_src vref 50
+* 10 uA bias current, 10 Mohm shunt
 Ibias vdda ibias 10u
 Ribias vdda ibias 10Meg
-* clock: ideal pulse into two kit inverters (the second one's edge is what the rotator sees)
+
+* ------------------------------------------------------------------------------
+* Clock, reset and range
+* ------------------------------------------------------------------------------
+* clk rises at every multiple of 12.5 ns and rst_n at 181.25 ns, so frame 0 tick 0 is
+* the rising edge at 200 ns.
+* clock, ideal pulse into two kit inverters (the second one's edge is what the rotator sees)
 Vclk clk_src 0 PULSE(0 {vdd} 0 100p 100p 6.15n 12.5n)
 Xclk1 clk_src 0 0 vddd vddd clk_b sky130_fd_sc_hd__inv_2
 Xclk2 clk_b 0 0 vddd vddd clk sky130_fd_sc_hd__inv_4
+* reset through two inverters
 Vrst rst_src 0 PWL(0 0 181.2n 0 181.3n {vdd})
 Xrst1 rst_src 0 0 vddd vddd rst_b sky130_fd_sc_hd__inv_1
 Xrst2 rst_b 0 0 vddd vddd rst_n sky130_fd_sc_hd__inv_1
+* range pin through two inverters
 Vrng rng_src 0 PWL(0 {rng0*vdd} {t_rng} {rng0*vdd} {t_rng+0.1n} {rng1*vdd})
 Xrng1 rng_src 0 0 vddd vddd rng_b sky130_fd_sc_hd__inv_1
 Xrng2 rng_b 0 0 vddd vddd rng sky130_fd_sc_hd__inv_1
+
+* ------------------------------------------------------------------------------
+* Channel and loads
+* ------------------------------------------------------------------------------
 * the channel
 XDUT in vref ibias rng clk rst_n out held1 held0 hrng valid vdda 0 vddd 0 kniva_channel
 * detector capacitance, 2 pF: C = 2 fF/um2 x (31.47 + 0.15)^2

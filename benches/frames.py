@@ -1,34 +1,16 @@
 #!/usr/bin/env python3
-"""KNIVA frame schedules: the charge the bench detector draws in each frame.
-
-Timing (fixed by the channel and its rotator):
-  - T0 = 200 ns is tick 0 of frame 0; the rotator's reset releases just before.
-  - Frame n spans [T0 + n*TF, T0 + (n+1)*TF), TF = 200 ns = 16 ticks of 12.5 ns.
-  - Slice k = n mod 4 samples in frame n and presents (holds) its value on `out` in frame n+1.
-  - The detector draws Q_n in frame n as a triangle current from 50 ns to 150 ns into the
-    frame, peak 2*Q_n/100 ns, positive out of node `in`.
-  - The held value of frame n's sample is v(out) at T0 + (n+2)*TF - 0.25 ns.
-  - Nominal transfer: out = vref + Q/Cf, vref = 0.45 V; Cf = 0.5 pF on the high range
-    (FS 0.4 pC), 8 pF on the low range (FS 6.4 pC); full scale spans 0.8 V.
-
-Frames 0-3 are warm-up zeros in every schedule read for held values: each slice's first
-sample after reset is zero and no figure uses it (the supply schedule is read for current and
-phase edges only). A deck stops at tstop = T0 + (N+1)*TF, the end of the frame that
-presents the last sample.
-
-A schedule runs on one range, or on a range per frame (the mismatch schedule: one transient,
-high range then low). The rotator latches a slice's range from the rng pin when the slice
-enters discharge, two frames before it samples; a frame's range is the range its sample is
-taken on, and its charge is a fraction of that range's full scale.
-
-`python3 benches/frames.py` rewrites benches/det_<name>.inc for every schedule: a subcircuit
-`det_<name> in` with one PWL current source from `in` to 0.
-"""
+# ==============================================================================================
+# frames.py  detector charge of every frame, per schedule
+# ==============================================================================================
+"""Running this file rewrites the generated detector subcircuits, benches/det_<name>.inc, one
+for each schedule."""
 
 import os
 import sys
 
-# --- timing and transfer constants ---------------------------------------------------------
+# ----------------------------------------------------------------------------------------------
+# Timing and transfer
+# ----------------------------------------------------------------------------------------------
 T0 = 200e-9          # tick 0 of frame 0
 TF = 200e-9          # frame
 TICK = 12.5e-9       # 80 MHz clock
@@ -65,7 +47,10 @@ def nominal_out(q, rng):
     return VREF + q / CF[rng]
 
 
-# --- schedules: charge per frame as a fraction of full scale -------------------------------
+# ----------------------------------------------------------------------------------------------
+# Schedules
+# ----------------------------------------------------------------------------------------------
+# charge per frame as a fraction of full scale
 W = [0, 0, 0, 0]  # warm-up
 
 # function (high range): 0.3 pC of the 0.4 pC FS once and 0 once on every slice. Frames 4-7
@@ -203,7 +188,9 @@ SCHEDULES = {
 }
 
 
-# --- detector subcircuits ------------------------------------------------------------------
+# ----------------------------------------------------------------------------------------------
+# Detector subcircuits
+# ----------------------------------------------------------------------------------------------
 def _ns(t):
     """Seconds to an ngspice time in ns, exact for the 0.1 ns grid used here."""
     v = round(t * 1e9, 6)

@@ -1,24 +1,14 @@
 KNIVA noise bench: high-range input-referred noise with the 2 pF detector (estimate)
-* ngspice has no periodic noise analysis and its devices are silent in transient, so this
-* is an ESTIMATE from .noise of the slice and the buffer frozen in each phase, every term
-* referred to the input as charge and added in quadrature (design review R11):
-*   qn_sample_fc    OTA noise at the slice output at the end of sample: v(o) x Cf
-*   qn_handover_fc  the previous slice's noise on `in`, frozen on the detector when its input
-*                   switch opens and handed to the next slice: v(in) x Cdet
-*   qn_reset_fc     noise on the sum node frozen when rst opens (amplifier and switch): the
-*                   charge v(sum) x Cin that the loop later moves onto Cf; Cin is measured
-*                   at 1 MHz on a copy of the OTA
-*   qn_hold_fc      v(bus) - v(sn) when az opens (held slice, trk, buffer in az: kT/C of C_s)
-*   qn_buffer_fc    buffer noise at out in flip: v(out) x Cf
-* Voltages at out are referred to the input by the nominal high-range gain (Cf = 0.5 pF).
-* Noise is integrated to 10 GHz from the corner below which correlated double sampling takes
-* the low-frequency (1/f) noise away: a slice's output is referred to its own reset, which
-* opens about 450 ns before the end of its sample, so its terms start at 1/(2 pi 450 ns) =
-* 350 kHz; the buffer's flip output is referred to its auto-zero, about 155 ns earlier, so
-* its term starts at 1 MHz.
-* Operating points: design review R6 fixture, 1 Gohm (noisy=0) across the feedback
-* capacitor with a DC term that places the slice output at 0.85 V (mid-swing); the deck
-* prints every output at its operating point and fails outside 0.40-1.40 V.
+* ==============================================================================
+* noise.sp  high-range input-referred noise, an estimate
+* ==============================================================================
+* ngspice has no periodic noise analysis and its devices are silent in transient, so each
+* term is a .noise run of the slice or the buffer frozen in one phase (design review R11).
+
+* ------------------------------------------------------------------------------
+* Supply, reference and bias
+* ------------------------------------------------------------------------------
+* slice output at mid-swing, placed by the R6 fixtures (1 Gohm, noisy=0, across Cf)
 .param vo=0.85
 Vdd vdd 0 {vdd}
 Vref vref_src 0 DC 0.45 AC 1
@@ -28,7 +18,10 @@ XBIAS ibias vbp vdd 0 kniva_bias
 Von on 0 {vdd}
 Voff off 0 0
 
-* --- A: slice in sample, high range (smp closed, rst open, group shunted; second Cc out) ---
+* ------------------------------------------------------------------------------
+* Case A, slice in sample on the high range
+* ------------------------------------------------------------------------------
+* smp closed, rst open, group shunted, second Cc out
 XOA vref suma oa o1a vbp vdd 0 kniva_ota
 XCXA o1a oa off off vbp vdd 0 kniva_ccsw
 XCA suma oa xta xba 0 kniva_capbank
@@ -45,7 +38,10 @@ CBUSA busa 0 100f
 RFA oa fa 1G noisy=0
 VFA fa suma DC {vo-0.45}
 
-* --- B: slice in reset (rst closed, smp open, group shunted; second Cc in) ---
+* ------------------------------------------------------------------------------
+* Case B, slice in reset
+* ------------------------------------------------------------------------------
+* rst closed, smp open, group shunted, second Cc in
 XOB vref sumb ob o1b vbp vdd 0 kniva_ota
 XCXB o1b ob on off vbp vdd 0 kniva_ccsw
 XCB sumb ob xtb xbb 0 kniva_capbank
@@ -60,8 +56,10 @@ XHXBB xbb vref on off vdd 0 kniva_tgate wn=4 nl=0.15 wp=8 pl=0.35
 XCDETB inb 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 CBUSB busb 0 100f
 
-* --- B': input capacitance of the OTA at the sum node (a copy held at vref by 1 Gohm
-* and 1 uF at DC; the AC source sees the input at 1 MHz) ---
+* ------------------------------------------------------------------------------
+* Case B', OTA input capacitance at sum
+* ------------------------------------------------------------------------------
+* a copy held at vref by 1 Gohm and 1 uF at DC, the AC source sees its input at 1 MHz
 XOM vref nm om o1m vbp vdd 0 kniva_ota
 XCXM o1m om on off vbp vdd 0 kniva_ccsw
 CMO om 0 1p
@@ -69,7 +67,10 @@ RMF om nm2 1G noisy=0
 CMF nm2 0 1u
 VM nm nm2 DC 0 AC 1
 
-* --- C: slice in hold, high range (second Cc out); trk closed onto C_s; the buffer in az ---
+* ------------------------------------------------------------------------------
+* Case C, slice in hold on the high range
+* ------------------------------------------------------------------------------
+* second Cc out, trk closed onto C_s, buffer in az
 XOC vref sumc oc o1c vbp vdd 0 kniva_ota
 XCXC o1c oc off off vbp vdd 0 kniva_ccsw
 XCC sumc oc xtc xbc 0 kniva_capbank
@@ -93,7 +94,10 @@ XAZC outc snc on off vdd 0 kniva_tgate wn=4 nl=0.15 wp=8 pl=0.35
 XFBC busc outc off on vdd 0 kniva_tgate wn=12 nl=0.15 wp=24 pl=0.35
 XLC outc 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 
-* --- D: buffer in flip (az open, fb closed: C_s from sn to out) ---
+* ------------------------------------------------------------------------------
+* Case D, buffer in flip
+* ------------------------------------------------------------------------------
+* az open, fb closed, C_s from sn to out
 XCS1D snd busd sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCS2D snd busd sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XOBD vref snd outd o1bd vbp vdd 0 kniva_ota wi=40 li=1 ni=1 mt=6 m2=20 wl=10 ll=2 wd=16
@@ -105,8 +109,12 @@ XLD outd 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 RFD busd fd 1G noisy=0
 VFD fd snd DC {vo-0.45}
 
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
 .control
 set num_threads=1
+* operating points, stop outside 0.40-1.40 V
 op
 echo "out_op_sample_v = $&v(oa)"
 echo "out_op_reset_v = $&v(ob)"
@@ -121,20 +129,33 @@ if (vecmin(opv) < 0.40) | (vecmax(opv) > 1.40)
   echo "error: an operating point lies outside 0.40-1.40 V: the noise figures would describe a saturated amplifier"
   quit 1
 end
+* OTA input capacitance at 1 MHz, case B'
 ac lin 1 1meg 1meg
 let cin = abs(imag(i(vm))) / (2*pi*1e6)
 let cin_ff = cin*1e15
 echo "cin_ff = $&cin_ff"
+* Each term is integrated to 10 GHz from the corner below which correlated double
+* sampling takes the 1/f noise away.
+* A slice is referred to its own reset, which opens about 450 ns before the end of its
+* sample (350 kHz), and the buffer's flip to its auto-zero, about 155 ns earlier (1 MHz).
+* Terms at out are referred to the input by the nominal gain (Cf = 0.5 pF).
+* sample, v(o) x Cf
 noise v(oa) vref dec 20 350k 10G
 let q_sample = onoise_total * 0.5e-12
+* handover, v(in) x Cdet. The previous slice's noise on in is frozen on the detector
+* when its input switch opens, and the next slice takes it.
 noise v(ina) vref dec 20 350k 10G
 let q_handover = onoise_total * 2e-12
+* reset, v(sum) x Cin. The noise frozen on sum when rst opens is later moved onto Cf.
 noise v(sumb) vref dec 20 350k 10G
 let q_reset = onoise_total * ac1.cin
+* hold, v(bus) - v(sn) when az opens (kT/C of C_s)
 noise v(busc,snc) vref dec 20 350k 10G
 let q_hold = onoise_total * 0.5e-12
+* buffer in flip, v(out) x Cf
 noise v(outd) vref dec 20 1meg 10G
 let q_buffer = onoise_total * 0.5e-12
+* in fC, added in quadrature
 let qn_sample_fc = noise2.q_sample*1e15
 let qn_handover_fc = noise4.q_handover*1e15
 let qn_reset_fc = noise6.q_reset*1e15

@@ -1,28 +1,15 @@
 KNIVA OTA bench: open-loop gain, GBW, phase margin and operating point of kniva_ota
-* The integrator's OTA (the cell's defaults, its own Cc alone: the high-range sample loop's
-* compensation) with inp at vref (0.45 V through 50 ohm, AC 1),
-* out loaded with 1 pF. Bench-only fixture: 1 Gohm from out to inn with a DC source in series
-* that places out at its level, and 1 F from inn to ground, so inn is an AC ground and the
-* DC loop is closed only far below 1 Hz.
-* Three copies, each with its own kniva_bias (10 uA bench current, 100 Mohm shunt) and its
-* own supply (vdd through 0.5 ohm), at out = 0.43, 0.90 and 1.40 V: the ends and the middle of
-* the integrator's swing.
-* Figures:
-*   gain_db        low-frequency gain (1 kHz), worst of the three levels; and gain_<lvl>_db
-*   gbw_mhz        gain-bandwidth product |A(f)| f at 1 MHz, inside the -20 dB/decade
-*                  region (out = 0.90 V)
-*   fu_ol_mhz      unity-gain frequency of A (out = 0.90 V, 1 pF)
-*   pm_ol_deg      180 deg + phase of A where |A| = 1, the margin in unity feedback with 1 pF
-*                  (informative: no slice loop is a plain follower); worse of the first and
-*                  last crossing
-*   tail_vsd_v     source-drain voltage of the tail device, lowest of the three copies (R4)
-*   idd_ua         supply current of the OTA instance at out = 0.90 V (bias excluded)
-*   out_op_v       output at the operating point (0.90 V copy); out_<lvl>_v for the others
-* The run stops with an error if an output is outside 0.40-1.45 V (a saturated amplifier) or
-* a measure fails.
+* ==============================================================================
+* ota.sp  open-loop gain and phase margin of kniva_ota
+* ==============================================================================
 
 .param vref=0.45
+
+* ------------------------------------------------------------------------------
+* One copy
+* ------------------------------------------------------------------------------
 .subckt otacase lvl=0.9
+* own supply, vdd through 0.5 ohm
 Vsup vsup 0 {vdd}
 Rsup vsup vdda 0.5
 * bias: 10 uA bench current through a real source impedance
@@ -31,22 +18,34 @@ Rbias vdda ibias 100meg
 XBIAS ibias vbp vdda 0 kniva_bias
 * the OTA's own supply pin through a 0 V meter
 Vmeas vdda vddo DC 0
+* input at vref through 50 ohm, AC 1
 Vin vin 0 DC {vref} AC 1
 Rin vin inp 50
+* integrator OTA, the cell's defaults with its own Cc alone
 XOTA inp inn out o1 vbp vddo 0 kniva_ota
+* 1 pF load
 CL out 0 1p
-* R6-style fixture (bench only)
+* R6-style fixture (bench only). 1 F holds inn at AC ground, so the DC loop closes
+* only far below 1 Hz.
 Vlvl out fx DC {lvl-vref}
 Rfx fx inn 1G noisy=0
 Cfx inn 0 1
 .ends otacase
 
+* ------------------------------------------------------------------------------
+* Three output levels
+* ------------------------------------------------------------------------------
+* the ends and the middle of the integrator's swing
 XLO otacase lvl=0.43
 XMID otacase lvl=0.90
 XHI otacase lvl=1.40
 
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
 .control
 set num_threads=1
+* operating point, stop outside 0.40-1.45 V
 op
 let nbad = 0
 let vlo = v(xlo.out)
@@ -76,12 +75,14 @@ end
 if vsd_hi < tail_vsd
   let tail_vsd = vsd_hi
 end
+* OTA instance alone, bias excluded
 let idd = 1e6*i(v.xmid.vmeas)
 echo out_op_v = $&vmid
 echo out_043_v = $&vlo
 echo out_140_v = $&vhi
 echo tail_vsd_v = $&tail_vsd
 echo idd_ua = $&idd
+* open loop
 ac dec 20 100 10g
 let alo = db(v(xlo.out))
 let amid = db(v(xmid.out))
@@ -114,6 +115,7 @@ if nfail > 0
   echo ERROR: $&nfail measure(s) failed
   quit 1
 end
+* worst of the three levels
 let gain = glo
 if gmid < gain
   let gain = gmid
@@ -121,8 +123,11 @@ end
 if ghi < gain
   let gain = ghi
 end
+* GBW as |A| f at 1 MHz, inside the -20 dB/decade region
 let gbw = 10^(g1m/20)
 let fum = fu/1e6
+* margin in unity feedback with 1 pF, worse of the first and last crossing. It is
+* informative only, since no slice loop is a plain follower.
 let pm = 180 + pha
 if 180 + phb < pm
   let pm = 180 + phb

@@ -1,20 +1,9 @@
 #!/usr/bin/env python3
-"""KNIVA channel measurements: figures from the channel benches' waveforms.
-
-    python3 benches/post.py BENCH      BENCH: function inl_high inl_low settle mismatch supply
-                                              rotator_kit
-
-Run from the project's root after the bench's deck, with SIGNOFF_DIR set to the run's folder.
-Reads SIGNOFF_DIR/wave.txt (mismatch: one transient on both ranges), written by ngspice
-`wrdata` with wr_singlescale and wr_vecnames after `linearize` at 0.1 ns: a header of names,
-then rows of numbers. Columns, found by name (v(out), v(sn), v(held1) ... are accepted too):
-time vout vsn held1 held0 hrng valid. Prints `name = number` lines; exits non-zero, with a
-message on stderr, on any problem: a missing or short file, a missing column, a line that does
-not parse, a held index, range or valid flag that disagrees with the schedule, a NaN.
-
-Timing and schedules are in benches/frames.py. Warm-up frames (0-3) enter no figure. The
-held value of frame n's sample is v(out) at T0 + (n+2)*TF - 0.25 ns, while frame n+1 presents it.
-"""
+# ==============================================================================================
+# post.py  channel figures from the benches' waveforms
+# ==============================================================================================
+"""Run from the project's root with SIGNOFF_DIR set to the run's folder. The waveform must be
+written by wrdata with wr_singlescale and wr_vecnames, after linearize at 0.1 ns."""
 
 import math
 import os
@@ -52,7 +41,9 @@ class MeasError(Exception):
     """A check that cannot run, or a waveform that disagrees with its schedule."""
 
 
-# --- reading --------------------------------------------------------------------------------
+# ----------------------------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------------------------
 def _column_name(raw):
     """A header name as the contract spells it: v(out) and v(xdut.xbuf.sn) are vout and vsn,
     v(held1) is held1, v(xdut.smp0) is smp0; a vector saved under its own name (let vout = ...)
@@ -120,7 +111,9 @@ def at(wave, name, t):
     return np.interp(t, wave["time"], wave[name])
 
 
-# --- checks against the schedule -------------------------------------------------------------
+# ----------------------------------------------------------------------------------------------
+# Checks against the schedule
+# ----------------------------------------------------------------------------------------------
 def logic_threshold(wave):
     top = max(wave["held1"].max(), wave["held0"].max(), wave["valid"].max())
     if top < MIN_LOGIC:
@@ -174,7 +167,9 @@ def held_values(wave, sched):
     return at(wave, "vout", np.array([fr.held_time(n) for n in range(sched.n_frames)]))
 
 
-# --- figures (pure functions) ----------------------------------------------------------------
+# ----------------------------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------------------------
 def _frames_of(sched, k, part=None):
     """Frames of slice k: from the warm-up's end, or within part (a range of frames)."""
     part = range(fr.WARMUP, sched.n_frames) if part is None else part
@@ -369,7 +364,9 @@ def fig_rotator_kit(wave):
     return figs
 
 
-# --- the bench's figures -------------------------------------------------------------------
+# ----------------------------------------------------------------------------------------------
+# Figures of a run
+# ----------------------------------------------------------------------------------------------
 def measure(bench, folder):
     """Figures of one bench run from the waveform file(s) in folder."""
     if bench not in BENCHES:

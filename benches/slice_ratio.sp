@@ -1,14 +1,7 @@
 KNIVA slice bench: range ratio of one drawn slice
-* ------------------------------------------------------------------------------------------------
+* ==============================================================================
 * slice_ratio.sp  one slice through both ranges, ideal phases
-* ------------------------------------------------------------------------------------------------
-* The output is read on bus through the closed trk switch (no load but 1 Gohm), and each
-* gain is the step from just after rst opens to the end of sample, so the OTA's offset and the
-* reset switch's injection, which differ between the ranges, stay out of the ratio. Each
-* sample runs 250 ns past its pulse: the high-range sample loop is slow at ss_hot (tau near
-* 23 ns), and a shorter read would weigh that residue instead of the capacitor ratio. The
-* step starts 58 ns after rst opens, once the reset's injection has settled (tau near 15 ns
-* on the high range, where the feedback factor is 0.14).
+* ==============================================================================
 
 .param vref = 0.45
 .param qhigh = 0.2p
@@ -32,17 +25,27 @@ Vsmp  smp 0 {vdd}
 Vtrk  trk 0 {vdd}
 Vrst  rst 0 PWL(0 {vdd} 50n {vdd} 50.2n 0 390n 0 390.2n {vdd} 460n {vdd} 460.2n 0)
 Vgrp  grp 0 PWL(0 0 400n 0 400.2n {vdd})
+* output read on bus through the closed trk switch, no load but 1 Gohm
 Rbus  bus vref 1g
 
 XS in vref bus vbp smp rst grp trk vdda 0 kniva_slice
 
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
 .control
 set num_threads=1
 tran 0.2n 800n
+* Each step starts 58 ns after rst opens, once the reset's injection has settled (tau
+* near 15 ns on the high range, where the feedback factor is 0.14). Each read ends
+* 250 ns past its pulse, because the high-range sample loop is slow at ss_hot (tau
+* near 23 ns) and a shorter read would weigh that residue instead of the ratio.
 meas tran v0h find v(bus) at=108n
 meas tran v1h find v(bus) at=380n
 meas tran v0l find v(bus) at=518n
 meas tran v1l find v(bus) at=790n
+* steps from just after rst opens, so the OTA's offset and the reset switch's
+* injection, which differ between the ranges, stay out of the ratio
 let gain_high = (v1h - v0h) / 0.2
 let gain_low  = (v1l - v0l) / 3.2
 let ratio     = gain_high / gain_low

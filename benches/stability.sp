@@ -1,42 +1,14 @@
 KNIVA stability bench: loop gain of every feedback amplifier by the Tian probe
-* Design review R6: in sample, hold and flip the only DC path around an OTA is a capacitor,
-* so each configuration has a bench-only fixture, 1 Gohm (noisy=0) across its feedback
-* capacitor with a DC source in series that places the OTA output at 0.45, 0.9 or 1.35 V.
-* v(out) of every case is printed at the operating point, and the run stops with an error
-* (quit 1) if any lies outside 0.40-1.40 V.
-* Loop gain: a 0 V source (vprb) in series with the OTA output, where all feedback passes,
-* and a current source (iprb) into the OTA side of it; one AC run with the voltage probe on,
-* one with the current probe on (Tian):
-*   T = -1 / (1 - 1 / (2 (i1 v2 - v1 i2) + v1 + i2))
-* with v = v(OTA side), i = i(vprb), 1 = voltage run, 2 = current run. Phase margin is
-* 180 deg plus the phase of T where |T| crosses 0 dB, taken at the first and at the last
-* crossing (the worse counts).
-* Every case is its own copy of the real leaf cells (kniva_ota, kniva_ccsw, kniva_tgate,
-* kniva_capbank, kniva_bias), with its own supply (vdd through 0.5 ohm), vref (0.45 V through 50 ohm) and
-* bias (10 uA bench current): the cases share nothing, and one netlist holds them all.
-* Switch gates sit at vdd (closed) or 0 (open).
-* Integrator cases (probe at the slice OTA output; level = slice output):
-*   reset          rst closed, smp open, group out of the loop, trk open. rst ties the
-*                  output to the sum node, so the output sits at vref: run at 0.45 V only.
-*   samp_hi/lo     smp closed to `in` (2 pF detector, four MIM units), rst open, group out
-*                  of the loop (hi) or in it (lo), trk open
-*   hold_hi/lo     smp and rst open, trk closed onto the bus: C_s (two units) to sn, held by
-*                  the buffer OTA in unity feedback (az closed), 2 pF MIM on its output
-*   wait_hi/lo     smp, rst and trk open: unit 0 (and the group on the low range) alone
-* kniva_ccsw takes its gates from the case (rst, grp), so its second Miller capacitor is in
-* for reset and the low range and out for the high range's sample, hold and wait.
-* Buffer cases (probe at the buffer OTA output; 2 pF MIM on its output):
-*   track          az closed, C_s from sn to the bus, the bus driven through trk by a slice
-*                  in hold (high range) whose output is at the level; the buffer output
-*                  itself sits at vref by construction (az), so the level is the bus's
-*   flip           az and trk open, fb closed (bus-out), C_s between sn and bus: level =
-*                  buffer output
-* Figures: pm_int_deg, pm_buf_deg (worst of each group), pm_<case>_deg and fu_<case>_mhz
-* (unity-gain frequency) per case, out_<case>_v at the operating point.
+* ==============================================================================
+* stability.sp  loop gain of every feedback amplifier, Tian probe
+* ==============================================================================
+* Every case is its own copy of the leaf cells with its own supply, vref and bias, so the
+* cases share nothing and one netlist holds them all.
 
-* ---- switch sizes (um); lengths swln = 0.15 (nfet), swlp = 0.35 (pfet) ----
-* The slice's and the buffer's sizes, except xb-out: the kit has no lvt pfet bin above
-* W = 100 um for one finger, so it runs at 40/80 until the slice splits its gate.
+* ------------------------------------------------------------------------------
+* Sizes and probes
+* ------------------------------------------------------------------------------
+* switch sizes (um), as in the slice and the buffer
 .param swln=0.15 swlp=0.35
 .param smp_wn=4 smp_wp=8
 .param rst_wn=3 rst_wp=6
@@ -46,17 +18,21 @@ KNIVA stability bench: loop gain of every feedback amplifier by the Tian probe
 .param sh_wn=4 sh_wp=8
 .param az_wn=4 az_wp=8
 .param fb_wn=12 fb_wp=24
-* ---- buffer OTA sizes (the integrator OTA takes the cell's defaults) ----
+* buffer OTA sizes (the integrator OTA takes the cell's defaults)
 * small pair (its offset and 1/f noise cancel in the flip-around), tail 150 uA, stage 2
 * 500 uA for the 2 pF + C_s load (650 uA), Cc 1.27 pF
 .param b_wi=40 b_li=1 b_ni=1 b_mt=6 b_m2=20 b_wl=10 b_ll=2 b_wd=16 b_ld=0.5 b_wc=12 b_lc=0.5
 + b_cc=25 b_lz=6 b_wvb=48 b_wvc=3.5
-* ---- probe magnitudes: voltage run first, then current run (alterparam) ----
+* probe magnitudes, voltage run first, then current run (alterparam)
 .param vac=1 iac=0
 .param vref=0.45
 
-* One configuration: slice (OTA, capbank, switches), detector, bus, C_s, buffer (OTA, az,
-* fb), 2 pF load, fixtures and probes. Switch states: 1 closed, 0 open.
+* ------------------------------------------------------------------------------
+* One configuration
+* ------------------------------------------------------------------------------
+* In sample, hold and flip the only DC path around an OTA is a capacitor, so each case
+* has an R6 fixture (bench only) that places the OTA output at its level.
+* switch states, 1 closed and 0 open
 *   lvl   slice output level (fixture across unit 0)
 *   lvb   buffer output level in flip (fixture across C_s)
 *   pi pb probe on the slice OTA (pi=1) or on the buffer OTA (pb=1)
@@ -84,6 +60,8 @@ Vfb gfb 0 {fb*vdd}
 Vfbb gfbb 0 {(1-fb)*vdd}
 * slice: OTA output oa, probe between oa and o (the rest of the loop)
 XOI vref sum oa o1 vbp vdda 0 kniva_ota
+* second Miller capacitor, gated by the case's rst and grp, so it is in for reset
+* and the low range and out for the high range's sample, hold and wait
 XCX o1 oa grst ggrp vbp vdda 0 kniva_ccsw
 Vprbi oa o DC 0 AC {vac*pi}
 Iprbi 0 oa DC 0 AC {iac*pi}
@@ -101,8 +79,8 @@ XD1 in 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XD2 in 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XD3 in 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XD4 in 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
-* estimated wire loads (the slice is not drawn yet): sum, slice output, bus (it spans four
-* slices), sn, buffer output
+* estimated wire loads on sum, the slice output, the bus (it spans four slices), sn
+* and the buffer output
 CWSUM sum 0 20f
 CWO o 0 40f
 CWBUS bus 0 100f
@@ -133,34 +111,47 @@ RXB fxb sn 1G noisy=0
 RXN in vref 1G noisy=0
 .ends stbcase
 
-* ---- integrator cases ----
+* ------------------------------------------------------------------------------
+* Cases
+* ------------------------------------------------------------------------------
+* integrator cases, probe at the slice OTA output, level = slice output
+* reset ties the output to sum, so it runs at vref (0.45 V) only
 XRES045  stbcase lvl=0.45 smp=0 rst=1 grp=0 trk=0 pi=1
+* sample with smp closed, group out (hi) or in the loop (lo)
 XSHI045  stbcase lvl=0.45 smp=1 grp=0 pi=1
 XSHI090  stbcase lvl=0.90 smp=1 grp=0 pi=1
 XSHI135  stbcase lvl=1.35 smp=1 grp=0 pi=1
 XSLO045  stbcase lvl=0.45 smp=1 grp=1 pi=1
 XSLO090  stbcase lvl=0.90 smp=1 grp=1 pi=1
 XSLO135  stbcase lvl=1.35 smp=1 grp=1 pi=1
+* hold with trk onto the bus, buffer in az
 XHHI045  stbcase lvl=0.45 lvb=0.45 grp=0 trk=1 pi=1
 XHHI090  stbcase lvl=0.90 lvb=0.90 grp=0 trk=1 pi=1
 XHHI135  stbcase lvl=1.35 lvb=1.35 grp=0 trk=1 pi=1
 XHLO045  stbcase lvl=0.45 lvb=0.45 grp=1 trk=1 pi=1
 XHLO090  stbcase lvl=0.90 lvb=0.90 grp=1 trk=1 pi=1
 XHLO135  stbcase lvl=1.35 lvb=1.35 grp=1 trk=1 pi=1
+* wait with smp, rst and trk open
 XWHI045  stbcase lvl=0.45 grp=0 pi=1
 XWHI090  stbcase lvl=0.90 grp=0 pi=1
 XWHI135  stbcase lvl=1.35 grp=0 pi=1
 XWLO045  stbcase lvl=0.45 grp=1 pi=1
 XWLO090  stbcase lvl=0.90 grp=1 pi=1
 XWLO135  stbcase lvl=1.35 grp=1 pi=1
-* ---- buffer cases ----
+
+* buffer cases, probe at the buffer OTA output
+* track with az closed, bus from a slice in hold
 XTRK045  stbcase lvl=0.45 lvb=0.45 grp=0 trk=1 pb=1
 XTRK090  stbcase lvl=0.90 lvb=0.90 grp=0 trk=1 pb=1
 XTRK135  stbcase lvl=1.35 lvb=1.35 grp=0 trk=1 pb=1
+* flip with fb closed, level at the buffer output
 XFLP045  stbcase lvb=0.45 az=0 fb=1 pb=1
 XFLP090  stbcase lvb=0.90 az=0 fb=1 pb=1
 XFLP135  stbcase lvb=1.35 az=0 fb=1 pb=1
 
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
 .control
 set num_threads=1
 * operating point: every OTA output of the loop under test must lie in 0.40-1.40 V
@@ -201,6 +192,7 @@ let pm_int = 1000
 let pm_buf = 1000
 let nfail = 0
 let ncase = 0
+* Tian, v and i at the OTA side, 1 voltage run, 2 current run
 * slice loops: probe at the slice OTA output (oa, vprbi)
 foreach c xres045 xshi045 xshi090 xshi135 xslo045 xslo090 xslo135 xhhi045 xhhi090 xhhi135 xhlo045 xhlo090 xhlo135 xwhi045 xwhi090 xwhi135 xwlo045 xwlo090 xwlo135
   let v1 = ac1.v({$c}.oa)
@@ -286,6 +278,7 @@ if ncase < 25
   echo ERROR: only $&ncase of 25 cases measured
   quit 1
 end
+* worst of each group
 echo pm_int_deg = $&pm_int
 echo pm_buf_deg = $&pm_buf
 .endc

@@ -1,13 +1,18 @@
-* kniva_capbank: the feedback array of one integrator, sixteen 0.5 pF MIM units.
-* Unit 0 (sum-out) is Cf on the high range; units 1-15 form the range group (xt-xb),
-* which the slice's T-switches put in parallel with unit 0 for the low range (8 pF).
-* Each unit is its own instance so that each takes its own mismatch draw.
-* Unit size: C = 2 fF/um2 x (w + 0.15)(l + 0.15) = 0.500 pF at w = l = 15.66 um;
-* mismatch 0.47 %.um / 15.8 um = 0.03 % a unit. First terminal (c0) is the top plate.
-* Dummies: 20 units of the 6 x 6 array's ring, both plates on vssa (a load on nothing).
-* Ports: sum out xt xb vssa.
+* ==============================================================================
+* kniva_capbank.spice  feedback array of one integrator
+* ==============================================================================
+* Every unit is its own instance, so that each takes its own mismatch draw.
 .subckt kniva_capbank sum out xt xb vssa
+
+* ------------------------------------------------------------------------------
+* Feedback units
+* ------------------------------------------------------------------------------
+* 0.500 pF a unit, 2 fF/um2 x (15.66 + 0.15)^2
+* mismatch 0.47 %.um / 15.8 um, 0.03 % a unit
+* first terminal (c0) on the top plate
+* unit 0, Cf of the high range
 XC0  sum out sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+* units 1-15, the range group (8 pF with unit 0)
 XC1  xt xb sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XC2  xt xb sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XC3  xt xb sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
@@ -23,7 +28,11 @@ XC12 xt xb sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XC13 xt xb sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XC14 xt xb sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XC15 xt xb sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
-* dummy ring: 20 units, both plates to vssa
+
+* ------------------------------------------------------------------------------
+* Dummy ring
+* ------------------------------------------------------------------------------
+* 20 units of the 6 x 6 array's ring, both plates on vssa
 XD0  vssa vssa sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XD1  vssa vssa sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XD2  vssa vssa sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66

@@ -1,10 +1,11 @@
-* kniva_drv: local driver of one transmission gate, on the analog supply.
-* in (a rotator phase, 0/vdd) -> enb -> en: two standard-Vt inverters in a chain, so en
-* follows in with one gate delay more than enb leaves it (about 50 ps: no dead zone worth
-* the name, the gate is a few hundred fF at most).
-* Ports: in en enb vdda vssa. Parameters: wn, wp of the output (second) inverter in um;
-* the first inverter is half of it. L = 0.15 um throughout (fast edges, little charge).
+* ==============================================================================
+* kniva_drv.spice  local driver of one transmission gate
+* ==============================================================================
+* en moves one gate delay (about 50 ps) after enb. The gate is a few hundred fF at most,
+* so the skew leaves no dead zone worth the name.
 .subckt kniva_drv in en enb vdda vssa wn=1 wp=2
+
+* L = 0.15 um throughout, for fast edges and little charge
 * first inverter: in -> enb; half size, it drives the gate's pmos and the second inverter
 XM1 enb in vssa vssa sky130_fd_pr__nfet_01v8 W={wn/2} L=0.15 nf=1
 + ad={wn/2*0.29} as={wn/2*0.29} pd={2*(wn/2+0.29)} ps={2*(wn/2+0.29)} nrd={0.58/wn} nrs={0.58/wn}

@@ -1,11 +1,10 @@
-* kniva_nov: non-overlapping driver of the range group's T-switches, on the analog supply.
-* grp high: series switches (xt-sum, xb-out) closed; grp low: shunt switches (xt-vref,
-* xb-vref) closed. Two cross-coupled NOR gates, each fed back through a two-inverter delay
-* of the other side, so a side makes only after the other has broken (break before make,
-* about 0.3 ns of gap at tt: well inside the half tick between the rotator's edges).
-* Ports: in ser ser_b sh sh_b vdda vssa (ser_b, sh_b are the complements for the pmos).
-* Parameters: wn, wp of the output inverters (they drive the series gates, about 0.3 pF).
+* ==============================================================================
+* kniva_nov.spice  non-overlapping driver of the range group's T-switches
+* ==============================================================================
+* Each side makes only after the other has broken, about 0.3 ns later at tt, well inside
+* the half tick between the rotator's edges.
 .subckt kniva_nov in ser ser_b sh sh_b vdda vssa wn=4 wp=8
+
 * input inverter (minimum size: it drives two NOR inputs)
 XMI1 inb in vssa vssa sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88 nrd=0.45 nrs=0.45
 XMI2 inb in vdda vdda sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18 nrd=0.22 nrs=0.22
@@ -19,8 +18,9 @@ XNB1 b in vssa vssa sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 p
 XNB2 b ser vssa vssa sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88 nrd=0.45 nrs=0.45
 XNB3 nb1 in vdda vdda sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 nf=1 ad=0.75 as=0.75 pd=5.78 ps=5.78 nrd=0.11 nrs=0.11
 XNB4 b ser nb1 vdda sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 nf=1 ad=0.75 as=0.75 pd=5.78 ps=5.78 nrd=0.11 nrs=0.11
-* output drivers: a -> ser_b -> ser, b -> sh_b -> sh; the NORs are fed back from after
-* the output chain, so the other side waits for this side's real edge
+* output drivers, wn and wp sized for the series gates (about 0.3 pF)
+* a -> ser_b -> ser and b -> sh_b -> sh. The NORs are fed back from after the output
+* chain, so the other side waits for this side's real edge.
 XDA a ser ser_b vdda vssa kniva_drv wn={wn} wp={wp}
 XDB b sh sh_b vdda vssa kniva_drv wn={wn} wp={wp}
 .ends kniva_nov

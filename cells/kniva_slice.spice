@@ -1,14 +1,13 @@
-* kniva_slice: one of the four rotating charge integrators.
-* out = vref + Q/Cf: the OTA holds sum at vref while the detector's charge lands on Cf
-* (unit 0, 0.5 pF, high range; plus the group of units 1-15, 8 pF in all, low range).
-* Phases from the rotator (0/vdd): smp (input switch), rst (discharge), grp (group in the
-* loop), trk (output onto the buffer's bus). Each gets a local driver on vdda.
-* Range group: T-switches on both plates (design review R1, R2). grp high: xt-sum and
-* xb-out closed (series); grp low: xt-vref and xb-vref closed (shunt), so an unselected
-* group holds zero charge and every off switch has vref, an AC ground, on one side.
-* Ports: in vref bus vbp smp rst grp trk vdda vssa.
-* Include after kniva_ota, kniva_ccsw, kniva_tgate, kniva_capbank, kniva_drv and kniva_nov.
+* ==============================================================================
+* kniva_slice.spice  one of four rotating charge integrators
+* ==============================================================================
+* Include after kniva_ota, kniva_ccsw, kniva_tgate, kniva_capbank, kniva_drv and
+* kniva_nov.
 .subckt kniva_slice in vref bus vbp smp rst grp trk vdda vssa
+
+* ------------------------------------------------------------------------------
+* Integrator
+* ------------------------------------------------------------------------------
 * integrator amplifier: non-inverting input at vref, inverting input is the sum node
 XOTA vref sum o o1 vbp vdda vssa kniva_ota
 * second Miller capacitor, in while rst is closed or the group is in the loop; the high
@@ -16,6 +15,10 @@ XOTA vref sum o o1 vbp vdda vssa kniva_ota
 XCCSW o1 o rst_en grp vbp vdda vssa kniva_ccsw
 * feedback array: unit 0 sum-o, group xt-xb
 XCAP sum o xt xb vssa kniva_capbank
+
+* ------------------------------------------------------------------------------
+* Switches
+* ------------------------------------------------------------------------------
 * input switch, in-sum: both ends sit at vref when it switches, so Ron (nmos at Vgs = 1.35 V:
 * about 200 ohm at W = 4) and its injection (a few fC, the same every frame) do not depend
 * on the signal; budget Ron <= 500 ohm, injection <= 5 fC
@@ -27,7 +30,13 @@ XRST o sum rst_en rst_enb vdda vssa kniva_tgate wn=3 nl=0.15 wp=6 pl=0.35
 * output switch onto the bus, o-bus: loads the OTA with C_s (1 pF); Ron <= 1 kohm over
 * 0.43-1.40 V at ss_cold (W = 10 gave 1.02 kohm; W = 12 about 850 ohm)
 XTRK o bus trk_en trk_enb vdda vssa kniva_tgate wn=12 nl=0.15 wp=24 pl=0.35
-* range group, series side: Ron(xt-sum) + Ron(xb-out) <= 200 ohm at ss_cold, 1.62 V, so
+
+* ------------------------------------------------------------------------------
+* Range group
+* ------------------------------------------------------------------------------
+* T-switches on both plates (design review R1, R2), so an unselected group holds zero
+* charge and every off switch has vref, an AC ground, on one side
+* series side: Ron(xt-sum) + Ron(xb-out) <= 200 ohm at ss_cold, 1.62 V, so
 * the pole with the 7.5 pF group stays near 100 MHz or above (R2); xt-sum sits at vref (nmos
 * carries it; its pmos is small), xb-out swings 0.43-1.40 V (both halves carry it); both
 * switch only in D, while rst closes the loop
@@ -35,11 +44,15 @@ XSXT xt sum ser ser_b vdda vssa kniva_tgate wn=40 nl=0.15 wp=8 pl=0.35
 * (two gates of 32/64 um in parallel: the lvt pfet's model bins end at W = 100 um a finger)
 XSXB1 xb o ser ser_b vdda vssa kniva_tgate wn=32 nl=0.15 wp=64 pl=0.35
 XSXB2 xb o ser ser_b vdda vssa kniva_tgate wn=32 nl=0.15 wp=64 pl=0.35
-* range group, shunt side: empties the group into vref in D ticks 0-8.5 (tau about
+* shunt side: empties the group into vref in D ticks 0-8.5 (tau about
 * 7.5 pF x 2 x 250 ohm = 4 ns against 106 ns), and holds it at vref when unselected
 XHXT xt vref sh sh_b vdda vssa kniva_tgate wn=4 nl=0.15 wp=8 pl=0.35
 XHXB xb vref sh sh_b vdda vssa kniva_tgate wn=4 nl=0.15 wp=8 pl=0.35
-* local drivers; output stages sized for edges of a few hundred ps into their gates
+
+* ------------------------------------------------------------------------------
+* Local drivers
+* ------------------------------------------------------------------------------
+* output stages sized for edges of a few hundred ps into their gates
 XDSMP smp smp_en smp_enb vdda vssa kniva_drv wn=2 wp=4
 XDRST rst rst_en rst_enb vdda vssa kniva_drv wn=1 wp=2
 XDTRK trk trk_en trk_enb vdda vssa kniva_drv wn=2 wp=4

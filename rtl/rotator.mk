@@ -1,5 +1,7 @@
-# The rotator's build, included by the top Makefile; run from the project's root.
-#   make rotator   the transistor netlist (kit cells) and the Icarus image for d_cosim
+# ==============================================================================================
+# rotator.mk  rotator netlist and Icarus image
+# ==============================================================================================
+# Included by the top Makefile, so every path is from the project's root.
 PDK_ROOT ?= /opt/pdk
 ROTATOR_OUT := build/rotator
 ROTATOR_KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -13,7 +15,7 @@ $(ROTATOR_OUT)/kniva_rotator.json $(ROTATOR_OUT)/kniva_rotator.v &: rtl/kniva_ro
 	TMPDIR=/tmp PDK_ROOT=$(PDK_ROOT) ROTATOR_OUT=$(ROTATOR_OUT) \
 	    yosys -q -l $(ROTATOR_OUT)/synth.log -c tools/synth_rotator.tcl
 
-# the kit-cell subcircuit that the function bench simulates at transistor level
+# the kit-cell subcircuit that the supply and rotator_kit benches simulate at transistor level
 $(ROTATOR_OUT)/kniva_rotator.spice: $(ROTATOR_OUT)/kniva_rotator.json tools/rotator_spice.py
 	python3 tools/rotator_spice.py $< $(ROTATOR_KIT_SPICE) $@
 

@@ -1,5 +1,6 @@
-"""Tests of tools/extracted_slice.py: finger merging and the MIM overlap taken out."""
-
+# ==============================================================================================
+# test_extracted_slice.py  finger merging and MIM overlap removal
+# ==============================================================================================
 import os
 import subprocess
 import sys

@@ -1,5 +1,6 @@
-"""Tests of benches/frames.py: the schedules' structure and the committed detector subcircuits."""
-
+# ==============================================================================================
+# test_frames.py  schedules and committed detector subcircuits
+# ==============================================================================================
 import os
 import re
 import sys

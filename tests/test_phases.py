@@ -19,7 +19,9 @@ DELAY = 0.8e-9             # clock edge to output edge of a healthy run
 NS = 1e-9
 
 
-# --- a run that follows the table ---------------------------------------------------------------
+# ----------------------------------------------------------------------------------------------
+# A run that follows the table
+# ----------------------------------------------------------------------------------------------
 def table_wave(lo=1, frames=FRAMES, delay=DELAY, vdd=1.8, moved=None):
     """Phase lines on a 0.1 ns grid from reset to the end of the frames, each edge `delay` after
     its clock edge with a 100 ps ramp. moved: {signal: {edge index: extra delay}}."""
@@ -40,7 +42,9 @@ def off(wave, lo=1, frames=FRAMES):
     return phases.count_off(wave, lo, frames)
 
 
-# --- the table ---------------------------------------------------------------------------------
+# ----------------------------------------------------------------------------------------------
+# The table
+# ----------------------------------------------------------------------------------------------
 def edge_times(name, lo=1):
     return [(round(t / NS, 4), level) for t, level in phases.expected_edges(FRAMES, lo)[name]]
 
@@ -88,7 +92,9 @@ def test_table_phase_order_every_frame():
         assert fb_on[0] - trk_off[0] == pytest.approx(6.25 * NS)
 
 
-# --- counting ---------------------------------------------------------------------------------
+# ----------------------------------------------------------------------------------------------
+# Counting
+# ----------------------------------------------------------------------------------------------
 def test_healthy_run_counts_nothing():
     per, total = off(table_wave())
     assert total == 0 and set(per) == set(phases.SIGNALS)
@@ -153,7 +159,9 @@ def test_short_or_dead_run_fails():
         off(w)
 
 
-# --- the bench's measurement ---------------------------------------------------------------------
+# ----------------------------------------------------------------------------------------------
+# The bench's measurement
+# ----------------------------------------------------------------------------------------------
 PORTS = ("held1", "held0", "hrng", "valid")      # the channel's pins; the rest are inner nets
 
 
@@ -189,7 +197,9 @@ def test_supply_measure_bad_inputs(tmp_path):
         post.measure("supply", str(tmp_path))
 
 
-# --- the kit-cell rotator bench ---------------------------------------------------------------
+# ----------------------------------------------------------------------------------------------
+# The kit-cell rotator bench
+# ----------------------------------------------------------------------------------------------
 def test_edge_delays_known_answer():
     """Every edge 0.8 ns after its clock edge; one az edge 1.9 ns: the crossing is mid-ramp."""
     ramp = 50e-12

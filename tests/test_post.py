@@ -1,6 +1,8 @@
-"""Tests of benches/post.py: the channel's figures from synthetic waveforms of an ideal channel
-(out = vref + Q/Cf, exact rotator outputs) with known faults added, and from small hand-written
-wrdata files in tests/cases/."""
+# ==============================================================================================
+# test_post.py  channel figures from synthetic waveforms
+# ==============================================================================================
+"""The synthetic waveforms are those of an ideal channel (out = vref + Q/Cf, exact rotator
+outputs) with known faults added."""
 
 import os
 import re
@@ -22,7 +24,9 @@ FLIP = 562            # fb closes at tick 4.5 (56.25 ns): out leaves vref
 TAU = 2e-9            # ideal buffer's flip settling
 
 
-# --- an ideal channel -----------------------------------------------------------------------
+# ----------------------------------------------------------------------------------------------
+# An ideal channel
+# ----------------------------------------------------------------------------------------------
 def ideal_held(sched, gain=(0, 0, 0, 0), offset=(0, 0, 0, 0), bow=(0, 0, 0, 0),
                memory=(0, 0, 0, 0)):
     """Held voltage per frame. gain: relative error per slice; offset: V per slice; bow: peak of
@@ -93,7 +97,9 @@ def function_wave(**kw):
     return {"wave.txt": make_wave(s, ideal_held(s, **kw))}
 
 
-# --- reading: small hand-written files ------------------------------------------------------
+# ----------------------------------------------------------------------------------------------
+# Reading small hand-written files
+# ----------------------------------------------------------------------------------------------
 def test_reads_ngspice_wrdata_both_spellings():
     a = post.read_wave(os.path.join(CASES, "wrdata_names.txt"))
     b = post.read_wave(os.path.join(CASES, "wrdata_vnames.txt"))
@@ -121,7 +127,9 @@ def test_bad_files_fail(case, words):
         post.read_wave(os.path.join(CASES, case))
 
 
-# --- function ----------------------------------------------------------------------------------
+# ----------------------------------------------------------------------------------------------
+# Function
+# ----------------------------------------------------------------------------------------------
 def test_function_ideal(tmp_path):
     figs = run(tmp_path, "function", function_wave(offset=(0.01, -0.02, 0.005, 0.0)))
     assert figs["gain_err_pct"] < 1e-4
@@ -156,7 +164,9 @@ def test_function_reads_the_held_instant(tmp_path):
     assert figs["gain_s1_vpc"] == pytest.approx(2 - 0.003 / 0.3, abs=1e-4)
 
 
-# --- inl ---------------------------------------------------------------------------------------
+# ----------------------------------------------------------------------------------------------
+# INL
+# ----------------------------------------------------------------------------------------------
 SMALL = fr.Schedule("small", "high", [0] * 4 + [1] * 4 + [0] * 4 + [0] * 4 + [0.5] * 4 + [0.9] * 4)
 
 
@@ -210,7 +220,9 @@ def test_inl_inverted_slice_fails():
         post.fig_inl(s, ideal_held(s, gain=(0, -2, 0, 0)))
 
 
-# --- settle ----------------------------------------------------------------------------------
+# ----------------------------------------------------------------------------------------------
+# Settle
+# ----------------------------------------------------------------------------------------------
 def settle_wave():
     s = fr.SCHEDULES["settle"]
     w = make_wave(s, ideal_held(s))
@@ -295,7 +307,9 @@ def post_wave(tmp_path, w):
     return post.read_wave(write_wave(tmp_path / "probe.txt", w))
 
 
-# --- mismatch ----------------------------------------------------------------------------------
+# ----------------------------------------------------------------------------------------------
+# Mismatch
+# ----------------------------------------------------------------------------------------------
 def mismatch_held(high=None, low=None):
     """Held values of the one run: each frame's from the ideal channel with its range's faults."""
     s = fr.SCHEDULES["mismatch"]
@@ -386,7 +400,9 @@ def test_mismatch_range_switch(tmp_path, switch, frame):
         run(tmp_path, "mismatch", {"wave.txt": w})
 
 
-# --- the rotator's contract and broken inputs ------------------------------------------------
+# ----------------------------------------------------------------------------------------------
+# The rotator's contract and broken inputs
+# ----------------------------------------------------------------------------------------------
 def test_missing_file(tmp_path):
     """A folder with the two-run deck's files and no wave.txt."""
     w = mismatch_waves()["wave.txt"]
@@ -490,7 +506,9 @@ def write_dir(tmp_path, waves):
     return str(tmp_path)
 
 
-# --- the command ---------------------------------------------------------------------------
+# ----------------------------------------------------------------------------------------------
+# The command
+# ----------------------------------------------------------------------------------------------
 FIGURE = re.compile(r"^[a-z][a-z0-9_]* = -?[0-9.]+(e[-+][0-9]+)?$")
 
 
@@ -526,7 +544,9 @@ def test_main_bad_arguments(tmp_path, argv):
     assert post.main(argv, {"SIGNOFF_DIR": str(tmp_path)}) != 0
 
 
-# --- the plot ------------------------------------------------------------------------------
+# ----------------------------------------------------------------------------------------------
+# The plot
+# ----------------------------------------------------------------------------------------------
 def test_plot_function(tmp_path):
     path = write_dir(tmp_path, function_wave())
     png = tmp_path / "function.png"

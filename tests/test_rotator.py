@@ -1,9 +1,7 @@
-"""Tests of the rotator: its RTL in Icarus against the phase table, the structure of its
-synthesised netlist, and the generator of its SPICE subcircuit (tools/rotator_spice.py).
-
-The expected waveforms come from the phase table itself (ticks of 12.5 ns, frames of 16
-ticks, slice k in frame n in state (n - k) mod 4), written here independently of the RTL.
-"""
+# ==============================================================================================
+# test_rotator.py  rotator RTL, synthesised netlist and SPICE generator
+# ==============================================================================================
+"""The expected waveforms come from the phase table, written here independently of the RTL."""
 
 import json
 import os
@@ -37,7 +35,9 @@ def tool(name):
     return path
 
 
-# ---- the RTL in Icarus ---------------------------------------------------------------------
+# ----------------------------------------------------------------------------------------------
+# The RTL in Icarus
+# ----------------------------------------------------------------------------------------------
 
 def simulate(tmp_path, rst_n, rng, end):
     """Run the RTL with clk rising at every multiple of 12.5 ns (from 12.5 ns); rst_n and rng
@@ -250,7 +250,9 @@ def test_table_model_catches_a_late_edge():
     assert edges(want["trk3"], 0)[1] == T0 + 4 * TICK
 
 
-# ---- the synthesised netlist -------------------------------------------------------------
+# ----------------------------------------------------------------------------------------------
+# The synthesised netlist
+# ----------------------------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
 def synthesised(tmp_path_factory):
@@ -311,7 +313,9 @@ def test_subcircuit_ports_and_cells(synthesised):
     assert not [words for words in instances if any(not node[0].isalpha() for node in words[1:-1])]
 
 
-# ---- the generator, on small netlists ----------------------------------------------------
+# ----------------------------------------------------------------------------------------------
+# The generator on small netlists
+# ----------------------------------------------------------------------------------------------
 
 def small_netlist(cells):
     """A kniva_rotator netlist with the channel's ports (bits 2 ...) and the given cells."""

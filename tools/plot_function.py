@@ -1,13 +1,9 @@
 #!/usr/bin/env python3
-"""Plot the function bench's output: v(out) over the frames, each frame's injected charge, and
-where `valid` is high.
-
-    python3 tools/plot_function.py WAVE PNG
-
-WAVE is the function bench's wave.txt (ngspice wrdata, read and checked against the function
-schedule as benches/post.py does). `make` runs it on the schematic's run at the typical corner,
-which the title says.
-"""
+# ==============================================================================================
+# plot_function.py  function bench output as a PNG
+# ==============================================================================================
+"""The waveform is checked against the function schedule, as benches/post.py checks it,
+before it is plotted."""
 
 import os
 import sys

@@ -1,16 +1,13 @@
 #!/usr/bin/env python3
-"""Writes the SPICE subcircuit of the synthesised rotator from Yosys's JSON netlist.
+# ==============================================================================================
+# rotator_spice.py  SPICE subcircuit of the synthesised rotator
+# ==============================================================================================
+"""python3 tools/rotator_spice.py JSON KIT_SPICE OUT
 
-    python3 tools/rotator_spice.py JSON KIT_SPICE OUT
-
-JSON is the netlist of kniva_rotator mapped to sky130_fd_sc_hd (tools/synth_rotator.tcl);
-KIT_SPICE is the kit's netlist of those cells, which gives each cell's pin order. OUT gets
-one .subckt kniva_rotator with its ports in the channel's order, one X line per cell, VPWR
-and VPB on vddd, VGND and VNB on vssd. It adds one cell that synthesis does not make: a
-sky130_fd_sc_hd__clkbuf_16 from the clk port to every flop's clock pin (net clk_i); driven
-straight from the port, the flops skipped a tick at ff_cold. The kit's cell definitions are not copied: the
-simulator's set-up supplies them. Any cell or pin the kit does not know, an unconnected
-input, or an undefined bit stops the run with an error.
+Adds one cell that synthesis does not make, a sky130_fd_sc_hd__clkbuf_16 from the clk port to
+every flop's clock pin (net clk_i). Driven straight from the port, the flops skipped a tick at
+ff_cold. The kit's cell definitions are not copied, because the simulator's set-up supplies
+them.
 """
 
 import json

@@ -1,8 +1,7 @@
-# Synthesis of kniva_rotator to sky130_fd_sc_hd (typical Liberty): yosys -c tools/synth_rotator.tcl
-# from the project's root. Environment: PDK_ROOT (default /opt/pdk); ROTATOR_OUT, the output
-# folder (default build/rotator). Writes kniva_rotator.json, kniva_rotator.v and synth.stat.
-# Every output port leaves through its own sky130_fd_sc_hd__buf_2: each phase drives a wire
-# and the local driver of a switch.
+# ==============================================================================================
+# synth_rotator.tcl  kniva_rotator to sky130_fd_sc_hd, typical Liberty
+# ==============================================================================================
+# Run from the project's root (yosys -c tools/synth_rotator.tcl).
 
 set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 set out [expr {[info exists ::env(ROTATOR_OUT)] ? $::env(ROTATOR_OUT) : "build/rotator"}]
@@ -22,8 +21,9 @@ yosys dfflibmap -liberty $lib
 # no power-domain (lpflow) or probe cells, as in the kit's OpenROAD platform
 yosys abc -liberty $lib -dont_use {sky130_fd_sc_hd__lpflow_*} -dont_use {sky130_fd_sc_hd__probe*}
 yosys opt_clean
-# constants from tie cells, output buffers on every port bit
+# constants from tie cells
 yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+# a buf_2 on every port bit, since each phase drives a wire and a switch's local driver
 yosys iopadmap -bits -outpad sky130_fd_sc_hd__buf_2 A:X
 yosys opt_clean
 yosys rename -enumerate
