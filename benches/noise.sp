@@ -14,7 +14,7 @@ Vdd vdd 0 {vdd}
 Vref vref_src 0 DC 0.45 AC 1
 Rref vref_src vref 50
 Ibias vdd ibias 10u
-XBIAS ibias vbp vdd 0 kniva_bias
+XBIAS ibias vbp vbpx1 vbpx2 vbpx3 vdd 0 kniva_bias
 Von on 0 {vdd}
 Voff off 0 0
 

@@ -15,7 +15,7 @@ Rsup vsup vdda 0.5
 * bias: 10 uA bench current through a real source impedance
 Ibias vdda ibias 10u
 Rbias vdda ibias 100meg
-XBIAS ibias vbp vdda 0 kniva_bias
+XBIAS ibias vbp vbpx1 vbpx2 vbpx3 vdda 0 kniva_bias
 * the OTA's own supply pin through a 0 V meter
 Vmeas vdda vddo DC 0
 * input at vref through 50 ohm, AC 1

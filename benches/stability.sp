@@ -44,7 +44,7 @@ Vvr vr 0 {vref}
 Rvr vr vref 50
 Ibias vdda ibias 10u
 Rbias vdda ibias 100meg
-XBIAS ibias vbp vdda 0 kniva_bias
+XBIAS ibias vbp vbpx1 vbpx2 vbpx3 vdda 0 kniva_bias
 * gate levels
 Vsmp gsmp 0 {smp*vdd}
 Vsmpb gsmpb 0 {(1-smp)*vdd}

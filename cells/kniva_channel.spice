@@ -14,13 +14,13 @@
 XROT clk rst_n rng smp0 smp1 smp2 smp3 rst0 rst1 rst2 rst3 grp0 grp1 grp2 grp3
 + trk0 trk1 trk2 trk3 az fb held1 held0 hrng valid vddd vssd kniva_rotator
 * four integrator slices on one bus
-XS0 in vref bus vbp smp0 rst0 grp0 trk0 vdda vssa kniva_slice
-XS1 in vref bus vbp smp1 rst1 grp1 trk1 vdda vssa kniva_slice
-XS2 in vref bus vbp smp2 rst2 grp2 trk2 vdda vssa kniva_slice
-XS3 in vref bus vbp smp3 rst3 grp3 trk3 vdda vssa kniva_slice
-* output buffer and bias mirror
+XS0 in vref bus vbp0 smp0 rst0 grp0 trk0 vdda vssa kniva_slice
+XS1 in vref bus vbp1 smp1 rst1 grp1 trk1 vdda vssa kniva_slice
+XS2 in vref bus vbp2 smp2 rst2 grp2 trk2 vdda vssa kniva_slice
+XS3 in vref bus vbp3 smp3 rst3 grp3 trk3 vdda vssa kniva_slice
+* output buffer and a bias line a slice
 XBUF bus vref out ibias az fb vdda vssa kniva_buffer
-XBIAS ibias vbp vdda vssa kniva_bias
+XBIAS ibias vbp0 vbp1 vbp2 vbp3 vdda vssa kniva_bias
 
 * ------------------------------------------------------------------------------
 * vref decoupling
