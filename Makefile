@@ -18,8 +18,8 @@ include layout/layout.mk
 # ----------------------------------------------------------------------------------------------
 # The channel at typical
 # ----------------------------------------------------------------------------------------------
-function: rotator
-	@echo "function bench at tt: schematic, rotator as its RTL in d_cosim (Icarus)"
+function: rotator extract
+	@echo "function bench at tt: the drawn slice extracted, the rotator as its RTL in d_cosim (Icarus)"
 	signoff sim signoff/kniva.toml function --corner tt
 	$(PYTHON) tools/plot_function.py build/signoff/kniva.sim.function/spec/function/tt/wave.txt doc/plots/function_tt.png
 

@@ -13,8 +13,9 @@ second review (S1, S2), and then on the first cut's netlists and its signoff run
 R22). The table gives each failing case, its severity, the fix or the reason for none, what
 covers it, and where it stands. Severity is high for a case that breaks a row or the channel's
 function, medium for one that costs a row its margin or CI its time, low for one that only a
-record shows. Every figure is from the schematic, from the signoff run named in the README's
-table of results unless another run is named.
+record shows. The channel's figures are on the drawn slice, extracted with capacitance only,
+from the signoff run named in the README's table of results unless another run is named;
+block figures (ron, ota, stability, noise) are on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +59,8 @@ table of results unless another run is named.
      - medium
      - Buffer speed budgeted on the az step; the settle bench prints the az residual.
      - hold_settling; settle.az_residual_uv
-     - open: 342-479 uV on sn against the 80 uV aim; the bus precharge is not built
+     - open: 175-442 uV on sn against the 80 uV aim; the bus precharge is not built
+       (hold_settling is met at 0.0082-0.0123 % FS with it)
    * - R6
      - In sample, hold and flip .op parks each OTA on a rail, so margin and noise describe
        a saturated amplifier.
@@ -79,8 +81,9 @@ table of results unless another run is named.
        ratio per fF).
      - medium
      - C(sum, out) <= 0.5 fF beside unit 0 in the layout.
-     - range_ratio; the drawn slice's own row
-     - not built: the slice is not drawn
+     - range_ratio; the drawn slice's own row (signoff/slice.toml)
+     - open: 0.51 fF extracted beside unit 0 against 0.5 fF (signoff/pending,
+       budget_sum_out); the drawn slice's ratio row and range_ratio are met
    * - R9
      - A fast pulse on a frame edge, 10x over-range or a stopped clock takes `in` below
        about -0.3 V, and charge leaks into other slices.
@@ -102,14 +105,14 @@ table of results unless another run is named.
      - medium
      - Budget restated; the noise bench prints each term beside the total, as an estimate.
      - input_noise
-     - open: 0.318 fC at ss_hot
+     - closed: 0.236-0.283 fC over the corners (estimate)
    * - R12
      - At 50 MHz GBW the sum node is 1 mV off vref at the frame edge, and 0.5 % FS passes
        into the next frame.
      - high
      - Integrator GBW budget (100 MHz, 75 MHz at ss_hot); restated on the loop by R15.
      - inl_high, memory_pct
-     - open: see R15
+     - closed: see R15
    * - R13
      - The phase rule and the table disagreed on az's edge.
      - medium
@@ -129,13 +132,14 @@ table of results unless another run is named.
      - high
      - Sample loop >= 16 MHz at every corner with pm >= 60 deg everywhere (R19).
      - inl_high, function_all, stability
-     - open: inl_high 1.27 % at ss_hot, 0.100 % at ff_cold
+     - closed: inl_high 0.014-0.032 % FS on the extracted slice after each slice got its own
+       bias line (doc/notes/bias-line-shared-slices.md)
    * - R16
      - hold_settling 0.0194 % at ff_cold before extraction, against 0.025.
      - medium
      - 0.0125 % at every corner on the schematic before the slice is drawn.
      - hold_settling
-     - open: 0.0194 % at ff_cold
+     - closed: 0.0082-0.0123 % FS on the extracted slice
    * - R17
      - The kit-cell rotator skipped a tick at ff_cold and presented the wrong slice at
        ss_cold: clock and release race.
@@ -158,7 +162,8 @@ table of results unless another run is named.
      - high
      - Compensation that follows the configuration; gm1 through gm/Id before current.
      - stability, noise, supply_current
-     - open: one Cc in every configuration
+     - closed: kniva_ccsw adds 3.5 pF in reset and on the low range; pm_int_deg
+       65.4-75.4, input_noise 0.283 fC at ss_hot, supply 3.369 mA
    * - R20
      - With the RTL in d_cosim the supply row loses the logic's current (about 0.1 mA).
      - medium
@@ -171,8 +176,9 @@ table of results unless another run is named.
      - medium
      - Own bias branch for the buffer; the integrators' diode scaled with their load; the
        settle bench prints the buffer bias's movement.
-     - hold_settling
-     - open: one bias line for all five OTAs
+     - hold_settling; settle.buf_bias_move_uv
+     - closed: the buffer has its own branch (its line moves 56-143 uV from 120 to 200 ns),
+       and each slice its own line (kniva_bias)
    * - R22
      - CI took 375 CPU-minutes and failed on time-outs.
      - high

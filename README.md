@@ -28,7 +28,7 @@ decks (benches/).
                        +--|+\ kniva_ota ----+----> out ---||--- 2 pF ADC
                       sn--|-/               |
                           +------- az ------+
- ibias --> kniva_bias --> vbp (all five OTAs)
+ ibias --> kniva_bias --> vbp0..vbp3 (a line a slice); the buffer mirrors ibias itself
  clk 80 MHz, rst_n, rng --> kniva_rotator --> smp, rst, grp, trk, az, fb, held[1:0], hrng, valid
 ```
 
@@ -39,41 +39,42 @@ for the low range, emptied into vref in discharge and held there when unselected
 ## 1. Results
 
 The table below holds every row of the specification (locked in signoff/kniva.limits.toml) and
-the project's own rows, as `signoff run signoff/kniva.toml` printed them in a run of `.ci/run`
-on a clean clone of commit 3182948 with an empty HOME, on an 8-core machine (signoff with two
-benches at a time, 32 min; CI wall time 32 min 27 s; doc/runs/signoff-j2.md). Every figure is
-from the schematic: nothing is drawn yet, so no row is held on an extracted layout. The corners
-are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, res and cap high), ss_cold (1.62 V, -20 C, res and
-cap high) and ff_cold (1.98 V, -20 C, res and cap low); the mismatch rows are 8 fixed-seed
-samples at tt, and "Where" is the corner of the worst figure. The noise row is an estimate from
-.noise. The channel benches run the rotator as its RTL in d_cosim; the supply row comes from
-the supply bench, which runs the rotator as its synthesised kit cells at transistor level at
-tt.
+the project's own rows, as `signoff run -j 7 signoff/kniva.toml` printed them on the tree of
+commit cbf6b3a (an 8-core machine; 11 min 2 s, 69 CPU-minutes). The channel rows (function,
+supply, inl, hold settling, the mismatch rows) run on the drawn integrator slice, extracted
+with capacitance only (layout/kniva_slice.tcl, section 4), with the rest of the channel
+(buffer, bias, reference decoupling, bus wiring) from its schematic. The block rows (noise,
+the two phase margins, the switches and the tail headroom) run on the schematic cells; signoff
+prints "on the schematic" for every row. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V,
+85 C, res and cap high), ss_cold (1.62 V, -20 C, res and cap high) and ff_cold (1.98 V,
+-20 C, res and cap low); the mismatch rows are 8 fixed-seed samples at tt, and "Where" is the
+corner of the worst figure. The noise row is an estimate from .noise. The channel benches run
+the rotator as its RTL in d_cosim; the supply row comes from the supply bench, which runs the
+rotator as its synthesised kit cells at transistor level at tt.
 
-That run ended SIGNOFF OPEN: every row that failed or was not measured is on the pending list,
-signoff/pending, with its reason. Missed are inl_high at ss_hot (1.27 % FS) and at ff_cold
-(0.100 %), and input_noise at ss_hot (0.318 fC); not measured are the rows of the parts not
-built yet (the model, the rotator's logic bench and its flow). Only SIGNOFF PASS is signed off,
-so this first cut is not. The table is that run's build/signoff/kniva/spec/table.md, written by
-signoff.
+Missed is offset_spread (31.3 mV at sample 5 against 30); not measured are the rows of the
+parts not built yet (the model, the rotator's logic bench and its flow). Each stands in the
+pending list, signoff/pending, with its reason, so the run ends SIGNOFF OPEN once that list
+matches. Only SIGNOFF PASS is signed off, so this design is not. The table is that run's
+build/signoff/kniva/spec/table.md, written by signoff.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| High-range gain of each of the four integrators against 2 V/pC, worst (typical) | at most 2 | 0.36875 | % | tt | 0.36875 | 0.36875 | met on the schematic |
-| High-range gain of each of the four integrators against 2 V/pC, worst (every corner; the MIM corners move Cf by +13/-12%) | at most 15 | 14.736 | % | ss_hot | 0.36875 | 14.736 | met on the schematic |
-| Supply current, analog and digital, averaged over running frames | at most 3.4 | 2.7859 | mA | tt | 2.7859 | 2.7859 | met on the schematic |
-| Integral nonlinearity, high range (0.4 pC FS), worst integrator | at most 0.1 | 1.2653 | % FS | ss_hot | 0.040696 | 1.2653 | missed on the schematic |
-| Integral nonlinearity, low range (6.4 pC FS), worst integrator | at most 0.1 | 0.035264 | % FS | ff_cold | 0.010574 | 0.035264 | met on the schematic |
-| Integral nonlinearity, high range, stretch | at most 0.05 | 1.2653 | % FS | ss_hot | 0.040696 | 1.2653 | missed on the schematic (stretch) |
-| Integral nonlinearity, low range, stretch | at most 0.05 | 0.035264 | % FS | ff_cold | 0.010574 | 0.035264 | met on the schematic (stretch) |
-| Held output on the 2 pF load, 120 ns into hold to its end, against its final value, other integrators switching | at most 0.025 | 0.019393 | % FS | ff_cold | 0.011368 | 0.019393 | met on the schematic |
-| Gain spread among the four integrators, either range, before trim (mismatch) | at most 0.2 | 0.19519 | % | tt sample 1 | 0.11201 | 0.19519 | met on the schematic |
-| Low-to-high range ratio against 16, worst integrator, before trim (mismatch) | at most 0.5 | 0.3886 | % | tt sample 8 | 0.31587 | 0.3886 | met on the schematic |
-| Output offset spread among the four at zero input, high range, before trim (mismatch) | at most 30 | 22.626 | mV | tt sample 1 | 9.9242 | 22.626 | met on the schematic |
-| High-range input-referred noise with 2 pF detector (estimate from .noise) | at most 0.3 | 0.31805 | fC | ss_hot | 0.24799 | 0.31805 | missed on the schematic |
+| High-range gain of each of the four integrators against 2 V/pC, worst (typical) | at most 2 | 0.73753 | % | tt | 0.73753 | 0.73753 | met on the schematic |
+| High-range gain of each of the four integrators against 2 V/pC, worst (every corner; the MIM corners move Cf by +13/-12%) | at most 15 | 12.768 | % | ff_cold | 0.73753 | 12.768 | met on the schematic |
+| Supply current, analog and digital, averaged over running frames | at most 3.4 | 3.3685 | mA | tt | 3.3685 | 3.3685 | met on the schematic |
+| Integral nonlinearity, high range (0.4 pC FS), worst integrator | at most 0.1 | 0.032469 | % FS | ss_hot | 0.01352 | 0.032469 | met on the schematic |
+| Integral nonlinearity, low range (6.4 pC FS), worst integrator | at most 0.1 | 0.051692 | % FS | ss_hot | 0.021051 | 0.051692 | met on the schematic |
+| Integral nonlinearity, high range, stretch | at most 0.05 | 0.032469 | % FS | ss_hot | 0.01352 | 0.032469 | met on the schematic (stretch) |
+| Integral nonlinearity, low range, stretch | at most 0.05 | 0.051692 | % FS | ss_hot | 0.021051 | 0.051692 | missed on the schematic (stretch) |
+| Held output on the 2 pF load, 120 ns into hold to its end, against its final value, other integrators switching | at most 0.025 | 0.0123 | % FS | ff_cold | 0.008197 | 0.0123 | met on the schematic |
+| Gain spread among the four integrators, either range, before trim (mismatch) | at most 0.2 | 0.13338 | % | tt sample 5 | 0.050375 | 0.13338 | met on the schematic |
+| Low-to-high range ratio against 16, worst integrator, before trim (mismatch) | at most 0.5 | 0.10859 | % | tt sample 7 | 0.036077 | 0.10859 | met on the schematic |
+| Output offset spread among the four at zero input, high range, before trim (mismatch) | at most 30 | 31.301 | mV | tt sample 5 | 9.5452 | 31.301 | missed on the schematic |
+| High-range input-referred noise with 2 pF detector (estimate from .noise) | at most 0.3 | 0.28345 | fC | ss_hot | 0.23614 | 0.28345 | met on the schematic |
 | Real-number model against the transistors' held output, worst frame | at most 0.1 |  | % FS |  |  |  | not measured |
-| Phase margin of the integrator loop, worst of its configurations | at least 60 | 62.811 | deg | ff_cold | 62.811 | 83.099 | met on the schematic |
-| Phase margin of the output buffer loop with the 2 pF ADC load, worst of its configurations | at least 60 | 62.024 | deg | ff_cold | 62.024 | 67.489 | met on the schematic |
+| Phase margin of the integrator loop, worst of its configurations | at least 60 | 65.425 | deg | ff_cold | 65.425 | 75.42 | met on the schematic |
+| Phase margin of the output buffer loop with the 2 pF ADC load, worst of its configurations | at least 60 | 61.746 | deg | ff_cold | 61.746 | 67.293 | met on the schematic |
 | Failures of the self-checking bench of the rotator around the channel model | at most 0 |  | count |  |  |  | not measured |
 | Unknown outputs after reset, in Icarus | at most 0 |  | count |  |  |  | not measured |
 | Routing and DRC violations of the rotator through the kit's stock OpenROAD flow | at most 0 |  | count |  |  |  | not measured |
@@ -86,34 +87,48 @@ signoff.
 | Flip switch Ron, worst over 0.43-1.40 V | at most 1000 | 849.4 | ohm | ss_cold | 849.4 | 849.4 | met on the schematic |
 | Range-group shunt switch Ron at vref | at most 1000 | 358.91 | ohm | ss_cold | 358.91 | 358.91 | met on the schematic |
 | Range-group series switches, Ron(xt-sum) at vref plus worst Ron(xb-out) over 0.43-1.40 V | at most 200 | 193.69 | ohm | ss_cold | 193.69 | 193.69 | met on the schematic |
-| Source-drain voltage of the OTA's tail device, inputs at vref | at least 0.15 | 0.48734 | V | ss_cold | 0.48734 | 0.48734 | met on the schematic |
+| Source-drain voltage of the OTA's tail device, inputs at vref | at least 0.15 | 0.49838 | V | ss_cold | 0.49838 | 0.49838 | met on the schematic |
+
+The supply current splits by block as follows, from a scratch copy of the supply bench at tt
+with a 0 V meter in each block's supply (same tree, drawn slice, averaged over frames 1-3).
+
+| block                                   | current  |
+|-----------------------------------------|----------|
+| slices 0-3 (OTA, switched Cc, drivers)  | 0.593-0.599 mA each, 2.388 mA in all |
+| buffer (OTA, own bias branch, drivers)  | 0.796 mA |
+| bias lines (10 uA reference, four 25 uA units) | 0.104 mA |
+| analog, vdda                            | 3.298 mA |
+| logic, vddd (rotator and the bench's clock, reset, range and output inverters) | 0.071 mA |
+| total                                   | 3.369 mA |
 
 ![out over the frames of the function bench at tt](doc/plots/function_tt.png)
 
-doc/plots/function_tt.png shows v(out) of the function bench at tt (schematic), with the
-charge injected in each frame and the frames where `valid` is high. tools/plot_function.py
-drew it from the bench's tt waveform in a run of `make` on the tree of commit 3182948; `make`
-draws it again from its own run.
+doc/plots/function_tt.png shows v(out) of the function bench at tt, with the charge injected
+in each frame and the frames where `valid` is high. tools/plot_function.py drew it from the
+bench's tt waveform in a run of `make` on the tree of commit 3182948 (schematic slice); `make`
+draws it again from its own run, on the drawn slice.
 
 ## 2. Set-up
 
 Two commands set up and check a fresh machine, from the project's root:
 
-    make         # builds the rotator, runs the channel at typical (function bench), plots out
+    make         # builds the rotator, draws and extracts the slice, runs the channel at
+                 # typical (function bench), plots out
     make test    # pytest, then `signoff run -j 2` whole on each configuration in signoff/
 
 `make` writes doc/plots/function_tt.png and says which rotator the bench runs. `.ci/run`
-installs what it calls where it is missing (ngspice, Icarus Verilog, Yosys, make and Python
-from the distribution; numpy, pytest and matplotlib from pip), runs `make test`, and prints
-its wall time. CI is sized for a machine with two cores: `make test` runs signoff with two
-benches at a time, whatever the host has.
+installs what it calls where it is missing (ngspice, Icarus Verilog, Yosys, Magic, Netgen,
+KLayout, make, patch and Python from the distribution; numpy, pytest and matplotlib from pip),
+runs `make test`, and prints its wall time. CI is sized for a machine with two cores: `make
+test` runs signoff with two benches at a time, whatever the host has.
 
 The project needs these tools on PATH: ngspice (with XSPICE d_cosim and Icarus's ivlng), Icarus
-Verilog, Yosys, GNU make, Python 3 and `signoff`, the project's sign-off tool. `signoff`
-runs every bench at the locked corners and holds each figure to the specification's rows
-(signoff/kniva.limits.toml, locked) and the project's own rows (signoff/kniva.toml). Its last
-line is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
-failed is on the pending list, signoff/pending, which `make test` prints.
+Verilog, Yosys, Magic, Netgen, KLayout, GNU make, Python 3 and `signoff`, the project's
+sign-off tool. `signoff` runs every bench at the locked corners and holds each figure to the
+specification's rows (signoff/kniva.limits.toml, locked) and the project's own rows
+(signoff/kniva.toml, signoff/slice.toml); for the drawn slice it also runs DRC, LVS and the
+extraction. Its last line is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means
+that everything that failed is on the pending list, signoff/pending, which `make test` prints.
 
 ## 3. Repository
 
@@ -121,10 +136,26 @@ The folders hold the following.
 
 | folder | what |
 |---|---|
-| cells/ | one block a file: kniva_ota, kniva_tgate, kniva_capbank, kniva_bias, kniva_drv (leaf cells); kniva_nov, kniva_slice, kniva_buffer, kniva_channel (levels above, included by the decks) |
+| cells/ | one block a file: kniva_ota, kniva_ccsw, kniva_tgate, kniva_capbank, kniva_bias, kniva_drv, kniva_nov (leaf cells); kniva_slice (drawn), kniva_buffer, kniva_channel (levels above, included by the decks) |
+| layout/ | kniva_slice.tcl, the Magic script that draws the slice, and its make rules |
 | rtl/ | kniva_rotator.sv and its make rules |
-| tools/ | synthesis script, the generator of the rotator's kit-cell netlist, the d_cosim top, the plot |
+| tools/ | synthesis script, the generator of the rotator's kit-cell netlist, the d_cosim top, the extracted netlist's clean-up, the plots |
 | benches/ | ngspice decks, the bench fixture, the frame schedules (frames.py), the phase table (phases.py), the measurements (post.py) |
-| signoff/ | kniva.limits.toml (locked), kniva.toml (cells, benches, own rows), pending |
-| tests/ | pytest: measurements, schedules, phase table, rotator |
+| signoff/ | kniva.limits.toml (locked), kniva.toml (cells, benches, own rows, the circuit fault), slice.toml (the drawn slice, its ratio row and the layout fault), pending |
+| tests/ | pytest: measurements, schedules, phase table, rotator, extracted netlist; faults/ holds the two planted faults |
 | doc/ | design_review.rst (the design review and where each case stands), notes/ (design failures, cause and fix), runs/ (recorded runs), plots/ |
+
+## 4. Drawn slice
+
+![the drawn integrator slice](doc/plots/slice_layout.png)
+
+One integrator slice is drawn by layout/kniva_slice.tcl from the kit's device generators in
+Magic (`make layout`, then `make extract`): the sixteen 0.5 pF feedback units as a 4x4 common
+centroid inside a ring of dummies, unit 0 in the centre four, the OTA's input pair as a
+common centroid, the switches and drivers beside the array. It measures 156 um x 454 um
+(69 802 um2). `signoff run signoff/slice.toml` holds it to zero DRC errors, an LVS match
+against cells/kniva_slice.spice and the range ratio of the extracted slice alone
+(benches/slice_ratio.sp). The extracted netlist, capacitance only, passes through
+tools/extracted_slice.py (fingers merged, the metal4-metal3 overlap that Magic counts under
+each MIM top plate taken out) and stands for kniva_slice in every channel bench.
+tools/plot_layout.py drew the picture from build/layout/kniva_slice.gds.
