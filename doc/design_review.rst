@@ -97,9 +97,9 @@ block figures (ron, ota, stability, noise) are on the schematic.
      - medium
      - Linear range 0.43-1.40 V at 1.62 V, load Vdsat <= 0.12 V.
      - crossing runs under doc/runs/
-     - open: inl_high 0.0945 % at this crossing; the channel does not work at ff, 85 C,
-       1.62 V; stability, inl_high and noise miss at the slow crossings with the passives low
-       (doc/runs/crossings.md)
+     - open: at this crossing inl_high reads 0.026 % FS but buffer_stability 56.3 deg; at
+       ff, 85 C, 1.62 V inl_high, hold_settling and input_noise miss (doc/runs/crossings.md,
+       signoff/pending crossing_*)
    * - R11
      - The noise budget missed the handed-over, C_s and flip terms.
      - medium

@@ -11,8 +11,8 @@ writes the table of section 2 to build/crossings/table.md:
 
     make crossings        (tclsh doc/runs/crossings/run.tcl -j 2)
 
-The runs add up to about 18 minutes of one core (inl_high 105-128 s a crossing, settle
-40-47 s, stability 16-79 s, the others a few seconds). The crossings are these:
+The runs add up to about 24 minutes of one core (inl_high 112-133 s a crossing, stability
+93-166 s, settle 43-51 s, the others a few seconds). The crossings are these:
 
 | crossing     | process | vdd    | temp   | res, cap | against the transistors     |
 |--------------|---------|--------|--------|----------|-----------------------------|
@@ -22,77 +22,62 @@ The runs add up to about 18 minutes of one core (inl_high 105-128 s a crossing, 
 | ff_cold_high | ff      | 1.98 V | -20 C  | high     | fast and cold, passives high|
 | ff_hot_high  | ff      | 1.62 V | 85 C   | high     | fast and hot, passives high |
 
-The circuits, benches and measurements are those of commit bc2cec8, all schematic (no block
-is drawn yet). The benches are ota, ron, stability and noise (seconds each) and the channel's
-inl_high and settle (about 2 minutes and 45 s a crossing, the rotator as RTL in d_cosim).
-The integrator OTA and the buffer are being changed in parallel, so the run is to be repeated
-on the final design with the same command.
+The circuits, benches and measurements are those of commit 57b240f: the integrator with its
+switched Miller capacitor, the buffer with its own bias branch and a bias line a slice. The
+slice is its schematic here (crossings.toml lists no layout), so every figure is from the
+schematic. The benches are ota, ron, stability and noise (seconds to minutes each) and the
+channel's inl_high and settle (the rotator as RTL in d_cosim). A first run on commit bc2cec8,
+before the integrator and buffer were reworked, is summed up at the end of section 3.
 
 ## 2. Figures
 
 The table gives each figure against the sign-off configuration's row (its limit holds at
 every corner) or, marked budget, against the architecture's design target, which gates
-nothing. "failed" is a run that stopped on its own check before printing the figure.
+nothing. Every run printed its figures.
 
 | figure | row or budget | bar | ff_hot_low | ss_cold_low | ss_hot_low | ff_cold_high | ff_hot_high |
 |---|---|---|---|---|---|---|---|
-| ota.tail_vsd_v (V) | tail_headroom | >= 0.15 | failed | 0.4873 | 0.6715 | 1.015 | failed |
-| ota.gain_043_db | budget, OTA gain | >= 74 | failed | 93.79 | 86.70 | 91.52 | failed |
-| ota.gain_140_db | budget, OTA gain | >= 74 | failed | 84.22 | 76.05 | 89.53 | failed |
-| ota.gbw_mhz | budget, 75 at ss_hot | >= 75 | failed | 97.06 | 67.67 (under) | 75.23 | failed |
-| ron.ron_smp_ohm | ron_input | <= 500 | 346.7 | 358.9 | 475.6 | 201.0 | 346.7 |
+| ota.tail_vsd_v | tail_headroom | >= 0.15 | 0.8619 | 0.4984 | 0.6886 | 1.031 | 0.8619 |
+| ota.gain_043_db | OTA gain budget at 0.43 V | >= 74 | 77.24 | 93.28 | 87.45 | 91.28 | 77.23 |
+| ota.gain_140_db | OTA gain budget at 1.40 V | >= 74 | 67.56 (under) | 81.92 | 75.01 | 88.55 | 67.56 (under) |
+| ota.gbw_mhz | integrator GBW budget (ss_hot) | >= 75 | 132.1 | 195.5 | 157.1 | 153.4 | 103 |
+| ron.ron_smp_ohm | ron_input | <= 500 | 346.7 | 358.9 | 475.6 | 201 | 346.7 |
 | ron.ron_rst_ohm | ron_reset | <= 5000 | 1398 | 3739 | 2319 | 882.1 | 1398 |
-| ron.ron_trk_ohm | ron_mux | <= 1000 | 346.8 | 849.4 | 557.0 | 211.6 | 346.8 |
-| ron.ron_fb_ohm | ron_flip | <= 1000 | 346.8 | 849.4 | 557.0 | 211.6 | 346.8 |
-| ron.ron_shunt_ohm | ron_shunt | <= 1000 | 346.7 | 358.9 | 475.6 | 201.0 | 346.7 |
+| ron.ron_trk_ohm | ron_mux | <= 1000 | 346.8 | 849.4 | 557 | 211.6 | 346.8 |
+| ron.ron_fb_ohm | ron_flip | <= 1000 | 346.8 | 849.4 | 557 | 211.6 | 346.8 |
+| ron.ron_shunt_ohm | ron_shunt | <= 1000 | 346.7 | 358.9 | 475.6 | 201 | 346.7 |
 | ron.ron_series_ohm | ron_series | <= 200 | 102.7 | 193.7 | 151.4 | 59.54 | 102.7 |
-| stability.pm_int_deg | integrator_stability | >= 60 | failed | 59.37 (missed) | 69.31 | 77.78 | failed |
-| stability.pm_buf_deg | buffer_stability | >= 60 | failed | 57.24 (missed) | 58.78 (missed) | 71.23 | failed |
-| noise.qn_fc (estimate) | input_noise | <= 0.3 | failed | 0.2585 | 0.3500 (missed) | 0.2529 | failed |
-| inl_high.inl_pct (% FS) | inl_high | <= 0.1 | 23.06 (missed) | 0.0945 | 0.3839 (missed) | 0.0512 | 26.60 (missed) |
-| settle.settle_pct (% FS) | hold_settling | <= 0.025 | 0.3022 (missed) | 0.0145 | 0.0242 | 0.0142 | 0.4426 (missed) |
+| stability.pm_int_deg | integrator_stability | >= 60 | 77.04 | 63.8 | 64.01 | 77.21 | 85.49 |
+| stability.pm_buf_deg | buffer_stability | >= 60 | 67.38 | 56.31 (missed) | 58.43 (missed) | 71.11 | 74.08 |
+| noise.qn_fc | input_noise | <= 0.3 | 0.3324 (missed) | 0.2519 | 0.3101 (missed) | 0.2394 | 0.298 |
+| inl_high.inl_pct | inl_high | <= 0.1 | 0.1329 (missed) | 0.02554 | 0.02188 | 0.01892 | 0.1086 (missed) |
+| settle.settle_pct | hold_settling | <= 0.025 | 0.05776 (missed) | 0.002941 | 0.01378 | 0.004027 | 0.04252 (missed) |
 
-Other figures of the same runs, for the cases below: high-range gain 2.272-2.274 V/pC at
-ss_cold_low, 2.248-2.250 at ss_hot_low, 1.769-1.770 at ff_cold_high and 0.0069-0.0077 at
-ff_hot_low (inl_high); memory 0.087, 0.584 and 0.064 % at the same three working crossings;
-noise terms at ss_hot_low: sample 0.220, handed over 0.138, reset 0.027, hold 0.189, buffer
-0.136 fC; the worst stability cases are the buffer in track at out = 0.45 V (57.2 deg at
-ss_cold_low, 58.8 at ss_hot_low) and the integrator in hold on the low range at 1.35 V
-(59.4 deg at ss_cold_low).
+Other figures of the same runs: high-range gain 2.275 V/pC at ss_cold_low, 2.276 at
+ss_hot_low, 2.282 at ff_hot_low, 1.773 at ff_cold_high and 1.776 at ff_hot_high (inl_high);
+memory up to 0.022 % at ss_cold_low, 0.040 at ss_hot_low, 0.012 at ff_cold_high, and 0.138
+and 0.183 % at ff_hot_low and ff_hot_high.
 
 ## 3. What it shows
 
-**Fast and hot at 1.62 V, the channel does not work.** At ff, 85 C, 1.62 V every bench with
-an OTA stops on its own operating-point check, with the passives low or high. In the ota
-bench the outputs sit at 0.059, 0.272 and 0.763 V where the fixture asks for 0.43, 0.90 and
-1.40 V, with the inverting input 0.37-0.63 V below vref and ngspice falling back on dynamic
-gmin stepping; the bias and tail look normal (idd 458 uA, tail Vsd 0.84 V). A node set at
-the wanted levels gave the same operating point. The channel's high-range gain in transient
-is 0.007 V/pC against 2, so the failure is not the operating-point search's alone: inl_high
-reads 23-27 % FS and hold settling 0.30-0.44 % FS. Three more runs of the ota bench at ff
-with the passives low (`--at`) place the edge in temperature: at 27 C and 1.62 V it works,
-though its outputs sit 13-17 mV under their levels (0.417, 0.887 and 1.387 V); at 60 C one
-output leaves the range; at 85 C and 1.98 V all three do. An error that grows so fast with
-temperature looks like leakage into a high-impedance node of the OTA. The cause is not
-found; the OTA at this crossing is the first thing to examine before the locked corners are
-called closed.
-ff_cold (1.98 V, -20 C) and every slow crossing work.
+**Fast and hot at 1.62 V, the channel works but misses three rows.** With the passives low
+it reads inl_high 0.133 % FS, hold settling 0.058 % FS and input_noise 0.332 fC; with them
+high 0.109 % FS and 0.043 % FS, noise met at 0.298 fC. The OTA bench's gain at out = 1.40 V falls
+to 67.6 dB there against the 74 dB budget, and the memory reads 0.14-0.18 %: the held value
+still follows the previous sample. Which of the two sets the INL miss was not run apart.
 
-**Passives low against slow transistors (R10's case) meets inl_high, barely.** At ss, -20 C,
-1.62 V with the MIM low the high range reads 2.27 V/pC and inl_high 0.0945 % FS against
-0.1, with 6 % of the row left; every switch meets its Ron row (ron_series 193.7 against 200,
-as at the locked ss_cold). Both loops miss the 60 deg row here: the buffer in track at
-out = 0.45 V has 57.2 deg and the integrator in hold on the low range 59.4 deg, where the
-locked corners give at least 62.0 and 62.8.
-
-**Slow and hot with the passives low misses four rows.** inl_high 0.384 % FS (memory
-0.58 %), input_noise 0.350 fC (the locked ss_hot reads 0.318), buffer_stability 58.8 deg,
-and the OTA's GBW 67.7 MHz against the 75 MHz budget; hold settling meets its row
-(0.0242 % FS against 0.025) with 3 % left. These are the gaps of the locked ss_hot corner
-(design review R15, R19, R21), made worse by the smaller capacitors.
+**Slow with the passives low, the buffer misses its margin row.** buffer_stability reads
+56.3 deg at ss, -20 C (R10's case) and 58.4 deg at ss, 85 C, against 60; the locked corners
+give at least 61.7 deg. The integrator keeps 63.8 deg and more at every crossing. inl_high
+reads 0.026 and 0.022 % FS there (0.0945 and 0.384 on commit bc2cec8), and input_noise
+0.310 fC at ss, 85 C, with the passives low.
 
 **Fast and cold at 1.98 V with the passives high meets every row.**
 
+**On commit bc2cec8** the channel did not work at ff, 85 C, 1.62 V (high-range gain 0.007 V/pC,
+every OTA bench stopped on its operating-point check), and inl_high missed at ss, 85 C with
+the passives low (0.384 % FS). Neither is seen on the present design.
+
 The rows missed here are listed in signoff/pending as the project's own (crossing_*).
 What was not run: inl_low, mismatch, function and supply at the crossings; the block benches
-at 1.98 V and 85 C or at 27 C, beyond the three ota runs above.
+at 1.98 V and 85 C or at 27 C.
