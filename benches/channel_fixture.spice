@@ -22,11 +22,8 @@ Ribias vdda ibias 10Meg
 * Clock, reset and range
 * ------------------------------------------------------------------------------
 * clk rises at every multiple of 12.5 ns and rst_n at 181.25 ns, so frame 0 tick 0 is
-* the rising edge at 200 ns.
-* clock, ideal pulse into two kit inverters (the second one's edge is what the rotator sees)
-Vclk clk_src 0 PULSE(0 {vdd} 0 100p 100p 6.15n 12.5n)
-Xclk1 clk_src 0 0 vddd vddd clk_b sky130_fd_sc_hd__inv_2
-Xclk2 clk_b 0 0 vddd vddd clk sky130_fd_sc_hd__inv_4
+* the rising edge at 200 ns. The deck includes clk's source: clock_kit.spice for the
+* kit-cell rotator, clock_ideal.spice for the rotator in d_cosim.
 * reset through two inverters
 Vrst rst_src 0 PWL(0 0 181.2n 0 181.3n {vdd})
 Xrst1 rst_src 0 0 vddd vddd rst_b sky130_fd_sc_hd__inv_1

@@ -13,6 +13,7 @@ KNIVA function bench
 .include $ROOT/cells/kniva_buffer.spice
 .include $ROOT/cells/kniva_channel.spice
 .include $ROOT/benches/channel_fixture.spice
+.include $ROOT/benches/clock_ideal.spice
 .include $ROOT/benches/det_function.inc
 XDET in det_function
 

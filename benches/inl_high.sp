@@ -13,6 +13,7 @@ KNIVA high-range linearity bench
 .include $ROOT/cells/kniva_buffer.spice
 .include $ROOT/cells/kniva_channel.spice
 .include $ROOT/benches/channel_fixture.spice
+.include $ROOT/benches/clock_ideal.spice
 .include $ROOT/benches/det_inl_high.inc
 XDET in det_inl_high
 

@@ -14,6 +14,7 @@ KNIVA mismatch bench
 .include $ROOT/cells/kniva_buffer.spice
 .include $ROOT/cells/kniva_channel.spice
 .include $ROOT/benches/channel_fixture.spice
+.include $ROOT/benches/clock_ideal.spice
 .include $ROOT/benches/det_mismatch.inc
 XDET in det_mismatch
 

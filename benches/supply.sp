@@ -13,6 +13,7 @@ KNIVA supply bench
 .include $ROOT/cells/kniva_buffer.spice
 .include $ROOT/cells/kniva_channel.spice
 .include $ROOT/benches/channel_fixture.spice
+.include $ROOT/benches/clock_kit.spice
 .include $ROOT/benches/det_supply.inc
 XDET in det_supply
 
