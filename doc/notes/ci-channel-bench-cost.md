@@ -34,3 +34,18 @@ each sample's gain estimate, and the shorter part weighs the predecessors differ
 20-frame parts stay (48 frames, 10 us). The draws themselves changed with the buffers removed,
 since every transistor takes its own: the mismatch rows are not comparable sample by sample
 with the first cut's.
+
+**Seen again:** on the drawn, extracted slice `signoff run -j 7 signoff/kniva.toml` summed 69
+CPU-minutes and the run of `.ci/run` at 57b240f took more than 40 minutes for `signoff run -j
+2`, against 80 CPU-minutes for the whole of CI and 40 minutes for the run.
+
+**Cause:** the clock's two kit inverters in the bench fixture still switched at every edge
+of the 80 MHz clock in the decks where only d_cosim's input bridge listens to clk. The
+function deck at tt made 11 481 time points with them and 9 138 with an ideal source on clk.
+
+**Fix:** the fixture leaves clk to the deck: benches/clock_ideal.spice (an ideal pulse) for
+the rotator in d_cosim, benches/clock_kit.spice (the pulse through the two kit inverters)
+for the kit-cell rotator of the supply bench. The function deck at tt took 52 s against 75 s
+(two runs side by side on one machine), and read gain_err_pct 0.7388 % against 0.7375 %. An
+event clock (d_osc) straight into d_cosim made 4 519 points but stopped on time reversals in
+the Icarus shim, since the analog solver steps back past the events that it had sent.
