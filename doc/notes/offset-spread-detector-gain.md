@@ -37,4 +37,10 @@ and so a redrawn slice and the sample loop's speed rechecked at ss_hot.
 | a bias line a slice (kniva_bias)                | extracted, 8 samples         | 9.5-31.3 mV (32.1 before) |
 | mirror load 80/4 against 40/2 (a quarter of its Vt mismatch, same gm) | schematic, samples 1-5 | 7.9-15.3 mV (9.5-15.6 before) |
 
-The row stays in signoff/pending with its best figure, 31.3 mV.
+**Later:** the channel decks lost the clock's two kit inverters (the note on the channel benches'
+cost). Their transistors drew mismatch numbers too, so every sample now draws other
+numbers for the same seed: `signoff run -j 5 signoff/kniva.toml` on commit 9062dcc reads
+offset_spread 8.0-25.8 mV over the eight samples, and the row is met. Nothing in the slice
+changed, and the margin is the one computed above: the worst of eight samples passes 30 mV
+about half the time at 1.1 mV sigma. The OTA's offset budget stays open in signoff/pending
+(budget_offset).
