@@ -155,7 +155,7 @@ block figures (ron, ota, stability, noise) are on the schematic.
      - medium
      - The function bench runs the RTL in d_cosim at every corner.
      - function bench run times
-     - closed: 40-43 s a corner in the CI run
+     - closed: 40 s a corner at the most in the CI run (doc/runs/signoff-j2.md)
    * - R19
      - One Miller capacitor cannot give the 16 MHz sample loop with the margin, noise and
        current rows.
@@ -185,8 +185,9 @@ block figures (ron, ota, stability, noise) are on the schematic.
      - 80 CPU-minutes for the whole of CI; every bench run under 5 minutes on one core (the
        supply bench under 15); `signoff run -j 2`.
      - .ci/run (signoff run -j 2, wall time printed); doc/runs/signoff-j2.md
-     - closed for what is built: 63.5 CPU-minutes, signoff run -j 2 in 32 min, every run
-       under 5 minutes (mismatch 4.5, the closest); the slice, faults, model and flow are
+     - closed for what is built: about 59 CPU-minutes for the whole of CI, signoff run -j 2
+       of signoff/kniva.toml in 28 min, every run under 5 minutes (inl_high 156 s, the
+       closest), the supply bench 340 s (doc/runs/signoff-j2.md); the model and the flow are
        not in it yet
    * - S1
      - A 5 pC, 20 ns low-range pulse centred on a frame edge: 4.70 pC delivered over the two

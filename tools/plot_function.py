@@ -13,7 +13,8 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import frames as fr  # noqa: E402
 import post  # noqa: E402
 
-TITLE = "KNIVA function bench, high range: schematic at the typical corner (tt, 1.8 V, 27 C)"
+TITLE = ("KNIVA function bench, high range: drawn slice extracted, typical corner "
+         "(tt, 1.8 V, 27 C)")
 
 
 def plot(wave, sched, png):

@@ -39,8 +39,9 @@ for the low range, emptied into vref in discharge and held there when unselected
 ## 1. Results
 
 The table below holds every row of the specification (locked in signoff/kniva.limits.toml) and
-the project's own rows, as `signoff run -j 5 signoff/kniva.toml` printed them on the tree of
-commit 9062dcc (an 8-core machine; 12 min 49 s). The channel rows (function, supply, inl,
+the project's own rows, as `signoff run -j 2 signoff/kniva.toml` printed them in a run of
+`.ci/run` on a clean clone of commit b874f14 with an empty HOME, on an 8-core machine
+(signoff 28 min 2 s; CI wall time 29 min 36 s; doc/runs/signoff-j2.md). The channel rows (function, supply, inl,
 hold settling, the mismatch rows) run on the drawn integrator slice, extracted with
 capacitance only (layout/kniva_slice.tcl, section 4), with the rest of the channel (buffer,
 bias, reference decoupling, bus wiring) from its schematic. The block rows (noise, the two
@@ -106,10 +107,10 @@ bench are those of the table, drawn slice, averaged over frames 1-3).
 
 ![out over the frames of the function bench at tt](doc/plots/function_tt.png)
 
-doc/plots/function_tt.png shows v(out) of the function bench at tt, with the charge injected
-in each frame and the frames where `valid` is high. tools/plot_function.py drew it from the
-bench's tt waveform in a run of `make` on the tree of commit 3182948 (schematic slice); `make`
-draws it again from its own run, on the drawn slice.
+doc/plots/function_tt.png shows v(out) of the function bench at tt on the drawn slice,
+extracted, with the charge injected in each frame and the frames where `valid` is high.
+tools/plot_function.py drew it from the bench's tt waveform in a run of `make` on the tree of
+commit b874f14; `make` draws it again from its own run.
 
 ## 2. Set-up
 
@@ -162,8 +163,8 @@ against cells/kniva_slice.spice and the range ratio of the extracted slice alone
 tools/extracted_slice.py (fingers merged, the metal4-metal3 overlap that Magic counts under
 each MIM top plate taken out) and stands for kniva_slice in every channel bench.
 
-In the run of `.ci/run` on a clean clone of commit 57b240f, `signoff run -j 2
-signoff/slice.toml` ended SIGNOFF PASS in 93 s, with this table (build/signoff/slice/spec/
+In the same run of `.ci/run`, `signoff run -j 2 signoff/slice.toml` ended SIGNOFF PASS in
+54 s, with this table (build/signoff/slice/spec/
 table.md, extracted slice):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
