@@ -99,3 +99,8 @@ hardly moves between samples (sigma 0.034 %): it is the previous-presentation te
 which the mismatch schedule gives each slice in a different measure (memory -0.20 % on slices
 0 and 1, +0.09 % on slice 3). function_all at ss_hot: 11.34 % (was 14.74); inl_low at tt:
 0.030 % FS.
+
+**Closed later.** The previous-presentation term did not come mainly through the bus and the
+buffer's az: it came through the integrators' shared bias line, into the sampling slice's
+currents. With a bias line a slice, inl_high reads 0.012-0.033 % FS and gain_mismatch
+0.059-0.152 % on the extracted slice (`.ci/run` at b874f14; doc/notes/bias-line-shared-slices.md).
