@@ -14,6 +14,8 @@ all: function
 
 include rtl/rotator.mk
 include layout/layout.mk
+include rtl/model.mk
+include doc/runs/limits/limits.mk
 
 # ----------------------------------------------------------------------------------------------
 # The channel at typical

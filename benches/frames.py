@@ -79,10 +79,17 @@ INL = W + [3/6, 6/6, 4/6, 1/6,
            1/6, 4/6, 0,   3/6]
 INL_LOADED = 1       # the memory figure's loaded predecessor: full scale
 
-# settle (high range): full scale and zero alternating, so that every presented frame steps
-# the output by the whole 0.8 V span from the one before (and the buffer's auto-zero starts
-# each frame from either end of the span).
-SETTLE = W + [1, 0] * 4
+# settle: full scale and zero alternating, so that every presented frame steps the output by
+# the whole 0.8 V span from the one before (and the buffer's auto-zero starts each frame from
+# either end of the span). Frames 4-11 on the high range, 12-17 on the low range, where a
+# full-scale sample slews its integrator while the zero before it is held. The deck raises rng
+# in the middle of frame 9, so slices entering discharge from frame 10 on latch the low range.
+SETTLE = W + [1, 0] * 4 + [1, 0] * 3
+T_RNG_SETTLE = T0 + 9.5 * TF   # rng rises (2.1 us)
+SETTLE_LOW_FROM = 12           # first frame sampled on the low range
+SETTLE_RANGES = ["high"] * SETTLE_LOW_FROM + ["low"] * (len(SETTLE) - SETTLE_LOW_FROM)
+SETTLE_NOTE = (f"rng rises at {round(T_RNG_SETTLE * 1e9)} ns (middle of frame 9); high range "
+               "in frames 4-11, low range in frames 12-17.",)
 
 # mismatch: one transient on both ranges. Frames 0-3 warm-up; frames 4-20 the high-range
 # part; frames 21-24 zeros while the range changes; frames 25-41 the low-range part. The deck
@@ -181,7 +188,7 @@ SCHEDULES = {
     "function": Schedule("function", "high", FUNCTION),
     "inl_high": Schedule("inl_high", "high", INL),
     "inl_low": Schedule("inl_low", "low", INL),
-    "settle": Schedule("settle", "high", SETTLE),
+    "settle": Schedule("settle", None, SETTLE, ranges=SETTLE_RANGES, note=SETTLE_NOTE),
     "mismatch": Schedule("mismatch", None, MISMATCH, ranges=MISMATCH_RANGES,
                          note=MISMATCH_NOTE),
     "supply": Schedule("supply", "low", SUPPLY),

@@ -4,9 +4,11 @@ KNIVA hold settling bench
 * ==============================================================================
 * The rotator runs as its RTL in d_cosim (benches/rotator_cosim.spice) into the
 * slices' transistor phase drivers; every analog block is transistors.
-* Each held output steps the whole span from the one before.
+* Each held output steps the whole span from the one before. High range in frames 4-11,
+* low range in frames 12-17: rng rises in the middle of frame 9 and acts on each slice as
+* it enters discharge.
 
-.param rng0=0 rng1=0 t_rng=1
+.param rng0=0 rng1=1 t_rng=2.1u
 .include $ROOT/benches/rotator_cosim.spice
 .include $ROOT/cells/kniva_nov.spice
 .include $ROOT/cells/kniva_slice.spice
@@ -26,7 +28,7 @@ XDET in det_settle
 .control
 set num_threads=1
 save v(out) v(xdut.xbuf.sn) v(held1) v(held0) v(hrng) v(valid) v(xdut.xbuf.vbpb)
-tran 0.1n 2.8u 0 2n
+tran 0.1n 4u 0 2n
 linearize v(out) v(xdut.xbuf.sn) v(held1) v(held0) v(hrng) v(valid) v(xdut.xbuf.vbpb)
 set wr_singlescale
 set wr_vecnames

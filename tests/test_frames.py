@@ -123,9 +123,14 @@ def test_inl_schedule(name, rng):
 
 
 def test_settle_schedule():
+    """Frames 4-11 high, 12-17 low, full scale and zero alternating; rng rises mid-frame 9,
+    so the slice entering discharge at frame 10 (slice 0) takes the low range in frame 12."""
     s = fr.SCHEDULES["settle"]
-    assert s.range == "high" and s.n_frames == 12 and s.tstop == pytest.approx(2.8e-6)
-    assert s.fractions[4:] == [1, 0] * 4
+    assert s.range is None and s.n_frames == 18 and s.tstop == pytest.approx(4.0e-6)
+    assert s.fractions[4:] == [1, 0] * 7
+    assert s.range_runs() == [(0, 11, "high"), (12, 17, "low")]
+    assert fr.T_RNG_SETTLE == pytest.approx(fr.frame_start(9) + fr.TF / 2)
+    assert s.charges[12] == pytest.approx(6.4e-12) and s.charges[10] == pytest.approx(0.4e-12)
 
 
 def test_mismatch_schedule():
@@ -179,7 +184,7 @@ def test_supply_schedule():
 
 
 def test_single_range_schedules_unchanged():
-    for name in ("function", "inl_high", "inl_low", "settle", "supply"):
+    for name in ("function", "inl_high", "inl_low", "supply"):
         s = fr.SCHEDULES[name]
         assert s.range in fr.RANGES and s.qfs == fr.QFS[s.range]
         assert {s.range_of(n) for n in range(s.n_frames)} == {s.range}

@@ -237,7 +237,7 @@ def test_settle_ideal(tmp_path):
     assert figs["az_residual_uv"] < 0.01
 
 
-@pytest.mark.parametrize("m", [4, 9, 12])       # first, middle and last presented frame
+@pytest.mark.parametrize("m", [4, 12, 13, 18])  # first, range change, first low, last
 def test_settle_known_step(tmp_path, m):
     """0.4 mV off from 150 to 170 ns of one frame: 0.4 mV / 0.8 V = 0.05 %."""
     s, w = settle_wave()

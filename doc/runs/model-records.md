@@ -1,0 +1,50 @@
+# Long records on the channel model
+
+## 1. Runs
+
+Both records run on kniva_channel_model alone in Icarus 13, with the parameters that the
+model bench fitted at tt (its run by `signoff sim` at tt on the tree of commit 970b5d8 with the
+model's files uncommitted; doc/model/params_tt.md holds them), through the make targets of
+rtl/model.mk:
+
+    make model-linearity MODEL_PARAMS=<the tt run's model_params.txt>
+    make model-stream    MODEL_PARAMS=<the tt run's model_params.txt>
+
+Each took under 10 s. The figures below are the model's, not the transistors'.
+
+## 2. Linearity, 64 levels on each range
+
+Each slice takes the 64 levels 0 to full scale in its own shuffled order (fixed seed), 256
+frames on the high range and then 256 on the low range after a range change, and a per-slice
+least-squares line is fitted to its held outputs. The model is linear, so what is left is the
+scatter that the handed-over share and the previous presentation leave with a shuffled order.
+
+| range | worst slice INL | unit |
+|---|---|---|
+| high (0.4 pC FS) | 0.0043 | % FS |
+| low (6.4 pC FS) | 0.0267 | % FS |
+
+On the high range the two memory terms nearly cancel (mu_hi = -0.059 %, az_prev = +0.052 %);
+on the low range mu_lo is -0.003 %, so the previous presentation's share stands alone. With
+every memory term at zero both figures fall below 1e-7 % FS (same run, ideal parameters).
+
+## 3. Fluorescence-like stream, 10 us
+
+202 exponential pulses (1 ns rise, 25 ns decay) with Poisson arrivals at 20 per us and
+exponentially distributed charges with a mean of 15 fC (fixed seed), on the high range, from
+frame 4 for 10 us (54 frames, none over full scale). Each held output is read back to charge
+with the model's own gain, offsets and previous-presentation term and set against the charge
+that the detector delivered in its frame.
+
+| figure | value |
+|---|---|
+| charge in, frames 4-57 | 2.95096 pC |
+| charge read back | 2.95096 pC |
+| balance | -4e-8 % |
+| worst frame, read back against delivered | 0.030 % FS |
+| rms over frames | 0.012 % FS |
+
+The charge is conserved: what a frame leaves on the detector, and what arrives in the gap,
+appears in the next frame. The worst frame's 0.030 % FS is the part of a pulse that crosses a
+frame edge in the 0.05 ns between the edge and the input switch's break, plus the handed-over
+share; with ideal parameters it is 0.031 % FS, all of it the edge.
