@@ -7,25 +7,26 @@ across frame edges, a fast pulse on a frame edge, an overloaded frame, a stopped
 reset in mid-run. Each case is one plain ngspice deck under doc/runs/limits/, run once at tt
 (1.8 V, 27 C) outside CI. Every analog block is transistors, the integrator slice is the drawn
 one extracted with capacitance only (build/extracted/kniva_slice.bench.spice), and the rotator
-runs as its RTL in d_cosim, as in the channel benches. Every figure below is therefore from the
-extracted slice, with the buffer, bias and wiring from their schematics. One command reruns
-all five, two at a time, and leaves each run's figures in build/limits/RUN.log and its table of
-frames in build/limits/RUN/spec/RUN/tt/frames.txt:
+runs as its RTL in d_cosim, as in the channel benches. The buffer takes vref through its own
+filter of 250 kohm and 4 pF (1 us). Every figure below is therefore from the extracted slice,
+with the buffer, bias and wiring from their schematics. One command reruns all five, two at a
+time, and leaves each run's figures in build/limits/RUN.log and its table of frames in
+build/limits/RUN/spec/RUN/tt/frames.txt:
 
     make limits      (signoff sim doc/runs/limits/limits.toml RUN --corner tt --out build/limits/RUN)
 
-The figures are those of `make limits` on the tree of commit 970b5d8 with the files of
-doc/runs/limits/ added (cells/, benches/, rtl/ and layout/ as committed). The runs and their
-wall time in that run (one core each, two at a time, about 0.2 CPU-minutes per simulated
-microsecond) are these:
+The figures are those of `make limits` on commit 1c3dd49 (every file the decks use as in that
+commit), at tt, with the extracted slice. The runs and their wall time in that run (one core
+each, two at a time, with other simulations sharing the machine, 0.24-0.33 minutes per
+simulated microsecond) are these:
 
 | run       | deck                        | simulated | run time | what it feeds                              |
 |-----------|-----------------------------|-----------|----------|--------------------------------------------|
-| stream    | doc/runs/limits/stream.sp   | 11.0 us   | 159 s    | 0.5 FS a frame as a constant current, both ranges |
-| edge      | doc/runs/limits/edge.sp     | 7.8 us    | 119 s    | five triangles centred on frame edges, low range |
-| overload  | doc/runs/limits/overload.sp | 11.0 us   | 145 s    | 2 FS and 10 FS in one frame, both ranges, then zeros |
-| clockstop | doc/runs/limits/clockstop.sp| 7.8 us    | 73 s     | clk held low for 2 us, 0.05 FS a frame    |
-| reset     | doc/runs/limits/reset.sp    | 5.8 us    | 77 s     | rst_n low for two frames, 0.5 FS a frame  |
+| stream    | doc/runs/limits/stream.sp   | 11.0 us   | 181 s    | 0.5 FS a frame as a constant current, both ranges |
+| edge      | doc/runs/limits/edge.sp     | 7.8 us    | 152 s    | five triangles centred on frame edges, low range |
+| overload  | doc/runs/limits/overload.sp | 11.0 us   | 196 s    | 2 FS and 10 FS in one frame, both ranges, then zeros |
+| clockstop | doc/runs/limits/clockstop.sp| 7.8 us    | 112 s    | clk held low for 2 us, 0.05 FS a frame    |
+| reset     | doc/runs/limits/reset.sp    | 5.8 us    | 88 s     | rst_n low for two frames, 0.5 FS a frame  |
 
 The clock stop and the reset need sources of their own, so every deck includes
 doc/runs/limits/limits_fixture.spice, the channel fixture with a gated clock and a reset that
@@ -51,21 +52,22 @@ charge in.
 | figure                                          | high range  | low range   |
 |-------------------------------------------------|-------------|-------------|
 | charge in, 12 frames and the two after          | 2.4000 pC   | 38.400 pC   |
-| charge read over the same frames                | 2.4021 pC   | 38.407 pC   |
-| total, read against in                          | +0.087 %    | +0.019 %    |
-| frames 2-12 of the stream, worst error          | +0.073 % FS | +0.026 % FS |
-| first frame of the stream                       | -1.18 % FS  | -0.22 % FS  |
+| charge read over the same frames                | 2.4021 pC   | 38.406 pC   |
+| total, read against in                          | +0.089 %    | +0.017 %    |
+| frames 2-12 of the stream, worst error          | +0.078 % FS | +0.023 % FS |
+| first frame of the stream                       | -1.18 % FS  | -0.23 % FS  |
 | first frame after the stream                    | +1.24 % FS  | +0.28 % FS  |
 | lowest `in` during the stream                   | 0.444 V     | 0.392 V     |
 
 Charge in equals charge out across the frame edges. Every frame inside the stream reads its
-charge within 0.073 % FS, and the sum over the stream reads 0.087 % high on the high range,
+charge within 0.078 % FS, and the sum over the stream reads 0.089 % high on the high range,
 the small gain difference between a constant current and the calibration's triangle. The first
 frame of a stream reads 4.7 fC short (high range) and the frame after the stream's end reads
 the same 5.0 fC extra. That charge is the integrator's tracking error while its output ramps
-(the sum node, and with it `in`, about 2.3 mV below vref), which the detector's 2 pF carries
-into the next frame. It is handed over, never lost. Over the 6.25 ns gap `in` falls by 3 mV on
-the high range and by 50 mV on the low range, well above the -0.3 V where junctions open.
+(`in` sits 2.4 mV below its level in a zero frame, 4.8 fC on the detector's 2 pF), which the
+detector carries into the next frame. It is handed over, never lost. Over the 6.25 ns gap `in`
+falls by 4.5 mV on the high range and by 49 mV on the low range, well above the -0.3 V where
+junctions open.
 
 ## 3. Fast pulse on a frame edge
 
@@ -77,33 +79,35 @@ shows in frame n+1 (a zero frame, sampled by the slice that waits during the gap
 
 | pulse            | frame n-1 | frame n  | pair, against in | frame n+1 | all three | lowest `in` | `out`, end of frame |
 |------------------|-----------|----------|------------------|-----------|-----------|-------------|---------------------|
-| 1 pC in 20 ns    | 0.421 pC  | 0.579 pC | +0.004 %         | 0.0004 pC | +0.04 %   | +0.203 V    | -0.15 mV            |
-| 2.5 pC in 20 ns  | 0.935 pC  | 1.566 pC | +0.007 %         | 0.0007 pC | +0.04 %   | -0.221 V    | -0.62 mV            |
-| 5 pC in 20 ns    | 1.896 pC  | 2.701 pC | -8.05 %          | 0.208 pC  | -3.90 %   | -0.613 V    | -1.50 mV            |
-| 6.4 pC in 5 ns   | 2.516 pC  | 2.550 pC | -20.8 %          | 0.561 pC  | -12.1 %   | -0.814 V    | -1.10 mV            |
-| 5 pC in 20 ns    | 1.896 pC  | 2.700 pC | -8.07 %          | 0.207 pC  | -3.92 %   | -0.613 V    | -1.50 mV            |
+| 1 pC in 20 ns    | 0.421 pC  | 0.579 pC | +0.015 %         | 0.0003 pC | +0.05 %   | +0.203 V    | +0.002 mV           |
+| 2.5 pC in 20 ns  | 0.934 pC  | 1.566 pC | +0.002 %         | 0.0007 pC | +0.03 %   | -0.221 V    | -0.015 mV           |
+| 5 pC in 20 ns    | 1.891 pC  | 2.701 pC | -8.17 %          | 0.207 pC  | -4.02 %   | -0.613 V    | -0.004 mV           |
+| 6.4 pC in 5 ns   | 2.515 pC  | 2.550 pC | -20.9 %          | 0.561 pC  | -12.1 %   | -0.814 V    | -0.30 mV            |
+| 5 pC in 20 ns    | 1.891 pC  | 2.700 pC | -8.19 %          | 0.207 pC  | -4.04 %   | -0.613 V    | -0.004 mV           |
 
 Up to 2.5 pC in 20 ns the charge is kept. The slice that samples before the edge cannot follow
 the pulse's steep rise, so part of the first half (0.08-0.32 pC) is still on the detector's
 2 pF when the input switch opens and goes to the next frame. The pair then reads the whole
-charge within 0.01 %, and `in` stays above -0.3 V. The 5 pC pulse of design review S1 reads
-4.60 pC over its two frames, 8.1 % short (a scratch run on the schematic slice read 4.70 pC
-and -0.59 V), and its gap takes `in` to -0.61 V. Of the 0.40 pC that the pair misses,
-0.21 pC is read in frame n+1, whose slice waits during the gap. Its input switch, gate at 0 V
-with `in` at -0.6 V, conducts from its sum node into `in`, so the charge is counted in the
-wrong frame. The other 0.19 pC (3.9 % of the pulse) is lost, into the junctions of every
-device on `in` and into the slice in discharge, whose reset switch closes its loop. A 6.4 pC
-pulse in 5 ns loses 12 % and puts 0.56 pC into frame n+1. The repeat on other slices (frames
-33 and 34) agrees with the first 5 pC pulse within 0.03 %, so the loss does not depend on the
-slice.
+charge within 0.02 %, and `in` stays above -0.3 V. The 5 pC pulse of design review S1 reads
+4.59 pC over its two frames, 8.2 % short, and its gap takes `in` to -0.61 V. Of the 0.41 pC
+that the pair misses, 0.21 pC is read in frame n+1, whose slice waits during the gap. Its input
+switch, gate at 0 V with `in` at -0.6 V, conducts from its sum node into `in`, so the charge is
+counted in the wrong frame. The other 0.20 pC (4.0 % of the pulse) is lost, into the junctions
+of every device on `in` and into the slice in discharge, whose reset switch closes its loop. A
+6.4 pC pulse in 5 ns loses 12 % and puts 0.56 pC into frame n+1. The repeat on other slices
+(frames 33 and 34) agrees with the first 5 pC pulse within 0.03 %, so the loss does not depend
+on the slice.
 
-The held output moves too. A fast pulse at the end of a frame pulls vref down by 1.5 mV
-through the sampling slice's input pair (a scratch copy of the deck saving v(vref) read
-0.44851 V against 0.45000 V 0.25 ns before the edge of frame 24), and `out`, whose buffer
-refers the flipped C_s to vref, follows it: -1.5 mV, 0.19 % FS, while `valid` is high. The
-held values of frames 17, 22, 27 and 32 in the frame table, read at the start of the next
-pulse, show it (-0.005 to -0.012 pC). doc/notes/limit-edge-pulse.md holds the cause and the
-mend of both.
+The held output no longer drops on a fast pulse, as it did in the first record of these runs
+(the note "Fast pulse on a frame edge: charge lost and vref pulled"). The sampling slice's input
+pair kicks vref on the pulse's steep rise before the edge, but the buffer takes vref through its
+own filter (the note "Hold settling on the low range: the sampling slice's slew reaches `out`",
+Fix), so the kick no longer reaches `out`. Over the last 15 ns before the edge `out` moves by
+0.015 mV or less for the 20 ns pulses, and by -0.30 mV (0.04 % FS, within the INL limit) for
+6.4 pC in 5 ns. What carries those 0.30 mV was not run apart (the deck does not save vref). The held
+values of frames 17, 22, 27 and 32 in the frame table, read at the start of the next pulse,
+agree: -0.0001, -0.00001, -0.0024 and +0.00002 pC. The same note holds the cause and the mend of
+the charge lost at the edge.
 
 ## 4. 2x and 10x full scale, then zeros
 
@@ -116,22 +120,23 @@ number of frames after the overload until every later zero reads within 0.1 % FS
 | case       | overloaded frame | next frame  | own next zero | frames to 0.1 % FS | to 30 mV | lowest `in` |
 |------------|------------------|-------------|---------------|--------------------|----------|-------------|
 | high, 2x   | 1.677 V          | +167 mV     | +1.01 mV      | 4                  | 1        | 0.405 V     |
-| high, 10x  | 1.674 V          | +1200 mV    | +0.86 mV      | 5                  | 2        | -0.245 V    |
-| low, 2x    | 1.678 V          | +47 mV      | +0.08 mV      | 1                  | 1        | -0.118 V    |
-| low, 10x   | 1.677 V          | +1209 mV    | +0.08 mV      | 2                  | 1        | -0.779 V    |
+| high, 10x  | 1.675 V          | +1200 mV    | +0.90 mV      | 5                  | 2        | -0.245 V    |
+| low, 2x    | 1.679 V          | +46 mV      | +0.08 mV      | 1                  | 1        | -0.118 V    |
+| low, 10x   | 1.678 V          | +1207 mV    | +0.10 mV      | 2                  | 1        | -0.779 V    |
 
-An overloaded frame reads 1.674-1.678 V on either range whatever its charge, 150-153 % of the
+An overloaded frame reads 1.675-1.679 V on either range whatever its charge, 150-153 % of the
 span, and `valid` stays high, so the ADC cannot tell 2x from 10x or from 1.5x. Once the
 integrator's output reaches its rail near 1.69 V, its sum node no longer holds `in` at vref,
 and the rest of the pulse's charge stays on the detector's 2 pF and passes to the next slice
-at the frame edge. After 2 FS on the high range the next frame, a zero, reads +167 mV (84 fC,
+at the frame edge. After 2 FS on the high range the next frame, a zero, reads +167 mV (83 fC,
 21 % FS). After 10 FS the next frame is overloaded in turn and the one after reads +906 mV
-(frame 18). On the low range 2 FS spills +47 mV (0.38 pC) into the next frame, and 10 FS
-overloads it and leaves +5.3 mV in the one after. The overloaded high-range slice's own next
-zero reads 0.86-1.01 mV high (0.11-0.13 % FS), and the zeros of the other slices within
+(frame 18). On the low range 2 FS spills +46 mV (0.37 pC) into the next frame, and 10 FS
+overloads it and leaves +5.2 mV in the one after. The overloaded high-range slice's own next
+zero reads 0.90-1.01 mV high (0.11-0.13 % FS), and the zeros of the other slices within
 1.7 mV, so on the high range the zeros read within the INL limit only from the fifth frame
 after 2 FS and the sixth after 10 FS. The low range is within it from the second and third.
-doc/notes/limit-overload-spill.md holds the cause and what a mend would be.
+The note "Overload: a saturated frame reads 1.5 FS and spills into the next" holds the cause
+and what a mend would be.
 
 ## 5. 2 us clock stop and restart
 
@@ -143,19 +148,20 @@ then runs again in phase. The table gives what the channel does.
 |-----------------------------------------------------|--------------|
 | stopped frame: charge in (its 200 ns and the 2 us)  | 0.2200 pC    |
 | stopped frame: charge read                          | 0.2198 pC (-0.08 %) |
-| held output during the stop                         | 0.5164 V, moves -4.5 uV in 2 us |
+| held output during the stop                         | 0.5164 V, moves +21 uV in 2 us |
 | `valid` during the stop                             | high         |
 | `in` during the stop                                | 0.45045-0.45047 V |
-| frames after the restart, worst error               | +0.035 % FS  |
+| frames after the restart, worst error               | +0.031 % FS  |
 | frames after the restart until right               | 0            |
 
 With the clock stopped every phase stands where the last edge left it. The sampling slice keeps
 its input switch closed and integrates the whole 2 us, so `in` stays at vref and the stretched
 frame reads its 11 frames' charge within 0.08 %. The held slice and the buffer hold frame 15's
-value on `out` within 5 uV, and `valid`, high from tick 10, stays high through the stop, which
-is right for the value it marks. Every frame after the restart reads right. A stop longer than
-the charge that the sampling slice can hold (about 4 us at this current, 0.46 pC to 1.40 V) would overload
-that frame as in section 4.
+value on `out` within 21 uV (0.003 % FS), and `valid`, high from tick 10, stays high through
+the stop, which is right for the value it marks. What moves `out` by those 21 uV was not run
+apart. Every frame after the restart reads right. A stop longer than the charge that the
+sampling slice can hold (about 4 us at this current, 0.46 pC to 1.40 V) would overload that
+frame as in section 4.
 
 ## 6. rst_n asserted mid-run
 
@@ -172,26 +178,26 @@ channel does.
 | lowest `in`, reset and the two frames after              | 0.444 V      |
 | first frame whose presentation has `valid` high          | r4           |
 | frame r0                                                 | -0.45 % FS (0.1982 pC of 0.2000) |
-| frames r1-r8, worst error                                | +0.010 % FS  |
+| frames r1-r8, worst error                                | +0.046 % FS  |
 
 The reset state is reached at once: smp0, rst0-3, az and fb high, every other phase, held and
 valid low. The detector current flows through slice 0's closed input and reset switches, so
 the charge of frames 15 and 16 is dropped and `in` stays at vref. After the release slice 0
 samples first, as after power-up, and `valid` rises with the fifth frame after the release
 (r4, which presents r3's sample). Frame r0 reads 1.8 fC short, the start of a stream as in
-section 2, and is presented with `valid` low. Every frame presented with `valid` high reads
-right.
+section 2, and is presented with `valid` low. Frames r1-r8 read as the frames inside the
+stream of section 2 do, so every frame presented with `valid` high reads right.
 
 ## 7. What the runs show
 
 The channel keeps charge across its frame edges for a constant current on both ranges and for
-pulses of up to 2.5 pC in 20 ns, stops and restarts its clock without error, and comes out of a
-mid-run reset in the rotator's five frames. Three cases fail, each with its note:
+pulses of up to 2.5 pC in 20 ns, holds `out` within 0.30 mV through a fast pulse on a frame
+edge, stops and restarts its clock without error, and comes out of a mid-run reset in the
+rotator's five frames. Two cases fail, each with its note:
 
 | case                                    | figure                                     | note |
 |-----------------------------------------|--------------------------------------------|------|
-| 5 pC in 20 ns on a frame edge, low range | 8.1 % short over the two frames, 3.9 % lost, 0.21 pC in the next frame; `in` -0.61 V | doc/notes/limit-edge-pulse.md |
-| fast pulse at the end of a frame        | vref and `out` pulled by 1.5 mV (0.19 % FS) with `valid` high | doc/notes/limit-edge-pulse.md |
-| 2x and 10x full scale                   | 1.674-1.678 V whatever the charge, `valid` high; the next frame reads +47 mV to saturation; high range within 0.1 % FS only after 4-5 frames | doc/notes/limit-overload-spill.md |
+| 5 pC in 20 ns on a frame edge, low range | 8.2 % short over the two frames, 4.0 % lost, 0.21 pC in the next frame; `in` -0.61 V | Fast pulse on a frame edge: charge lost and vref pulled |
+| 2x and 10x full scale                   | 1.675-1.679 V whatever the charge, `valid` high; the next frame reads +46 mV to saturation; high range within 0.1 % FS only after 4-5 frames | Overload: a saturated frame reads 1.5 FS and spills into the next |
 
 None of the runs was repeated at another corner.
