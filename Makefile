@@ -15,6 +15,7 @@ all: function
 include rtl/rotator.mk
 include layout/layout.mk
 include rtl/model.mk
+include flow/flow.mk
 include doc/runs/limits/limits.mk
 
 # ----------------------------------------------------------------------------------------------

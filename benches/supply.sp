@@ -2,12 +2,13 @@ KNIVA supply bench
 * ==============================================================================
 * supply.sp  supply current, rotator as kit cells
 * ==============================================================================
-* The rotator here is its synthesised sky130_fd_sc_hd netlist at transistor level, so that
-* its clocked current is in idd_ma; benches/post.py supply counts the phase edges off the
-* table (edges_off). Low range, so that grp moves too; reset, then frames 0-3.
+* The rotator here is the flow's routed sky130_fd_sc_hd netlist (make flow, with its clock
+* tree and hold buffers) at transistor level, so that its clocked current is in idd_ma;
+* benches/post.py supply counts the phase edges off the table (edges_off). Low range, so
+* that grp moves too; reset, then frames 0-3.
 
 .param rng0=1 rng1=1 t_rng=1
-.include $ROOT/build/rotator/kniva_rotator.spice
+.include $ROOT/build/flow/kniva_rotator.spice
 .include $ROOT/cells/kniva_nov.spice
 .include $ROOT/cells/kniva_slice.spice
 .include $ROOT/cells/kniva_buffer.spice

@@ -15,7 +15,8 @@ $(ROTATOR_OUT)/kniva_rotator.json $(ROTATOR_OUT)/kniva_rotator.v &: rtl/kniva_ro
 	TMPDIR=/tmp PDK_ROOT=$(PDK_ROOT) ROTATOR_OUT=$(ROTATOR_OUT) \
 	    yosys -q -l $(ROTATOR_OUT)/synth.log -c tools/synth_rotator.tcl
 
-# the kit-cell subcircuit that the supply and rotator_kit benches simulate at transistor level
+# the kit-cell subcircuit that the rotator_kit bench simulates at transistor level (the supply
+# bench takes the routed one, flow/flow.mk)
 $(ROTATOR_OUT)/kniva_rotator.spice: $(ROTATOR_OUT)/kniva_rotator.json tools/rotator_spice.py
 	python3 tools/rotator_spice.py $< $(ROTATOR_KIT_SPICE) $@
 

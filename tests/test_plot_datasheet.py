@@ -52,3 +52,14 @@ def test_corners_kept_apart(tmp_path):
 def test_no_run_fails(tmp_path):
     with pytest.raises(pd.PlotError):
         pd.run_folder(str(tmp_path), "noise")
+
+
+def test_one_corner_of_a_whole_run(tmp_path):
+    run = fake_run(tmp_path, "all", "inl_high", "tt", "inl_pct = 0.02\n")
+    fake_run(tmp_path, "all", "inl_high", "ss_hot", "inl_pct = 0.03\n")
+    with pytest.raises(pd.PlotError, match="one corner"):
+        pd.run_folder(run, "inl_high")
+    folder, corner = pd.run_folder(run + ":ss_hot", "inl_high")
+    assert corner == "ss_hot" and folder.endswith(os.path.join("inl_high", "ss_hot"))
+    with pytest.raises(pd.PlotError, match="ff_cold"):
+        pd.run_folder(run + ":ff_cold", "inl_high")

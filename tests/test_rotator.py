@@ -408,3 +408,51 @@ def test_generator_buffers_the_clock():
     odd = {**kit, "sky130_fd_sc_hd__clkbuf_16": "A B VGND VNB VPB VPWR X".split()}
     with pytest.raises(rotator_spice.NetlistError, match="has pins"):
         rotator_spice.subckt(small_netlist({"$u1": FLOP}), odd)
+
+
+# ----------------------------------------------------------------------------------------------
+# The generator on the flow's routed netlist
+# ----------------------------------------------------------------------------------------------
+
+CLOCK_TREE = {"type": "sky130_fd_sc_hd__clkbuf_8", "port_directions": {"A": "input", "X": "output"},
+              "connections": {"A": [2], "X": [103]}}
+
+
+def test_flow_netlist_keeps_its_own_clock_tree():
+    """--flow adds no clock buffer: each flop keeps the tree's net that the flow gave it, and
+    one left on the port stays on clk."""
+    kit = rotator_spice.kit_pins(KIT_SPICE.read_text())
+    leaf = json.loads(json.dumps(FLOP))
+    leaf["connections"]["CLK"] = [103]
+    netlist = small_netlist({"$u1": leaf, "$u2": BUFFER, "$u3": CLOCK_TREE, "$u4": json.loads(json.dumps(FLOP))})
+    netlist["modules"]["kniva_rotator"]["netnames"]["clknet_leaf"] = {"hide_name": 0, "bits": [103]}
+    lines = rotator_spice.subckt(netlist, kit, flow=True)
+    assert lines == ["Xu1 clknet_leaf rng rst_n vssd vssd vddd vddd tick_0 sky130_fd_sc_hd__dfrtp_1",
+                     "Xu2 n102 vssd vssd vddd vddd smp0 sky130_fd_sc_hd__buf_2",
+                     "Xu3 clk vssd vssd vddd vddd clknet_leaf sky130_fd_sc_hd__clkbuf_8",
+                     "Xu4 clk rng rst_n vssd vssd vddd vddd tick_0 sky130_fd_sc_hd__dfrtp_1"]
+    # the same netlist from synthesis gets the buffer, and its flops move onto clk_i
+    plain = rotator_spice.subckt(netlist, kit)
+    assert plain[-1].startswith("XCLKBUF clk ") and plain[3].split()[1] == "clk_i"
+
+
+def test_flow_option_on_the_command_line(tmp_path):
+    source = tmp_path / "flow.json"
+    netlist = small_netlist({"$u1": FLOP, "$u3": CLOCK_TREE})
+    netlist["modules"]["kniva_rotator"]["netnames"]["clknet_leaf"] = {"hide_name": 0, "bits": [103]}
+    source.write_text(json.dumps(netlist))
+    out = tmp_path / "flow.spice"
+    done = subprocess.run([sys.executable, ROOT / "tools/rotator_spice.py", "--flow", source, KIT_SPICE, out],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    text = out.read_text()
+    assert "routed by the OpenROAD flow" in text and "XCLKBUF" not in text and " clk_i " not in text
+    assert text.count("\nX") == 2
+    empty = tmp_path / "empty.json"
+    empty.write_text(json.dumps(small_netlist({})))
+    done = subprocess.run([sys.executable, ROOT / "tools/rotator_spice.py", "--flow", empty, KIT_SPICE,
+                           tmp_path / "empty.spice"], capture_output=True, text=True)
+    assert done.returncode == 1 and "no cells" in done.stderr
+    done = subprocess.run([sys.executable, ROOT / "tools/rotator_spice.py", "--flow", source, KIT_SPICE],
+                          capture_output=True, text=True)
+    assert done.returncode == 2

@@ -4,8 +4,9 @@
 # ==============================================================================================
 """python3 tools/plot_datasheet.py KIND PNG RUN...
 
-KIND is one of transfer, settle, noise, supply, phases. Each RUN is a `signoff sim --out`
-folder (or, for noise and supply, such folders at several corners). A waveform is checked
+KIND is one of transfer, settle, noise, supply, phases. Each RUN is a `signoff sim --out` or
+`signoff run` folder; RUN:CORNER takes one corner of it, and noise and supply take every
+corner of their runs. A waveform is checked
 against its schedule, as benches/post.py checks it, before it is plotted; a run that gives no
 figure stops the plot.
 """
@@ -36,13 +37,29 @@ class PlotError(Exception):
 # ----------------------------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------------------------
-def run_folder(run, bench):
-    """The one corner folder of BENCH under a `signoff sim --out` folder, and its corner."""
+def run_folders(run, bench):
+    """{corner: folder} of BENCH under a `signoff sim --out` or `signoff run` folder. RUN:CORNER
+    keeps one corner."""
+    corner = None
+    if ":" in run:
+        run, corner = run.rsplit(":", 1)
     found = sorted(glob.glob(os.path.join(run, "spec", bench, "*", "run.log")))
-    if len(found) != 1:
-        raise PlotError(f"{run}: expected one run of {bench}, found {len(found)}")
-    folder = os.path.dirname(found[0])
-    return folder, os.path.basename(folder)
+    folders = {os.path.basename(os.path.dirname(f)): os.path.dirname(f) for f in found}
+    if corner is not None:
+        folders = {c: f for c, f in folders.items() if c == corner}
+    if not folders:
+        raise PlotError(f"{run}: no run of {bench}" + (f" at {corner}" if corner else ""))
+    return folders
+
+
+def run_folder(run, bench):
+    """The one corner folder of BENCH under RUN (or RUN:CORNER), and its corner."""
+    folders = run_folders(run, bench)
+    if len(folders) != 1:
+        raise PlotError(f"{run}: expected one run of {bench}, found {len(folders)}; "
+                        "name one corner as RUN:CORNER")
+    corner, folder = next(iter(folders.items()))
+    return folder, corner
 
 
 def printed_figures(log):
@@ -62,13 +79,13 @@ def printed_figures(log):
 
 
 def by_corner(runs, bench):
-    """{corner: figures} from runs of one bench at distinct corners."""
+    """{corner: figures} from runs of one bench, each at one or more distinct corners."""
     out = {}
     for run in runs:
-        folder, corner = run_folder(run, bench)
-        if corner in out:
-            raise PlotError(f"two runs of {bench} at {corner}")
-        out[corner] = printed_figures(os.path.join(folder, "run.log"))
+        for corner, folder in run_folders(run, bench).items():
+            if corner in out:
+                raise PlotError(f"two runs of {bench} at {corner}")
+            out[corner] = printed_figures(os.path.join(folder, "run.log"))
     missing = [c for c in CORNERS if c not in out]
     if missing:
         raise PlotError(f"{bench}: no run at {' '.join(missing)}")

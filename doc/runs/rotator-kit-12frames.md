@@ -85,3 +85,29 @@ Without the clock buffer the netlist also keeps the table at ff_cold under Gear,
 first cut's skipped tick there was most likely the same artefact; it was seen in the whole
 channel with a 2 ns step, which was not run again. Not run: any corner besides these three;
 the flow's routed netlist and its slack rows, which do not exist yet.
+
+## 4. The flow's routed netlist
+
+The same run was repeated at ss_cold and ff_cold on the rotator as the OpenROAD flow builds it:
+build/flow/kniva_rotator.spice from `make flow` (flow/flow.tcl, the project's synthesis into
+the stock sky130hd flow, 242 kit cells with a clock tree of five clkbuf_8 and the flow's hold
+and port buffers; the flow's own figures at the slow and fast corners: setup slack 0.138 ns,
+hold slack 0.141 ns, no routing or DRC violation). The netlist carries no wiring
+capacitance. The deck was a scratch copy of benches/rotator_kit.sp with that netlist included
+in place of the Yosys one and without the inner nets' saves, whose names the flow changes
+(the tree's nets replace clk_i). It ran with Gear at the 1 ns step, through the same kind of
+scratch configuration, on the tree of commit 970b5d8 with uncommitted changes (the flow's
+files among them), two runs side by side on a loaded machine.
+
+The table below gives the figures of these runs, counted as in section 2.
+
+| netlist    | corner  | edges off | edges matched | delay after clock edge | run time |
+|------------|---------|-----------|---------------|------------------------|----------|
+| flow, routed | ss_cold | 0       | 180           | 0.950-1.592 ns         | 47.2 min |
+| flow, routed | ff_cold | 0       | 180           | 0.435-0.706 ns         | 49.5 min |
+
+The routed rotator keeps the phase table over 12 frames at both corners. Its edges come
+0.16 ns later than the Yosys netlist's at ss_cold and 0.04-0.08 ns later at ff_cold, most
+likely the clock tree's two levels of clkbuf_8 against one clkbuf_16, and stay inside the 3 ns edge window and far inside
+the 6.25 ns of the tightest non-overlap. Not run: tt and the hot corners on this netlist, and
+any run with the routed wiring's capacitance.
