@@ -59,8 +59,8 @@ block figures (ron, ota, stability, noise) are on the schematic.
      - medium
      - Buffer speed budgeted on the az step; the settle bench prints the az residual.
      - hold_settling; settle.az_residual_uv
-     - open: 175-442 uV on sn against the 80 uV aim; the bus precharge is not built
-       (hold_settling is met at 0.0082-0.0123 % FS with it)
+     - open: 141-400 uV on sn against the 80 uV aim; the bus precharge is not built
+       (the high range settles to 0.0027-0.0102 % FS with it; the low range misses, see R16)
    * - R6
      - In sample, hold and flip .op parks each OTA on a rail, so margin and noise describe
        a saturated amplifier.
@@ -74,8 +74,8 @@ block figures (ron, ota, stability, noise) are on the schematic.
      - medium
      - az and fb closed while rst_n is low.
      - tests/test_rotator.py (reset values); supply_edges (reset levels of the kit-cell
-       rotator)
-     - open: the reset test in Icarus is not built
+       rotator); logic_reset (the reset test in Icarus); logic_bench (rst_n mid-run)
+     - closed: 0 unknown outputs, 0 failures
    * - R8
      - Capacitance from sum to out beside unit 0 adds to Cf on both ranges (-0.19 % of the
        ratio per fF).
@@ -89,8 +89,11 @@ block figures (ron, ota, stability, noise) are on the schematic.
        about -0.3 V, and charge leaks into other slices.
      - medium
      - Limits recorded; a local ~1 ns input non-overlap comes with the range comparator.
-     - recorded runs under doc/runs/
-     - not built
+     - doc/runs/limits.md (`make limits`, extracted slice, tt)
+     - open: a constant current, a clock stop and rst_n mid-run keep every charge; 5 pC in
+       20 ns on an edge loses 4 % (`in` -0.61 V), and 2x or 10x full scale reads 1.5 FS with
+       valid high and spills into the next frame (signoff/pending: edge_pulse_charge,
+       overload_spill)
    * - R10
      - Slow, cold and low-capacitance: full scale reaches 1.37 V, past a linear range sized
        for 0.2 V Vdsat.
@@ -99,7 +102,7 @@ block figures (ron, ota, stability, noise) are on the schematic.
      - crossing runs under doc/runs/
      - open: at this crossing inl_high reads 0.026 % FS but buffer_stability 56.3 deg; at
        ff, 85 C, 1.62 V inl_high, hold_settling and input_noise miss (doc/runs/crossings.md,
-       signoff/pending crossing_*)
+       signoff/pending crossing_*); the crossing runs predate the buffer's reference filter
    * - R11
      - The noise budget missed the handed-over, C_s and flip terms.
      - medium
@@ -117,8 +120,8 @@ block figures (ron, ota, stability, noise) are on the schematic.
      - The phase rule and the table disagreed on az's edge.
      - medium
      - Edges on either clock edge; non-overlapping phases at least half a tick apart.
-     - tests/test_rotator.py; supply_edges
-     - closed for the RTL and the kit-cell netlist at tt
+     - tests/test_rotator.py; supply_edges; logic_bench (every rule at every edge)
+     - closed for the RTL, the routed netlist at tt and its slack at the slow and fast corners
    * - R14
      - 580 frames of a transistor-level rotator would take 100-290 CPU-minutes.
      - medium
@@ -132,14 +135,17 @@ block figures (ron, ota, stability, noise) are on the schematic.
      - high
      - Sample loop >= 16 MHz at every corner with pm >= 60 deg everywhere (R19).
      - inl_high, function_all, stability
-     - closed: inl_high 0.014-0.032 % FS on the extracted slice after each slice got its own
+     - closed: inl_high 0.016-0.038 % FS on the extracted slice after each slice got its own
        bias line (doc/notes/bias-line-shared-slices.md)
    * - R16
      - hold_settling 0.0194 % at ff_cold before extraction, against 0.025.
      - medium
      - 0.0125 % at every corner on the schematic before the slice is drawn.
-     - hold_settling
-     - closed: 0.0082-0.0123 % FS on the extracted slice
+     - hold_settling, on both ranges since the model bench found the low-range case
+     - open: the high range reads 0.0027-0.0102 % FS; on the low range a slewing integrator
+       kicked vref into `out` (fixed by the buffer's own 1 us reference filter) and reaches
+       `out` through the output switch's 6.46 fF from `o` to `bus`: 0.0303 % FS at ss_cold,
+       three attempts (doc/notes/buffer-reference-kick.md, signoff/pending)
    * - R17
      - The kit-cell rotator skipped a tick at ff_cold and presented the wrong slice at
        ss_cold: clock and release race.
@@ -147,9 +153,9 @@ block figures (ron, ota, stability, noise) are on the schematic.
      - Find the race on the inner nets and remove it; the flow's slack rows time the routed
        rotator at the slow and fast corners.
      - flow_setup, flow_hold; recorded runs at ss_cold and ff_cold
-     - closed for the Yosys netlist: the ss_cold failure was the trapezoidal integration,
-       not a race; 0 edges off over 12 frames at ss_cold, ff_cold and tt with Gear
-       (doc/runs/rotator-kit-12frames.md); the flow's slack rows are not built
+     - closed: the ss_cold failure was the trapezoidal integration, not a race; 0 edges off
+       over 12 frames at ss_cold and ff_cold on the Yosys and the routed netlist
+       (doc/runs/rotator-kit-12frames.md); setup slack 0.138 ns slow, hold 0.141 ns fast
    * - R18
      - The function bench with the kit-cell rotator took 20-27 minutes a corner.
      - medium
@@ -163,14 +169,15 @@ block figures (ron, ota, stability, noise) are on the schematic.
      - Compensation that follows the configuration; gm1 through gm/Id before current.
      - stability, noise, supply_current
      - closed: kniva_ccsw adds 3.5 pF in reset and on the low range; pm_int_deg
-       65.4-75.4, input_noise 0.283 fC at ss_hot, supply 3.369 mA
+       65.4-75.4, input_noise 0.283 fC at ss_hot, supply 3.384 mA
    * - R20
      - With the RTL in d_cosim the supply row loses the logic's current (about 0.1 mA).
      - medium
      - A supply bench at tt with the rotator as kit cells, its phase edges counted against
        the table.
      - supply_current, supply_edges
-     - closed for the Yosys netlist; the flow's final netlist is not built
+     - closed: the supply bench runs the flow's routed netlist (clock tree of clkbuf_8, hold
+       buffers): 3.384 mA, 0 edges off (doc/notes/flow-clock-tree-supply.md)
    * - R21
      - The settle residue is the shared bias line's kick, not the buffer's speed.
      - medium
@@ -190,11 +197,11 @@ block figures (ron, ota, stability, noise) are on the schematic.
        closest), the supply bench 340 s (doc/runs/signoff-j2.md); the model and the flow are
        not in it yet
    * - S1
-     - A 5 pC, 20 ns low-range pulse centred on a frame edge: 4.70 pC delivered over the two
-       frames at tt (6 % lost), `in` down to -0.59 V.
+     - A 5 pC, 20 ns low-range pulse centred on a frame edge loses charge: 4.60 pC over the
+       two frames at tt, 4 % lost, `in` down to -0.61 V (extracted slice).
      - medium
      - A local ~1 ns input non-overlap and a gated row on the charge across a frame edge.
-     - signoff/pending: edge_pulse_charge
+     - doc/runs/limits.md; signoff/pending: edge_pulse_charge
      - open
    * - S2
      - The noise estimate left out the amplifier noise frozen on the sum node when reset

@@ -38,6 +38,7 @@ def test_worst_of_samples_both_orders(tmp_path, order):
            f"gain_mismatch,tt sample 2,{b},%,schematic\n")
     t = rows(dr.table(SPECS, dr.read_values(write(tmp_path, csv))))
     assert t["gain_mismatch"][1] == "0.15"
+    assert t["gain_mismatch"][2:5] == ["", "", ""]
 
 
 def test_min_row_takes_least_and_corners_kept_apart(tmp_path):

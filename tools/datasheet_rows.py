@@ -108,7 +108,8 @@ def table(specs, values):
     lines = []
     for spec in specs:
         bench = spec["figure"].split(".")[0]
-        corners = spec.get("corners", CORNERS)
+        # mismatch samples run at the typical corner unless the row names its corners
+        corners = spec.get("corners", ["tt"] if spec.get("samples") else CORNERS)
         got = values.get(spec["name"], {})
         cells = []
         for c in CORNERS:

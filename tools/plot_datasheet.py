@@ -180,7 +180,7 @@ def plot_settle(png, runs):
         ax.axvline(120, color="0.6", linewidth=0.8, linestyle="--")
         ax.set_xlim(0, 200)
         ax.grid(True, color="0.9")
-    fig.suptitle(f"Held output on 2 pF, full scale and zero presented in turn ({corner}, "
+    fig.suptitle(f"Held output on 2 pF, full scale and zero in turn on both ranges ({corner}, "
                  "drawn slice extracted)", fontsize=10)
     fig.tight_layout()
     fig.savefig(png)

@@ -40,49 +40,52 @@ for the low range, emptied into vref in discharge and held there when unselected
 
 The table below holds every row of the specification (locked in signoff/kniva.limits.toml) and
 the project's own rows, as `signoff run -j 2 signoff/kniva.toml` printed them in a run of
-`.ci/run` on a clean clone of commit b874f14 with an empty HOME, on an 8-core machine
-(signoff 28 min 2 s; CI wall time 29 min 36 s; doc/runs/signoff-j2.md). The channel rows (function, supply, inl,
-hold settling, the mismatch rows) run on the drawn integrator slice, extracted with
-capacitance only (layout/kniva_slice.tcl, section 4), with the rest of the channel (buffer,
-bias, reference decoupling, bus wiring) from its schematic. The block rows (noise, the two
-phase margins, the switches and the tail headroom) run on the schematic cells; signoff prints
-"on the schematic" for every row. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C,
-res and cap high), ss_cold (1.62 V, -20 C, res and cap high) and ff_cold (1.98 V, -20 C, res
-and cap low); the mismatch rows are 8 fixed-seed samples at tt, and "Where" is the corner of
-the worst figure. The noise row is an estimate from .noise. The channel benches run the
-rotator as its RTL in d_cosim; the supply row comes from the supply bench, which runs the
-rotator as its synthesised kit cells at transistor level at tt.
+`.ci/run` on a clean clone of commit @@CI_COMMIT@@ with an empty HOME, on an 8-core machine
+(@@CI_TIMES@@; doc/runs/signoff-j2.md). The channel rows (function, supply, inl, hold settling,
+the mismatch rows, the model) run on the drawn integrator slice, extracted with capacitance
+only (layout/kniva_slice.tcl, section 4), with the rest of the channel (buffer, bias, reference
+decoupling, bus wiring) from its schematic. The block rows (noise, the two phase margins, the
+switches and the tail headroom) run on the schematic cells; signoff prints "on the schematic"
+for every transistor row. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, res and cap
+high), ss_cold (1.62 V, -20 C, res and cap high) and ff_cold (1.98 V, -20 C, res and cap low);
+the mismatch rows are 8 fixed-seed samples at tt, and "Where" is the corner of the worst
+figure. The noise row is an estimate from .noise. The channel benches run the rotator as its
+RTL in d_cosim; the supply rows run the routed rotator from the OpenROAD flow as kit cells at
+transistor level at tt. The model, logic and flow rows come from command benches (the model
+against the channel on transistors, the rotator's bench and reset test in Icarus, the stock
+OpenROAD flow).
 
-Every row that was measured is met. offset_spread is met with little margin: its worst of
-eight samples moves with the draw, and an earlier set of draws read 31.3 mV
-(doc/notes/offset-spread-detector-gain.md). Not measured are the rows of the parts not built
-yet (the model, the rotator's logic bench and its flow). They stand in the pending list,
-signoff/pending, with the project's own open items, so the run ends SIGNOFF OPEN. Only
+Every row is met except hold_settling at ss_cold: 0.0303 % FS against 0.025 in the frames that
+present a zero while another slice samples a low-range full scale. The slewing integrator's
+output reaches `out` through the drawn output switch's 6.46 fF from `o` to `bus`, and three
+recorded attempts left it unmet (doc/notes/buffer-reference-kick.md). It stands in the pending
+list, signoff/pending, with the project's own open items, so the run ends SIGNOFF OPEN. Only
 SIGNOFF PASS is signed off, so this design is not. The table is that run's
-build/signoff/kniva/spec/table.md, written by signoff.
+build/signoff/kniva/spec/table.md, written by signoff; doc/datasheet.md gives every row at
+each corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| High-range gain of each of the four integrators against 2 V/pC, worst (typical) | at most 2 | 0.73877 | % | tt | 0.73877 | 0.73877 | met on the schematic |
-| High-range gain of each of the four integrators against 2 V/pC, worst (every corner; the MIM corners move Cf by +13/-12%) | at most 15 | 12.761 | % | ff_cold | 0.73877 | 12.761 | met on the schematic |
-| Supply current, analog and digital, averaged over running frames | at most 3.4 | 3.3685 | mA | tt | 3.3685 | 3.3685 | met on the schematic |
-| Integral nonlinearity, high range (0.4 pC FS), worst integrator | at most 0.1 | 0.0327 | % FS | ss_hot | 0.01233 | 0.0327 | met on the schematic |
-| Integral nonlinearity, low range (6.4 pC FS), worst integrator | at most 0.1 | 0.051753 | % FS | ss_hot | 0.019904 | 0.051753 | met on the schematic |
-| Integral nonlinearity, high range, stretch | at most 0.05 | 0.0327 | % FS | ss_hot | 0.01233 | 0.0327 | met on the schematic (stretch) |
-| Integral nonlinearity, low range, stretch | at most 0.05 | 0.051753 | % FS | ss_hot | 0.019904 | 0.051753 | missed on the schematic (stretch) |
-| Held output on the 2 pF load, 120 ns into hold to its end, against its final value, other integrators switching | at most 0.025 | 0.012204 | % FS | ff_cold | 0.0081939 | 0.012204 | met on the schematic |
-| Gain spread among the four integrators, either range, before trim (mismatch) | at most 0.2 | 0.15187 | % | tt sample 4 | 0.058978 | 0.15187 | met on the schematic |
-| Low-to-high range ratio against 16, worst integrator, before trim (mismatch) | at most 0.5 | 0.099863 | % | tt sample 5 | 0.045981 | 0.099863 | met on the schematic |
-| Output offset spread among the four at zero input, high range, before trim (mismatch) | at most 30 | 25.798 | mV | tt sample 1 | 7.9635 | 25.798 | met on the schematic |
+| High-range gain of each of the four integrators against 2 V/pC, worst (typical) | at most 2 | 0.71706 | % | tt | 0.71706 | 0.71706 | met on the schematic |
+| High-range gain of each of the four integrators against 2 V/pC, worst (every corner; the MIM corners move Cf by +13/-12%) | at most 15 | 12.772 | % | ff_cold | 0.71706 | 12.772 | met on the schematic |
+| Supply current, analog and digital, averaged over running frames | at most 3.4 | 3.3843 | mA | tt | 3.3843 | 3.3843 | met on the schematic |
+| Integral nonlinearity, high range (0.4 pC FS), worst integrator | at most 0.1 | 0.038216 | % FS | ss_hot | 0.015913 | 0.038216 | met on the schematic |
+| Integral nonlinearity, low range (6.4 pC FS), worst integrator | at most 0.1 | 0.047936 | % FS | ss_hot | 0.017167 | 0.047936 | met on the schematic |
+| Integral nonlinearity, high range, stretch | at most 0.05 | 0.038216 | % FS | ss_hot | 0.015913 | 0.038216 | met on the schematic (stretch) |
+| Integral nonlinearity, low range, stretch | at most 0.05 | 0.047936 | % FS | ss_hot | 0.017167 | 0.047936 | met on the schematic (stretch) |
+| Held output on the 2 pF load, 120 ns into hold to its end, against its final value, other integrators switching | at most 0.025 | 0.03027 | % FS | ss_cold | 0.010171 | 0.03027 | missed on the schematic |
+| Gain spread among the four integrators, either range, before trim (mismatch) | at most 0.2 | 0.14974 | % | tt sample 4 | 0.058596 | 0.14974 | met on the schematic |
+| Low-to-high range ratio against 16, worst integrator, before trim (mismatch) | at most 0.5 | 0.095865 | % | tt sample 5 | 0.045823 | 0.095865 | met on the schematic |
+| Output offset spread among the four at zero input, high range, before trim (mismatch) | at most 30 | 25.843 | mV | tt sample 3 | 7.206 | 25.843 | met on the schematic |
 | High-range input-referred noise with 2 pF detector (estimate from .noise) | at most 0.3 | 0.28345 | fC | ss_hot | 0.23614 | 0.28345 | met on the schematic |
-| Real-number model against the transistors' held output, worst frame | at most 0.1 |  | % FS |  |  |  | not measured |
+| Real-number model against the transistors' held output, worst frame | at most 0.1 | 0.046951 | % FS | ff_cold | 0.03353 | 0.046951 | met on the schematic |
 | Phase margin of the integrator loop, worst of its configurations | at least 60 | 65.425 | deg | ff_cold | 65.425 | 75.42 | met on the schematic |
 | Phase margin of the output buffer loop with the 2 pF ADC load, worst of its configurations | at least 60 | 61.746 | deg | ff_cold | 61.746 | 67.293 | met on the schematic |
-| Failures of the self-checking bench of the rotator around the channel model | at most 0 |  | count |  |  |  | not measured |
-| Unknown outputs after reset, in Icarus | at most 0 |  | count |  |  |  | not measured |
-| Routing and DRC violations of the rotator through the kit's stock OpenROAD flow | at most 0 |  | count |  |  |  | not measured |
-| Worst setup slack of the rotator, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the rotator, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Failures of the self-checking bench of the rotator around the channel model | at most 0 | 0 | count | tt | 0 | 0 | met |
+| Unknown outputs after reset, in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
+| Routing and DRC violations of the rotator through the kit's stock OpenROAD flow | at most 0 | 0 | count | tt | 0 | 0 | met |
+| Worst setup slack of the rotator, slow corner, 5% derate | at least 0 | 0.138 | ns | tt | 0.138 | 0.138 | met |
+| Worst hold slack of the rotator, fast corner, 5% derate | at least 0 | 0.1411 | ns | tt | 0.1411 | 0.1411 | met |
 | Phase edges of the transistor-level rotator off the phase table, reset and frames 0-3 | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
 | Input switch Ron at vref | at most 500 | 358.91 | ohm | ss_cold | 358.91 | 358.91 | met on the schematic |
 | Reset switch Ron, worst over 0.43-1.40 V | at most 5000 | 3738.6 | ohm | ss_cold | 3738.6 | 3738.6 | met on the schematic |
@@ -93,24 +96,17 @@ build/signoff/kniva/spec/table.md, written by signoff.
 | Source-drain voltage of the OTA's tail device, inputs at vref | at least 0.15 | 0.49838 | V | ss_cold | 0.49838 | 0.49838 | met on the schematic |
 
 The supply current splits by block as follows, from a scratch copy of the supply bench at tt
-with a 0 V meter in each block's supply (tree of commit cbf6b3a, whose circuits and supply
-bench are those of the table, drawn slice, averaged over frames 1-3).
+with a 0 V meter in each block's supply (@@SPLIT_RUN@@, averaged over frames 1-3).
 
-| block                                   | current  |
-|-----------------------------------------|----------|
-| slices 0-3 (OTA, switched Cc, drivers)  | 0.593-0.599 mA each, 2.388 mA in all |
-| buffer (OTA, own bias branch, drivers)  | 0.796 mA |
-| bias lines (10 uA reference, four 25 uA units) | 0.104 mA |
-| analog, vdda                            | 3.298 mA |
-| logic, vddd (rotator and the bench's clock, reset, range and output inverters) | 0.071 mA |
-| total                                   | 3.369 mA |
+@@SPLIT@@
 
 ![out over the frames of the function bench at tt](doc/plots/function_tt.png)
 
 doc/plots/function_tt.png shows v(out) of the function bench at tt on the drawn slice,
 extracted, with the charge injected in each frame and the frames where `valid` is high.
-tools/plot_function.py drew it from the bench's tt waveform in a run of `make` on the tree of
-commit b874f14; `make` draws it again from its own run.
+tools/plot_function.py drew it from the bench's tt waveform in the signoff run of the
+datasheet (commit 19b27e0); `make` draws it again from its own run. The datasheet (doc/datasheet.md)
+has the transfer, INL, hold settling, noise and supply curves.
 
 ## 2. Set-up
 
@@ -122,13 +118,16 @@ Two commands set up and check a fresh machine, from the project's root:
 
 `make` writes doc/plots/function_tt.png and says which rotator the bench runs. `.ci/run`
 installs what it calls where it is missing (ngspice, Icarus Verilog, Yosys, Magic, Netgen,
-KLayout, make, patch and Python from the distribution; numpy, pytest and matplotlib from pip),
-runs `make test`, and prints its wall time. CI is sized for a machine with two cores: `make
+KLayout, make, patch, Tcl and Python from the distribution; numpy, pytest and matplotlib from
+pip), checks that OpenROAD and its flow scripts are there (no distribution carries them), runs
+`make test`, and prints its wall time. `make test` takes the rotator through the OpenROAD flow
+first (`make flow`), since the supply bench simulates the routed netlist. CI is sized for a machine with two cores: `make
 test` runs signoff with two benches at a time, whatever the host has.
 
 The project needs these tools on PATH: ngspice (with XSPICE d_cosim and Icarus's ivlng), Icarus
-Verilog, Yosys, Magic, Netgen, KLayout, GNU make, Python 3 and `signoff`, the project's
-sign-off tool. `signoff` runs every bench at the locked corners and holds each figure to the
+Verilog, Yosys, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME
+(default /opt/orfs/flow), tclsh, GNU make, Python 3 and `signoff`, the project's sign-off
+tool. `signoff` runs every bench at the locked corners and holds each figure to the
 specification's rows (signoff/kniva.limits.toml, locked) and the project's own rows
 (signoff/kniva.toml, signoff/slice.toml); for the drawn slice it also runs DRC, LVS and the
 extraction. Its last line is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means
@@ -142,12 +141,13 @@ The folders hold the following.
 |---|---|
 | cells/ | one block a file: kniva_ota, kniva_ccsw, kniva_tgate, kniva_capbank, kniva_bias, kniva_drv, kniva_nov (leaf cells); kniva_slice (drawn), kniva_buffer, kniva_channel (levels above, included by the decks) |
 | layout/ | kniva_slice.tcl, the Magic script that draws the slice, and its make rules |
-| rtl/ | kniva_rotator.sv and its make rules |
+| rtl/ | kniva_rotator.sv (the phase generator), kniva_channel_model.sv (the channel's real-number model) and their make rules |
+| flow/ | the rotator through the kit's stock OpenROAD flow: configuration, SDC, flow.tcl and its report |
 | tools/ | synthesis script, the generator of the rotator's kit-cell netlist, the d_cosim top, the extracted netlist's clean-up, the plots |
-| benches/ | ngspice decks, the bench fixture, the frame schedules (frames.py), the phase table (phases.py), the measurements (post.py) |
-| signoff/ | kniva.limits.toml (locked), kniva.toml (cells, benches, own rows, the circuit fault), slice.toml (the drawn slice, its ratio row and the layout fault), pending |
-| tests/ | pytest: measurements, schedules, phase table, rotator, extracted netlist; faults/ holds the two planted faults |
-| doc/ | design_review.rst (the design review and where each case stands), notes/ (design failures, cause and fix), runs/ (recorded runs), plots/ |
+| benches/ | ngspice decks, the bench fixture, the frame schedules (frames.py), the phase table (phases.py), the measurements (post.py); model/ (the model bench: block decks, fit, comparison), logic/ (the rotator's self-checking bench and reset test) |
+| signoff/ | kniva.limits.toml (locked), kniva.toml (cells, benches, own rows, three planted faults), slice.toml (the drawn slice, its ratio row and the layout fault), pending |
+| tests/ | pytest: measurements, schedules, phase table, rotator, extracted netlist, model, logic bench, flow, limit runs, datasheet tools; faults/ holds the four planted faults |
+| doc/ | datasheet.md, design_review.rst (the design review and where each case stands), model/ (the model's parameters at each corner), notes/ (design failures, cause and fix), runs/ (recorded runs), plots/ |
 
 ## 4. Drawn slice
 
@@ -164,8 +164,7 @@ tools/extracted_slice.py (fingers merged, the metal4-metal3 overlap that Magic c
 each MIM top plate taken out) and stands for kniva_slice in every channel bench.
 
 In the same run of `.ci/run`, `signoff run -j 2 signoff/slice.toml` ended SIGNOFF PASS in
-54 s, with this table (build/signoff/slice/spec/
-table.md, extracted slice):
+@@SLICE_TIME@@, with this table (build/signoff/slice/spec/table.md, extracted slice):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -3,12 +3,12 @@
 ## 1. Runs
 
 Both records run on kniva_channel_model alone in Icarus 13, with the parameters that the
-model bench fitted at tt (its run by `signoff sim` at tt on the tree of commit 970b5d8 with the
-model's files uncommitted; doc/model/params_tt.md holds them), through the make targets of
-rtl/model.mk:
+model bench fitted at tt in `signoff run -j 7 signoff/kniva.toml` on the tree of commit 19b27e0
+(doc/model/params_tt.md holds them), through the make targets of rtl/model.mk, which read that
+run's build/signoff/kniva/spec/model/tt/model_params.txt by default:
 
-    make model-linearity MODEL_PARAMS=<the tt run's model_params.txt>
-    make model-stream    MODEL_PARAMS=<the tt run's model_params.txt>
+    make model-linearity
+    make model-stream
 
 Each took under 10 s. The figures below are the model's, not the transistors'.
 
@@ -21,10 +21,10 @@ scatter that the handed-over share and the previous presentation leave with a sh
 
 | range | worst slice INL | unit |
 |---|---|---|
-| high (0.4 pC FS) | 0.0043 | % FS |
-| low (6.4 pC FS) | 0.0267 | % FS |
+| high (0.4 pC FS) | 0.0097 | % FS |
+| low (6.4 pC FS) | 0.0238 | % FS |
 
-On the high range the two memory terms nearly cancel (mu_hi = -0.059 %, az_prev = +0.052 %);
+On the high range the two memory terms partly cancel (mu_hi = -0.064 %, az_prev = +0.047 %);
 on the low range mu_lo is -0.003 %, so the previous presentation's share stands alone. With
 every memory term at zero both figures fall below 1e-7 % FS (same run, ideal parameters).
 
@@ -40,7 +40,7 @@ that the detector delivered in its frame.
 |---|---|
 | charge in, frames 4-57 | 2.95096 pC |
 | charge read back | 2.95096 pC |
-| balance | -4e-8 % |
+| balance | -2e-8 % |
 | worst frame, read back against delivered | 0.030 % FS |
 | rms over frames | 0.012 % FS |
 

@@ -1,0 +1,319 @@
+# KNIVA: dead-time-free charge integrator channel, SKY130
+
+## 1. Description
+
+KNIVA is one channel of a photodetector readout chip on SKY130, built from 1.8 V devices. It
+integrates the anode current of a photomultiplier or SiPM and presents the charge of every
+200 ns frame as a held voltage to an ADC, with no dead time between frames. Two ranges cover
+0.4 pC (2 V/pC) and 6.4 pC (0.125 V/pC) full scale, close to 87 dB together.
+
+Four identical switched-capacitor integrators (slices) rotate through sample (S), hold (H),
+discharge (D) and wait (W), one state a frame, so that one slice always integrates while the
+slice sampled in the frame before presents its voltage. A flip-around buffer drives the
+presented voltage into the ADC's 2 pF sampling capacitor. The rotator, synthesisable
+SystemVerilog on sky130_fd_sc_hd cells, makes every phase from an 80 MHz clock.
+
+```
+            +-- slice 0 ---------------------------------------------+
+ detector   |  smp0          Cf: unit 0, + units 1-15 when grp0       |
+ 2 pF, I(t) |   o--/ --+---||-----------------+                       |
+ ---> in ---+          |   rst0 --/ --        |        trk0           |
+            |   vref --|+\ ota               -+- o0 ----/ ----+-------|-- bus
+            |          |-/                                    |       |
+            +-- slices 1, 2, 3 alike -------------------------+-------+
+                                                              |
+                                    C_s (2 units)             |
+ vref --[1 us]-- vrefb --+    +---------||--------------------+ bus
+                         |    |  az: out--sn     fb: bus--out
+                         +--|+\ ota (buffer) ---+----> out ---||--- 2 pF ADC
+                        sn--|-/                 |
+                            +------- az --------+
+ ibias --> bias --> vbp0..vbp3 (a line a slice); the buffer mirrors ibias itself
+ clk 80 MHz, rst_n, rng --> rotator --> smp, rst, grp, trk, az, fb, held[1:0], hrng, valid
+```
+
+The held output is
+
+    out = vref + Q / Cf + offset
+
+with Cf = 0.5 pF on the high range and 8 pF on the low range, so full scale spans 0.45 V to
+1.25 V on either range. Every amplifier input stays at vref (0.45 V): the integrators hold
+their summing node there, and the buffer samples the held slice onto C_s in unity feedback
+(az) and then flips C_s between its output and its inverting input (fb). The buffer's gain and
+offset cancel, and its own reference reaches it through a 1 us filter, so that a slewing
+integrator's kick on vref does not reach `out`.
+
+The main figures, worst over the corners (section 5 gives each row at every corner and
+names the run):
+
+| figure | value | limit |
+|--------|-------|-------|
+| high-range gain, tt | 1.986 V/pC (-0.72 %) | within 2 % of 2 V/pC |
+| INL, high and low range | 0.038 and 0.048 % FS | 0.1 % FS |
+| hold settling, 120 ns into hold | 0.030 % FS (ss_cold, low range) | 0.025 % FS |
+| gain spread, range ratio, offset spread (8 samples) | 0.150 %, 0.096 %, 25.8 mV | 0.2 %, 0.5 %, 30 mV |
+| input noise, high range (estimate) | 0.283 fC | 0.3 fC |
+| supply current, tt | 3.384 mA | 3.4 mA |
+| model against transistors | 0.047 % FS | 0.1 % FS |
+
+## 2. Pins
+
+The channel (cells/kniva_channel.spice) has these pins, in its subcircuit's order.
+
+| pin    | direction | domain | function |
+|--------|-----------|--------|----------|
+| in     | input     | analog | detector node: the detector draws charge from it (2 pF detector capacitance) |
+| vref   | input     | analog | 0.45 V reference; decoupled on chip by 8 pF |
+| ibias  | input     | analog | 10 uA bias current into the pin, sunk by an nfet diode |
+| rng    | input     | vddd   | range of the next samples: 1 low range (6.4 pC), 0 high range (0.4 pC) |
+| clk    | input     | vddd   | 80 MHz clock; a frame is 16 ticks |
+| rst_n  | input     | vddd   | reset, active low: asynchronous assert, synchronous release |
+| out    | output    | analog | held output into the 2 pF ADC sampling capacitor |
+| held1, held0 | output | vddd | index of the slice that `out` presents |
+| hrng   | output    | vddd   | range of the presented sample |
+| valid  | output    | vddd   | `out` is settled: ticks 10 to 16, from the fifth frame after reset |
+| vdda, vssa | supply | analog | 1.8 V analog supply and ground |
+| vddd, vssd | supply | digital | 1.8 V supply and ground of the rotator |
+
+## 3. Operation
+
+### 3.1 Phases
+
+Slice k in frame n is in state (n - k) mod 4. Every rotator output comes straight from a
+flip-flop and changes on a clock edge, rising or falling, so two phases that must not overlap
+are at least half a tick (6.25 ns) apart. The table gives each phase in ticks of its frame.
+
+| signal | high, in ticks | role |
+|--------|----------------|------|
+| smp[k] | S: 0.5 to 16 | input switch: breaks at the frame edge, makes 6.25 ns later |
+| rst[k] | D: 0.5 to 12 | discharges unit 0; opens 50 ns before W |
+| lo[k]  | latched from rng at the start of D | range of slice k's next sample |
+| grp[k] | lo[k], low in D from 0 to 8.5 | units 1-15 in feedback; low: both plates at vref |
+| trk[k] | H: 0.5 to 4 | slice output onto C_s |
+| az     | every frame: 0.5 to 3.5 | buffer in unity feedback; opens before trk |
+| fb     | every frame: 4.5 to 16 | C_s flipped onto the buffer's output |
+| held, hrng | change at tick 0 | index and range of the presented slice |
+| valid  | ticks 10 to 16 | `out` settled (from 125 ns) |
+
+The timing diagram below shows the rotator's outputs from reset over frames 0-3 on the low
+range, from the supply bench's run of the routed rotator's netlist at transistor level
+(the supply bench at tt in the signoff run of section 5).
+
+![rotator outputs](plots/phases.png)
+
+### 3.2 Reset and range
+
+While rst_n is low every slice is in discharge, smp[0] is closed (the detector node stays at
+vref), az and fb are closed and every grp is low. After the release slice 0 samples first, and
+valid rises in the fifth frame. A change of rng acts on the slice that enters discharge next,
+so it takes effect two frames later. The first samples after reset carry the range group's
+rejoin and are presented with valid low.
+
+## 4. Operating conditions
+
+The rows of section 5 hold over these conditions.
+
+| parameter | min | typ | max | unit |
+|-----------|-----|-----|-----|------|
+| vdda, vddd | 1.62 | 1.8 | 1.98 | V |
+| temperature | -20 | 27 | 85 | C |
+| vref | | 0.45 | | V |
+| vref source resistance (bench) | | 50 | | ohm |
+| ibias | | 10 | | uA |
+| clk | | 80 | | MHz |
+| detector capacitance | | 2 | | pF |
+| load on out | | 2 | | pF |
+| charge per frame, high range | 0 | | 0.4 | pC |
+| charge per frame, low range | 0 | | 6.4 | pC |
+
+The benches drive the detector with a current triangle of 100 ns base centred in its frame.
+Section 8 gives what happens beyond these conditions.
+
+## 5. Electrical characteristics
+
+The rows below are the specification's (locked) and the project's own, as
+`signoff run -j 7 signoff/kniva.toml` measured them on the tree of commit 19b27e0 (signoff's
+spec/values.csv). The channel rows run on the drawn integrator slice, extracted with
+capacitance only, with the buffer, bias and wiring from their schematics and the rotator as its
+RTL in d_cosim; the supply rows run the routed rotator as kit cells at transistor level; the
+block rows (noise, phase margins, switches, tail) run on the schematic cells. signoff prints
+"on the schematic" for every transistor row, the drawn slice's rows included. The mismatch
+rows are the worst of 8 fixed-seed samples at tt, and input_noise is an estimate from .noise.
+A blank cell is a corner that the row does not hold. tools/datasheet_rows.py wrote the table
+from that run.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | unit | simulated |
+|---|---|---|---|---|---|---|---|
+| function_typ | ≤ 2 | 0.7171 |  |  |  | % | extracted slice |
+| function_all | ≤ 15 | 0.7171 | 11.88 | 11.94 | 12.77 | % | extracted slice |
+| supply_current | ≤ 3.4 | 3.384 |  |  |  | mA | extracted slice, kit-cell rotator |
+| inl_high | ≤ 0.1 | 0.02029 | 0.03822 | 0.01591 | 0.01867 | % FS | extracted slice |
+| inl_low | ≤ 0.1 | 0.02748 | 0.04794 | 0.02101 | 0.01717 | % FS | extracted slice |
+| inl_high_stretch (stretch) | ≤ 0.05 | 0.02029 | 0.03822 | 0.01591 | 0.01867 | % FS | extracted slice |
+| inl_low_stretch (stretch) | ≤ 0.05 | 0.02748 | 0.04794 | 0.02101 | 0.01717 | % FS | extracted slice |
+| hold_settling | ≤ 0.025 | 0.01655 | 0.01017 | 0.03027 | 0.02407 | % FS | extracted slice |
+| gain_mismatch | ≤ 0.2 | 0.1497 |  |  |  | % | extracted slice, worst of 8 mismatch samples |
+| range_ratio | ≤ 0.5 | 0.09587 |  |  |  | % | extracted slice, worst of 8 mismatch samples |
+| offset_spread | ≤ 30 | 25.84 |  |  |  | mV | extracted slice, worst of 8 mismatch samples |
+| input_noise | ≤ 0.3 | 0.2687 | 0.2835 | 0.2361 | 0.2577 | fC | schematic |
+| model_agreement | ≤ 0.1 | 0.04139 | 0.03353 | 0.0363 | 0.04695 | % FS | model against extracted slice |
+| integrator_stability | ≥ 60 | 70.61 | 74.96 | 75.42 | 65.43 | deg | schematic |
+| buffer_stability | ≥ 60 | 65.06 | 67.29 | 66.38 | 61.75 | deg | schematic |
+| logic_bench | ≤ 0 | 0 |  |  |  | count | RTL and model (Icarus) |
+| logic_reset | ≤ 0 | 0 |  |  |  | count | RTL and model (Icarus) |
+| flow_routed | ≤ 0 | 0 |  |  |  | count | routed rotator (OpenROAD) |
+| flow_setup | ≥ 0 | 0.138 |  |  |  | ns | routed rotator (OpenROAD) |
+| flow_hold | ≥ 0 | 0.1411 |  |  |  | ns | routed rotator (OpenROAD) |
+| supply_edges | ≤ 0 | 0 |  |  |  | count | extracted slice, kit-cell rotator |
+| ron_input | ≤ 500 |  |  | 358.9 |  | ohm | schematic |
+| ron_reset | ≤ 5000 |  |  | 3739 |  | ohm | schematic |
+| ron_mux | ≤ 1000 |  |  | 849.4 |  | ohm | schematic |
+| ron_flip | ≤ 1000 |  |  | 849.4 |  | ohm | schematic |
+| ron_shunt | ≤ 1000 |  |  | 358.9 |  | ohm | schematic |
+| ron_series | ≤ 200 |  |  | 193.7 |  | ohm | schematic |
+| tail_headroom | ≥ 0.15 |  |  | 0.4984 |  | V | schematic |
+
+Every row is met except hold_settling at ss_cold (0.0303 % FS against 0.025), in the frames
+that present a zero while another slice samples a low-range full scale (section 8). The same
+run ended SIGNOFF OPEN, and only SIGNOFF PASS is signed off, so this design is not.
+
+The noise row sums five terms in quadrature. The table gives them from the same run
+(high range, 2 pF detector, fC rms, estimate).
+
+| term | tt | ss_hot | ss_cold | ff_cold |
+|------|----|--------|---------|---------|
+| sample-phase amplifier | 0.161 | 0.174 | 0.152 | 0.153 |
+| handed over on the detector | 0.116 | 0.120 | 0.109 | 0.110 |
+| frozen at reset | 0.011 | 0.013 | 0.008 | 0.009 |
+| hold (slice amplifier into C_s) | 0.142 | 0.139 | 0.098 | 0.141 |
+| buffer | 0.113 | 0.127 | 0.105 | 0.106 |
+| total | 0.269 | 0.283 | 0.236 | 0.258 |
+
+The supply current splits by block as follows at tt, from a scratch copy of the supply bench
+with a 0 V meter in each block's supply (@@SPLIT_RUN@@, averaged over frames 1-3).
+
+@@SPLIT@@
+
+The limit holds at tt only. Over the corners the same bench reads 3.384 mA (tt), 3.348 mA
+(ss_hot), 3.280 mA (ss_cold) and 3.428 mA (ff_cold), from `signoff sim` of the supply bench
+at each corner on the same circuits.
+
+## 6. Typical characteristics
+
+The transfer and its INL on both ranges, from the inl_high and inl_low benches at tt in the
+run of section 5 (drawn slice extracted, each slice's residual from its own least-squares line):
+
+![transfer and INL](plots/transfer_inl.png)
+
+The held output on the 2 pF load at ss_cold, the worst corner, with the other slices switching,
+from the settle bench in the same run: full scale and zero in turn, frames 4-11 on the high
+range and 12-17 on the low range. The spike near 138 ns comes in the frames where another slice
+samples a low-range full scale (section 8).
+
+![hold settling](plots/settle.png)
+
+The noise terms of section 5 at each corner:
+
+![noise terms](plots/noise_terms.png)
+
+The supply current over the corners, from the supply bench at each corner:
+
+![supply current](plots/supply_corners.png)
+
+## 7. Model and logic
+
+### 7.1 Real-number model
+
+rtl/kniva_channel_model.sv models the channel for chip-level simulation in Icarus, with the
+detector current as a real input and the held output as a real output. For slice k sampling
+frame n on range r it holds
+
+    v(n) = vref + offset_k(r) + gain_k(r) x [(1 - mu(r)) Q(n) + mu(r') Q(n-1)]
+
+and its output settles with settle_tau from the flip toward v(n) + buf_offset +
+az_prev x (out(n-1) - vref); the phases, held, hrng and valid come from the rotator's own RTL.
+The model bench fits these parameters at each corner to block simulations of the drawn slice,
+extracted, with the buffer and bias, then runs one frame schedule on the channel and on the
+model. The parameters below come from its runs in section 5's signoff run; doc/model/ holds
+the full tables.
+
+| parameter | tt | ss_hot | ss_cold | ff_cold | unit |
+|-----------|----|--------|---------|---------|------|
+| high-range gain | 1.985 | 1.761 | 1.76 | 2.254 | V/pC |
+| low-range gain | 0.1241 | 0.1101 | 0.1101 | 0.141 | V/pC |
+| slice offset, high range | 23.39 | 16.69 | 25.43 | 29.65 | mV |
+| slice offset, low range | 1.96 | -0.1239 | 8.552 | 2.881 | mV |
+| share handed over, high range | -0.06424 | -0.1241 | -0.06323 | -0.03615 | % |
+| share handed over, low range | -0.003411 | -0.004297 | -0.00224 | -0.002667 | % |
+| buffer offset | 3.154 | 2.462 | 2.133 | 4.29 | mV |
+| settling time constant | 1.482 | 2.937 | 0.9117 | 0.8761 | ns |
+| share of the previous presentation | 0.04656 | 0.08411 | 0.03846 | 0.02929 | % |
+
+Held outputs of the model and the transistors differ by at most 0.047 % FS at the end of
+valid (model_agreement, section 5). On the model alone, with the tt parameters, 64 levels on
+each range give an INL of 0.0097 % FS (high) and 0.0238 % FS (low), and a 10 us
+fluorescence-like stream of 202 pulses keeps its charge to 2e-8 % (doc/runs/model-records.md,
+`make model-linearity`, `make model-stream`).
+
+### 7.2 Rotator
+
+The rotator (rtl/kniva_rotator.sv) is checked in Icarus by a self-checking bench around the
+model: every rule of the phase table at every clock edge (1041 checks a run), a range change
+and rst_n asserted mid-run, and 236 held outputs against the injected charge. A reset test
+fails on any unknown output. Both read 0 failures in section 5's run.
+
+The stock OpenROAD flow takes the project's synthesis of the rotator to a routed block on
+sky130hd (242 cells besides taps and fill, 53 of them flip-flops, a clock tree of five clkbuf_8), with slow
+(ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5 % derate on an
+80 MHz clock. Its figures in the same run are these.
+
+| figure | value | unit |
+|--------|-------|------|
+| routing, DRC, antenna and open-net violations | 0 | count |
+| worst setup slack, slow corner | 0.138 | ns |
+| worst hold slack, fast corner | 0.141 | ns |
+
+The supply bench simulates that routed netlist at transistor level. Over 12 frames the routed
+rotator alone put no edge off the phase table at ss_cold or ff_cold
+(doc/runs/rotator-kit-12frames.md, section 4).
+
+## 8. Limits of use
+
+The channel was run outside CI at the edges of its use, at tt on the drawn slice extracted
+(doc/runs/limits.md, `make limits` on commit 1c3dd49). The table sums up what it does.
+
+| case | result |
+|------|--------|
+| constant current across frame edges, both ranges | charge kept: the total reads +0.089 % (high) and +0.017 % (low); each frame within 0.078 % FS |
+| 1 pC and 2.5 pC in 20 ns on a frame edge, low range | kept within 0.03 % over the frames |
+| 5 pC in 20 ns on a frame edge, low range | -8.2 % over the two frames, 4 % lost; `in` falls to -0.61 V |
+| 2x and 10x full scale in one frame | the frame reads about 1.5 FS with valid high; the next frame reads +46 mV up to saturation; the high range is back within 0.1 % FS after 4-5 frames |
+| 2 us clock stop | no error: every frame reads right from the restart |
+| rst_n asserted mid-run | reset state at once; valid returns in the fifth frame, every valid frame right |
+
+Charge that arrives in the 6.25 ns gap at a frame edge waits on the detector's 2 pF. Past
+about 2.5 pC in the gap the detector node falls below -0.3 V, junctions and off gates
+conduct, and charge leaks into other slices. The channel has no over-range flag. Both wait for
+the range comparator's rework, beyond this specification.
+
+The runs of the specification's crossings (doc/runs/crossings.md, schematic) miss
+inl_high (0.133 % FS), hold_settling and input_noise at ff, 85 C, 1.62 V, and buffer_stability
+(56.3 deg) at ss, -20 C, 1.62 V with res and cap low. Those runs predate the buffer's
+reference filter.
+
+Hold settling misses on the low range at ss_cold (0.0303 % FS, 0.0241 % at ff_cold). A
+slice that samples a low-range full scale slews, and the reversal of its output couples
+through the 6.46 fF from `o` to `bus` of its drawn output switch onto the held output. Three
+attempts (doc/notes/buffer-reference-kick.md) left it unmet. Every open item is listed in
+signoff/pending.
+
+## 9. Layout
+
+One integrator slice is drawn in Magic by layout/kniva_slice.tcl from the kit's device
+generators: the sixteen 0.5 pF feedback units as a 4x4 common centroid inside a ring of
+dummies, the OTA's input pair as a common centroid, and the switches and drivers beside the
+array. It measures 156 um x 454 um. `signoff run signoff/slice.toml` holds it to zero DRC
+errors, an LVS match and the range ratio of the extracted slice alone (-0.045 % to -0.072 % against 16 over the corners in `signoff run -j 4 signoff/slice.toml` on commit 19b27e0, SIGNOFF PASS). The
+buffer, bias and the channel's wiring are not drawn.
+
+![the drawn slice](plots/slice_layout.png)
