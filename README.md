@@ -96,9 +96,16 @@ each corner.
 | Source-drain voltage of the OTA's tail device, inputs at vref | at least 0.15 | 0.49838 | V | ss_cold | 0.49838 | 0.49838 | met on the schematic |
 
 The supply current splits by block as follows, from a scratch copy of the supply bench at tt
-with a 0 V meter in each block's supply (@@SPLIT_RUN@@, averaged over frames 1-3).
+with a 0 V meter in each block's supply (tree of commit 9389ff7, whose circuits and supply bench are those of the table, drawn slice, averaged over frames 1-3).
 
-@@SPLIT@@
+| block                                   | current  |
+|-----------------------------------------|----------|
+| slices 0-3 (OTA, switched Cc, drivers)  | 0.593-0.599 mA each, 2.388 mA in all |
+| buffer (OTA, own bias branch, drivers)  | 0.796 mA |
+| bias lines (10 uA reference, four 25 uA units) | 0.104 mA |
+| analog, vdda                            | 3.288 mA |
+| logic, vddd (routed rotator and the bench's clock, reset, range and output inverters; the total less vdda) | 0.096 mA |
+| total                                   | 3.384 mA |
 
 ![out over the frames of the function bench at tt](doc/plots/function_tt.png)
 

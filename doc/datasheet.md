@@ -190,9 +190,16 @@ The noise row sums five terms in quadrature. The table gives them from the same 
 | total | 0.269 | 0.283 | 0.236 | 0.258 |
 
 The supply current splits by block as follows at tt, from a scratch copy of the supply bench
-with a 0 V meter in each block's supply (@@SPLIT_RUN@@, averaged over frames 1-3).
+with a 0 V meter in each block's supply (tree of commit 9389ff7, whose circuits and supply bench are those of the table, drawn slice, averaged over frames 1-3).
 
-@@SPLIT@@
+| block                                   | current  |
+|-----------------------------------------|----------|
+| slices 0-3 (OTA, switched Cc, drivers)  | 0.593-0.599 mA each, 2.388 mA in all |
+| buffer (OTA, own bias branch, drivers)  | 0.796 mA |
+| bias lines (10 uA reference, four 25 uA units) | 0.104 mA |
+| analog, vdda                            | 3.288 mA |
+| logic, vddd (routed rotator and the bench's clock, reset, range and output inverters; the total less vdda) | 0.096 mA |
+| total                                   | 3.384 mA |
 
 The limit holds at tt only. Over the corners the same bench reads 3.384 mA (tt), 3.348 mA
 (ss_hot), 3.280 mA (ss_cold) and 3.428 mA (ff_cold), from `signoff sim` of the supply bench
