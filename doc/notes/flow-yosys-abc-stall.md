@@ -14,3 +14,9 @@ stalls in the reused ABC process. The design and the script play no part.
 **Fix:** flow/flow.tcl and rtl/rotator.mk give each synthesis two minutes (`timeout 120`) and
 run a stalled one once more, saying so in their output; a second stall fails. The netlist is
 the same either way, since the synthesis is deterministic.
+
+**Not fixed.** The next `.ci/run` (clean clone of a2c135c) stalled in both attempts, at the
+same ABC pass, while `make flow` earlier in that run finished the same synthesis. The stall
+comes with the flow bench's environment under signoff in CI (env -i, empty HOME), not by
+chance; which difference (stdin, the environment, readline's start-up in yosys-abc) is not
+found. The three flow rows are in signoff/pending until it is.
