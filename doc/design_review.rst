@@ -193,7 +193,7 @@ block figures (ron, ota, stability, noise) are on the schematic.
        supply bench under 15); `signoff run -j 2`.
      - .ci/run (signoff run -j 2, wall time printed); doc/runs/signoff-j2.md
      - open: `.ci/run` at a2c135c took 43 min 46 s, `signoff run -j 2` of kniva.toml 37 min 51 s,
-       every run under 5 minutes (supply 6 min 10 s), about 77 CPU-minutes in all with the model,
+       every run under 5 minutes (supply 8 min 1 s, under its 15), about 77 CPU-minutes in all with the model,
        the flow and the faults (doc/runs/signoff-j2.md); it ended SIGNOFF FAIL because the flow
        bench's synthesis stalls in Yosys under signoff in CI (signoff/pending: flow rows)
    * - S1
