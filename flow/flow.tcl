@@ -66,27 +66,18 @@ proc read_text {path} {
 # Flow: the project's synthesis, the stock flow to routing, the kit's DRC deck on the GDS, the
 # project's report
 # ----------------------------------------------------------------------------------------------
-# yosys-abc's scratch files in a folder of the run's own; the flow keeps the usual TMPDIR.
-# Yosys talks to a reused yosys-abc through pipes, and that exchange now and then stalls for
-# good (seen once in a CI run, 15 minutes on a synthesis that takes 10 s), so each attempt
-# has two minutes and a stalled one is run once more, as its log says.
-proc synthesise {attempt} {
-    global out
-    file delete -force $out/synth
-    file mkdir $out/synth/tmp
-    set status [catch {exec timeout 120 env ROTATOR_OUT=$out/synth TMPDIR=$out/synth/tmp \
-                    yosys -q -l $out/synth/synth.log -c tools/synth_rotator.tcl \
-                    >& $out/synth/yosys.log} message options]
-    if {!$status} { return ok }
-    set code [lindex [dict get $options -errorcode] end]
-    if {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS" && $code == 124} { return stalled }
-    fail "yosys -c tools/synth_rotator.tcl failed (see $out/synth/yosys.log)"
-}
-if {[synthesise 1] eq "stalled"} {
-    puts "flow: yosys stalled for 120 s in its first attempt; running it once more"
-    if {[synthesise 2] eq "stalled"} {
-        fail "yosys stalled for 120 s in both attempts (see $out/synth/synth.log)"
+# yosys-abc's scratch files in a folder of the run's own; the flow keeps the usual TMPDIR. The
+# synthesis takes seconds; two minutes without an end is a stall, and fails.
+file delete -force $out/synth
+file mkdir $out/synth/tmp
+if {[catch {exec timeout 120 env ROTATOR_OUT=$out/synth TMPDIR=$out/synth/tmp \
+                yosys -q -l $out/synth/synth.log -c tools/synth_rotator.tcl \
+                >& $out/synth/yosys.log} message options]} {
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code end] == 124} {
+        fail "yosys did not finish in 120 s (see $out/synth/synth.log)"
     }
+    fail "yosys -c tools/synth_rotator.tcl failed (see $out/synth/yosys.log)"
 }
 flow_make $out/flow.log finish
 flow_make $out/drc.log drc

@@ -10,14 +10,11 @@ ROTATOR_KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd
 rotator: $(ROTATOR_OUT)/kniva_rotator.spice $(ROTATOR_OUT)/kniva_rotator.vvp
 
 # Yosys to sky130_fd_sc_hd (typical Liberty); yosys-abc writes its scratch files in TMPDIR.
-# Yosys's pipe to a reused yosys-abc now and then stalls for good (flow/flow.tcl), so a run
-# has two minutes and a stalled one runs once more.
-ROTATOR_YOSYS = timeout 120 yosys -q -l $(ROTATOR_OUT)/synth.log -c tools/synth_rotator.tcl
+# The synthesis takes seconds: two minutes is a stall, and fails.
 $(ROTATOR_OUT)/kniva_rotator.json $(ROTATOR_OUT)/kniva_rotator.v &: rtl/kniva_rotator.sv tools/synth_rotator.tcl
 	mkdir -p $(ROTATOR_OUT)
-	TMPDIR=/tmp PDK_ROOT=$(PDK_ROOT) ROTATOR_OUT=$(ROTATOR_OUT) $(ROTATOR_YOSYS) || \
-	{ test $$? -eq 124 && echo "yosys stalled for 120 s; once more" && \
-	  TMPDIR=/tmp PDK_ROOT=$(PDK_ROOT) ROTATOR_OUT=$(ROTATOR_OUT) $(ROTATOR_YOSYS); }
+	TMPDIR=/tmp PDK_ROOT=$(PDK_ROOT) ROTATOR_OUT=$(ROTATOR_OUT) \
+	timeout 120 yosys -q -l $(ROTATOR_OUT)/synth.log -c tools/synth_rotator.tcl
 
 # the kit-cell subcircuit that the rotator_kit bench simulates at transistor level (the supply
 # bench takes the routed one, flow/flow.mk)

@@ -41,7 +41,7 @@ ROUTE_LOG = """[INFO DRT-0199]   Number of violations = 102.
 # flow.tcl on the logs of a case
 # ----------------------------------------------------------------------------------------------
 
-def case(tmp_path, report=REPORT, route=ROUTE_LOG, klayout="3\n", make_status=0):
+def case(tmp_path, report=REPORT, route=ROUTE_LOG, klayout="3\n", make_status=0, yosys_status=0):
     """A scratch project with the flow's files, a stand-in make on PATH, and the logs that a
     run would leave in OUT (None: the file is absent). Returns (root, env)."""
     root = tmp_path / "tree"
@@ -61,7 +61,7 @@ def case(tmp_path, report=REPORT, route=ROUTE_LOG, klayout="3\n", make_status=0)
     # the flow's `make run` prints the report; yosys stands in for synthesis
     (bin_dir / "make").write_text("#!/bin/sh\ncase \"$*\" in *RUN_SCRIPT*) cat %s 2>/dev/null;; esac\nexit %d\n"
                                   % (report_file, make_status))
-    (bin_dir / "yosys").write_text("#!/bin/sh\nexit 0\n")
+    (bin_dir / "yosys").write_text("#!/bin/sh\nexit %d\n" % yosys_status)
     for name in ("make", "yosys"):
         (bin_dir / name).chmod(0o755)
     out = root / "out"
@@ -118,6 +118,8 @@ def test_slow_setup_and_fast_hold_are_not_swapped(tmp_path):
     (dict(klayout="many\n"), "not a count"),
     (dict(klayout=None), "6_drc_count.rpt is missing"),
     (dict(make_status=2), "failed"),
+    (dict(yosys_status=1), "tools/synth_rotator.tcl failed"),
+    (dict(yosys_status=124), "did not finish in 120 s"),
 ])
 def test_a_garbled_or_missing_report_fails(tmp_path, change, complaint):
     done = run(*case(tmp_path, **change))

@@ -265,6 +265,21 @@ def synthesised(tmp_path_factory):
     return json.loads((out / "kniva_rotator.json").read_text()), spice.read_text()
 
 
+def test_synthesis_on_a_dumb_terminal_and_a_long_scratch_path(tmp_path):
+    """TERM dumb, as in CI, and a scratch path that puts ABC's command line over 80 columns:
+    the synthesis ends in seconds and starts one yosys-abc for each of its two ABC runs."""
+    tmp = tmp_path / ("scratch_" + "x" * 80)
+    tmp.mkdir()
+    env = dict(os.environ, TERM="dumb", TMPDIR=str(tmp), ROTATOR_OUT=str(tmp_path),
+               PDK_ROOT=str(PDK_ROOT))
+    subprocess.run([tool("yosys"), "-q", "-l", str(tmp_path / "synth.log"), "-c",
+                    "tools/synth_rotator.tcl"], cwd=ROOT, env=env, check=True,
+                   capture_output=True, text=True, timeout=120)
+    log = (tmp_path / "synth.log").read_text()
+    assert log.count('ABC command line "source <abc-temp-dir>/abc.script"') == 2
+    assert "YOSYS_ABC_DONE" not in log
+
+
 def test_every_output_leaves_a_flop_through_a_buffer(synthesised):
     netlist, _ = synthesised
     top = netlist["modules"]["kniva_rotator"]

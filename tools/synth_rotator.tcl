@@ -12,14 +12,20 @@ file mkdir $out
 yosys read_liberty -lib $lib
 yosys read_slang rtl/kniva_rotator.sv --top $top
 yosys hierarchy -check -top $top
-yosys synth -flatten -top $top
+# ABC by its command name, so that Yosys starts one yosys-abc a run on a script file. Given its
+# own yosys-abc it keeps one running behind readline instead, and that stalls for good on a
+# command line over 80 columns when TERM is dumb or unset.
+set abc_exe yosys-abc
+yosys synth -flatten -top $top -noabc
+yosys abc -exe $abc_exe
+yosys opt -fast
 # Flops: rising edge with or without reset or set, falling edge with reset only. A falling-edge
 # flop that resets to 1 (az) becomes a reset-to-0 one between inverters, not a rising-edge flop
 # on an inverted clock.
 yosys dfflegalize -cell {$_DFF_NN0_} 01 {t:$_DFF_N*}
 yosys dfflibmap -liberty $lib
 # no power-domain (lpflow) or probe cells, as in the kit's OpenROAD platform
-yosys abc -liberty $lib -dont_use {sky130_fd_sc_hd__lpflow_*} -dont_use {sky130_fd_sc_hd__probe*}
+yosys abc -exe $abc_exe -liberty $lib -dont_use {sky130_fd_sc_hd__lpflow_*} -dont_use {sky130_fd_sc_hd__probe*}
 yosys opt_clean
 # constants from tie cells
 yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO

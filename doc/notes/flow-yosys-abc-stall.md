@@ -1,22 +1,26 @@
 # Flow: Yosys stalled in its ABC pass inside the flow bench
 
-**Seen in:** a `.ci/run` on a clean clone of commit 9389ff7. The flow bench's synthesis
-(tools/synth_rotator.tcl, inside flow/flow.tcl) stopped at "Executing ABC pass" and wrote
-nothing more for 15 minutes, until signoff's time-out ended the bench, so flow_routed,
-flow_setup and flow_hold gave no value and the run ended SIGNOFF FAIL. The same script had
-finished in about 10 s in `make rotator` and `make flow` of that CI run, and in every run
-before it. yosys-abc's second scratch folder held only its stdcells.genlib.
+**Seen in:** two `.ci/run`s on clean clones (commits 9389ff7 and a2c135c). The flow bench's
+synthesis (tools/synth_rotator.tcl, inside flow/flow.tcl) stopped at "Executing ABC pass" and
+wrote nothing more, for 15 minutes in the first run and for 120 s in each of two attempts in
+the second, so flow_routed, flow_setup and flow_hold gave no value. The same script finished in
+seconds in `make flow` of the same runs and in every local `signoff run`. yosys-abc's first
+scratch folder held its output.blif; yosys-abc sat in poll() waiting for input, and Yosys in a
+read of yosys-abc's output.
 
-**Cause:** Yosys 0.69 keeps yosys-abc running and feeds it commands through pipes; now and
-then that exchange waits on both sides for good. Yosys's own tracker has reports of such
-stalls in the reused ABC process. The design and the script play no part.
+**Cause:** Yosys 0.69 keeps its own yosys-abc running and types each run's command line into it
+through a pipe; yosys-abc reads that line with readline. With TERM dumb or unset readline takes
+the line as 80 columns wide, and a command line longer than that (`source` and the scratch
+folder's absolute path) never comes back as a finished exchange. In CI, TERM is dumb and the
+bench's folder is /work/<clone>/build/signoff/kniva/spec/flow/tt/synth/tmp; `make flow` uses the
+short relative build/flow, and a local shell has TERM=xterm. Reproduced at will: tclsh running
+the synthesis with TERM=dumb and a 70-character TMPDIR stalls every time; with TERM=xterm, or a
+32-character TMPDIR, it ends in 1-2 s. Not chance, and not the design.
 
-**Fix:** flow/flow.tcl and rtl/rotator.mk give each synthesis two minutes (`timeout 120`) and
-run a stalled one once more, saying so in their output; a second stall fails. The netlist is
-the same either way, since the synthesis is deterministic.
-
-**Not fixed.** The next `.ci/run` (clean clone of a2c135c) stalled in both attempts, at the
-same ABC pass, while `make flow` earlier in that run finished the same synthesis. The stall
-comes with the flow bench's environment under signoff in CI (env -i, empty HOME), not by
-chance; which difference (stdin, the environment, readline's start-up in yosys-abc) is not
-found. The three flow rows are in signoff/pending until it is.
+**Fix:** tools/synth_rotator.tcl names ABC by its command, `abc -exe yosys-abc`, for both of its
+ABC runs (so `synth -noabc`, then `abc` and `opt -fast` as synth would run them). Yosys keeps a
+yosys-abc running only when the executable is its own default path; any other name makes it
+start one yosys-abc a run on a script file, with no readline in the exchange. The netlist is
+the same, cell for cell. The two-attempt retry is gone; a synthesis still has 120 s, and a
+time-out fails. tests/test_rotator.py runs the synthesis with TERM=dumb and a scratch path over
+80 characters and counts two ABC command lines in its log.
