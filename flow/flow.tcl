@@ -79,8 +79,9 @@ if {[catch {exec timeout 120 env ROTATOR_OUT=$out/synth TMPDIR=$out/synth/tmp \
     }
     fail "yosys -c tools/synth_rotator.tcl failed (see $out/synth/yosys.log)"
 }
-flow_make $out/flow.log finish
-flow_make $out/drc.log drc
+# finish and drc in one make: the flow copies the netlist keeping its time, so a second make
+# finds synthesis out of date and would route the design all over again
+flow_make $out/flow.log finish drc
 flow_make $out/report.log run RUN_SCRIPT=$report RUN_LOG_NAME_STEM=kniva_report
 
 # ----------------------------------------------------------------------------------------------
