@@ -192,10 +192,10 @@ block figures (ron, ota, stability, noise) are on the schematic.
      - 80 CPU-minutes for the whole of CI; every bench run under 5 minutes on one core (the
        supply bench under 15); `signoff run -j 2`.
      - .ci/run (signoff run -j 2, wall time printed); doc/runs/signoff-j2.md
-     - open: `.ci/run` at a2c135c took 43 min 46 s, `signoff run -j 2` of kniva.toml 37 min 51 s,
-       every run under 5 minutes (supply 8 min 1 s, under its 15), about 77 CPU-minutes in all with the model,
-       the flow and the faults (doc/runs/signoff-j2.md); it ended SIGNOFF FAIL because the flow
-       bench's synthesis stalls in Yosys under signoff in CI (signoff/pending: flow rows)
+     - closed: `.ci/run` at 3faf067 took 38 min 56 s and 70.3 CPU-minutes (user and system,
+       measured), `signoff run -j 2` 35 min 8 s for kniva.toml and 68 s for slice.toml, every
+       run under 5 minutes (supply 7 min 23 s, under its 15), every time-out at least three
+       times its slowest run (doc/runs/signoff-j2.md)
    * - S1
      - A 5 pC, 20 ns low-range pulse centred on a frame edge loses charge: 4.60 pC over the
        two frames at tt, 4 % lost, `in` down to -0.61 V (extracted slice).

@@ -40,8 +40,9 @@ for the low range, emptied into vref in discharge and held there when unselected
 
 The table below holds every row of the specification (locked in signoff/kniva.limits.toml) and
 the project's own rows, as `signoff run -j 2 signoff/kniva.toml` printed them in a run of
-`.ci/run` on a clean clone of commit a2c135c with an empty HOME, on an 8-core machine
-(signoff 37 min 51 s; CI wall time 43 min 46 s; doc/runs/signoff-j2.md). The channel rows (function, supply, inl, hold settling,
+`.ci/run` on a clean clone of commit 3faf067 with an empty HOME, on an 8-core machine
+(signoff 35 min 8 s for kniva.toml and 68 s for slice.toml; CI wall time 38 min 56 s and
+70.3 CPU-minutes; doc/runs/signoff-j2.md). The channel rows (function, supply, inl, hold settling,
 the mismatch rows, the model) run on the drawn integrator slice, extracted with capacitance
 only (layout/kniva_slice.tcl, section 4), with the rest of the channel (buffer, bias, reference
 decoupling, bus wiring) from its schematic. The block rows (noise, the two phase margins, the
@@ -55,10 +56,7 @@ transistor level at tt. The model, logic and flow rows come from command benches
 against the channel on transistors, the rotator's bench and reset test in Icarus, the stock
 OpenROAD flow).
 
-In that run the flow bench's synthesis stalled in Yosys (both attempts), so the three flow
-rows gave no value and the run ended SIGNOFF FAIL; the table keeps the flow figures of the
-datasheet's run at 19b27e0, where they were met, and signoff/pending now lists them.
-Every other row is met except hold_settling at ss_cold: 0.0303 % FS against 0.025 in the frames that
+Every row is met except hold_settling at ss_cold: 0.0303 % FS against 0.025 in the frames that
 present a zero while another slice samples a low-range full scale. The slewing integrator's
 output reaches `out` through the drawn output switch's 6.46 fF from `o` to `bus`, and three
 recorded attempts left it unmet (doc/notes/buffer-reference-kick.md). It stands in the pending

@@ -133,7 +133,8 @@ Section 8 gives what happens beyond these conditions.
 
 The rows below are the specification's (locked) and the project's own, as
 `signoff run -j 7 signoff/kniva.toml` measured them on the tree of commit 19b27e0 (signoff's
-spec/values.csv). The channel rows run on the drawn integrator slice, extracted with
+spec/values.csv); `.ci/run` on a clean clone of commit 3faf067 printed the same worst figures
+for every row. The channel rows run on the drawn integrator slice, extracted with
 capacitance only, with the buffer, bias and wiring from their schematics and the rotator as its
 RTL in d_cosim; the supply rows run the routed rotator as kit cells at transistor level; the
 block rows (noise, phase margins, switches, tail) run on the schematic cells. signoff prints

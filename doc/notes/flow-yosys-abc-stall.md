@@ -24,3 +24,6 @@ start one yosys-abc a run on a script file, with no readline in the exchange. Th
 the same, cell for cell. The two-attempt retry is gone; a synthesis still has 120 s, and a
 time-out fails. tests/test_rotator.py runs the synthesis with TERM=dumb and a scratch path over
 80 characters and counts two ABC command lines in its log.
+
+**Since:** in `.ci/run` on clean clones of 9afd0e4 and 3faf067 (TERM=dumb, the same long
+folder) the flow bench's synthesis ended in about 1.3 s, and the flow rows were met.
