@@ -304,10 +304,9 @@ about 2.5 pC in the gap the detector node falls below -0.3 V, junctions and off 
 conduct, and charge leaks into other slices. The channel has no over-range flag. Both wait for
 the range comparator's rework, beyond this specification.
 
-The runs of the specification's crossings (doc/runs/crossings.md, schematic) miss
-inl_high (0.133 % FS), hold_settling and input_noise at ff, 85 C, 1.62 V, and buffer_stability
-(56.3 deg) at ss, -20 C, 1.62 V with res and cap low. Those runs predate the buffer's
-reference filter.
+The runs of the specification's crossings (doc/runs/crossings.md, schematic, commit 04313b3)
+miss inl_high (0.139 % FS), hold_settling (0.057 % FS) and input_noise (0.332 fC) at ff, 85 C,
+1.62 V, and buffer_stability (56.3 deg) at ss, -20 C, 1.62 V with res and cap low.
 
 Hold settling misses on the low range at ss_cold (0.0303 % FS, 0.0241 % at ff_cold). A
 slice that samples a low-range full scale slews, and the reversal of its output couples

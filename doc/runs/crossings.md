@@ -11,8 +11,8 @@ writes the table of section 2 to build/crossings/table.md:
 
     make crossings        (tclsh doc/runs/crossings/run.tcl -j 2)
 
-The runs add up to about 24 minutes of one core (inl_high 112-133 s a crossing, stability
-93-166 s, settle 43-51 s, the others a few seconds). The crossings are these:
+The runs add up to about 22 minutes of one core (inl_high 81-98 s a crossing, stability
+84-151 s, settle 50-55 s, the others a few seconds; 4 min 3 s with `SIGNOFF_JOBS=6`). The crossings are these:
 
 | crossing     | process | vdd    | temp   | res, cap | against the transistors     |
 |--------------|---------|--------|--------|----------|-----------------------------|
@@ -22,12 +22,15 @@ The runs add up to about 24 minutes of one core (inl_high 112-133 s a crossing, 
 | ff_cold_high | ff      | 1.98 V | -20 C  | high     | fast and cold, passives high|
 | ff_hot_high  | ff      | 1.62 V | 85 C   | high     | fast and hot, passives high |
 
-The circuits, benches and measurements are those of commit 57b240f: the integrator with its
-switched Miller capacitor, the buffer with its own bias branch and a bias line a slice. The
+The circuits, benches and measurements are those of commit 04313b3 (the tree of the CI run
+at 3faf067): the integrator with its switched Miller capacitor, the buffer with its own bias
+branch and its own 1 us reference filter, a bias line a slice, and the settle bench on both
+ranges. The
 slice is its schematic here (crossings.toml lists no layout), so every figure is from the
 schematic. The benches are ota, ron, stability and noise (seconds to minutes each) and the
 channel's inl_high and settle (the rotator as RTL in d_cosim). A first run on commit bc2cec8,
-before the integrator and buffer were reworked, is summed up at the end of section 3.
+before the integrator and buffer were reworked, and a second on commit 57b240f, before the
+buffer's reference filter, are summed up at the end of section 3.
 
 ## 2. Figures
 
@@ -50,29 +53,35 @@ nothing. Every run printed its figures.
 | stability.pm_int_deg | integrator_stability | >= 60 | 77.04 | 63.8 | 64.01 | 77.21 | 85.49 |
 | stability.pm_buf_deg | buffer_stability | >= 60 | 67.38 | 56.31 (missed) | 58.43 (missed) | 71.11 | 74.08 |
 | noise.qn_fc | input_noise | <= 0.3 | 0.3324 (missed) | 0.2519 | 0.3101 (missed) | 0.2394 | 0.298 |
-| inl_high.inl_pct | inl_high | <= 0.1 | 0.1329 (missed) | 0.02554 | 0.02188 | 0.01892 | 0.1086 (missed) |
-| settle.settle_pct | hold_settling | <= 0.025 | 0.05776 (missed) | 0.002941 | 0.01378 | 0.004027 | 0.04252 (missed) |
+| inl_high.inl_pct | inl_high | <= 0.1 | 0.1386 (missed) | 0.02275 | 0.0226 | 0.01769 | 0.106 (missed) |
+| settle.settle_pct | hold_settling | <= 0.025 | 0.05725 (missed) | 0.002903 | 0.01362 | 0.002756 | 0.04136 (missed) |
 
-Other figures of the same runs: high-range gain 2.275 V/pC at ss_cold_low, 2.276 at
-ss_hot_low, 2.282 at ff_hot_low, 1.773 at ff_cold_high and 1.776 at ff_hot_high (inl_high);
-memory up to 0.022 % at ss_cold_low, 0.040 at ss_hot_low, 0.012 at ff_cold_high, and 0.138
-and 0.183 % at ff_hot_low and ff_hot_high.
+Other figures of the same runs: high-range gain 2.276 V/pC at ss_cold_low, 2.277 at
+ss_hot_low, 2.283 at ff_hot_low, 1.773 at ff_cold_high and 1.777 at ff_hot_high (inl_high);
+memory up to 0.015 % at ss_cold_low, 0.044 at ss_hot_low, 0.015 at ff_cold_high, and 0.142
+and 0.175 % at ff_hot_low and ff_hot_high; the buffer's az residual 1040 and 1106 uV at
+ff_hot_low and ff_hot_high, 366 uV at ss_hot_low (settle).
 
 ## 3. What it shows
 
 **Fast and hot at 1.62 V, the channel works but misses three rows.** With the passives low
-it reads inl_high 0.133 % FS, hold settling 0.058 % FS and input_noise 0.332 fC; with them
-high 0.109 % FS and 0.043 % FS, noise met at 0.298 fC. The OTA bench's gain at out = 1.40 V falls
+it reads inl_high 0.139 % FS, hold settling 0.057 % FS and input_noise 0.332 fC; with them
+high 0.106 % FS and 0.041 % FS, noise met at 0.298 fC. The OTA bench's gain at out = 1.40 V falls
 to 67.6 dB there against the 74 dB budget, and the memory reads 0.14-0.18 %: the held value
 still follows the previous sample. Which of the two sets the INL miss was not run apart.
 
 **Slow with the passives low, the buffer misses its margin row.** buffer_stability reads
 56.3 deg at ss, -20 C (R10's case) and 58.4 deg at ss, 85 C, against 60; the locked corners
 give at least 61.7 deg. The integrator keeps 63.8 deg and more at every crossing. inl_high
-reads 0.026 and 0.022 % FS there (0.0945 and 0.384 on commit bc2cec8), and input_noise
+reads 0.023 % FS at both (0.0945 and 0.384 on commit bc2cec8), and input_noise
 0.310 fC at ss, 85 C, with the passives low.
 
 **Fast and cold at 1.98 V with the passives high meets every row.**
+
+**On commit 57b240f**, before the buffer's reference filter and with the settle bench on
+the high range alone, the same rows were missed at the same crossings: inl_high 0.133 and
+0.109 % FS, hold settling 0.058 and 0.043 % FS at ff_hot_low and ff_hot_high; the filter and
+the second range moved no row across its limit here.
 
 **On commit bc2cec8** the channel did not work at ff, 85 C, 1.62 V (high-range gain 0.007 V/pC,
 every OTA bench stopped on its operating-point check), and inl_high missed at ss, 85 C with
