@@ -26,6 +26,13 @@ it counts what each run spent on one core and leaves out signoff's own work betw
 faults (248 s: the model bench again at four corners, the logic bench, the ron bench), the
 slice's configuration, `make flow`, the build and pytest.
 
+No run was made on a 2-core machine. There the two benches that signoff runs at a time have a
+core each, as here; what competes is signoff's own work, the flow's second thread and the
+faults. The bench runs and faults of kniva.toml come to about 64 CPU-minutes, 32 minutes
+of two cores, against the 35 min 8 s measured here with two benches at a time, so a 2-core
+host should land near this run's time, within 40 minutes, if its cores are as fast as these;
+the CI host read 2078 s for kniva.toml at d9d969d.
+
 ## 2. Bench runs
 
 The table below gives each bench's runs, their sum, the slowest run and its time-out in
