@@ -19,11 +19,14 @@ SLICES = 4
 WARMUP = 4           # frames 0-3: zero charge, one per slice
 PULSE_START = 50e-9  # triangle from 50 ns ...
 PULSE_END = 150e-9   # ... to 150 ns into the frame
+LATE_START = 160e-9  # late aggressor: triangle from 160 ns ...
+LATE_END = 180e-9    # ... to 180 ns, 20 ns before the frame's end
 HOLD_OFFSET = 0.25e-9  # held value read this long before the end of its presented frame
 VREF = 0.45
 SPAN = 0.8           # output span of full scale, both ranges
 CF = {"high": 0.5e-12, "low": 8e-12}
 QFS = {"high": 0.4e-12, "low": 6.4e-12}
+QLATE = {"high": 0.4e-12, "low": 2.5e-12}   # charge of a late frame in its last 20 ns
 RANGES = ("high", "low")
 
 
@@ -84,7 +87,13 @@ INL_LOADED = 1       # the memory figure's loaded predecessor: full scale
 # either end of the span). Frames 4-11 on the high range, 12-17 on the low range, where a
 # full-scale sample slews its integrator while the zero before it is held. The deck raises rng
 # in the middle of frame 9, so slices entering discharge from frame 10 on latch the low range.
+# Frames 10, 12 and 14 are late (design review R23): the sampling slice takes the last QLATE of
+# its full scale in 20 ns ending at 180 ns, while another slice holds a zero: a high-range
+# late pulse beside a held high-range zero (frame 10), a low-range one beside a held high-range
+# zero (12, where the range changes) and beside a held low-range zero (14). Frames 4, 6, 8 and
+# 16 stay centred.
 SETTLE = W + [1, 0] * 4 + [1, 0] * 3
+SETTLE_LATE = (10, 12, 14)
 T_RNG_SETTLE = T0 + 9.5 * TF   # rng rises (2.1 us)
 SETTLE_LOW_FROM = 12           # first frame sampled on the low range
 SETTLE_RANGES = ["high"] * SETTLE_LOW_FROM + ["low"] * (len(SETTLE) - SETTLE_LOW_FROM)
@@ -126,9 +135,10 @@ SUPPLY = [0.5, 0.5, 0.5]
 class Schedule:
     """Charges (C) for frames 0..N-1 on one range (rng), or on a range per frame (rng None,
     ranges a list of one range per frame; .range is then None). note: lines for the .inc
-    comment."""
+    comment. late: frames whose last QLATE of charge comes from LATE_START to LATE_END (the
+    rest, if any, as the centred triangle)."""
 
-    def __init__(self, name, rng, fractions, ranges=None, note=None):
+    def __init__(self, name, rng, fractions, ranges=None, note=None, late=()):
         self.name = name
         self.note = tuple(note or ())
         self.fractions = list(fractions)
@@ -148,6 +158,22 @@ class Schedule:
                 raise ValueError(f"unknown range(s) {' '.join(map(repr, bad))}")
         self.range = rng
         self.charges = [f * QFS[r] for f, r in zip(self.fractions, self._ranges)]
+        self.late = tuple(sorted(late))
+        for n in self.late:
+            if not 0 <= n < len(self.charges):
+                raise ValueError(f"schedule {name}: late frame {n} outside 0-"
+                                 f"{len(self.charges) - 1}")
+            if self.charges[n] < QLATE[self._ranges[n]] * (1 - 1e-9):
+                raise ValueError(f"schedule {name}: late frame {n} holds less than "
+                                 f"{QLATE[self._ranges[n]] * 1e12:g} pC")
+
+    def pulses(self, n):
+        """(centred charge, late charge) of frame n (C)."""
+        q = self.charges[n]
+        if n not in self.late:
+            return q, 0.0
+        late = QLATE[self._ranges[n]]
+        return max(q - late, 0.0), late
 
     @property
     def n_frames(self):
@@ -188,7 +214,8 @@ SCHEDULES = {
     "function": Schedule("function", "high", FUNCTION),
     "inl_high": Schedule("inl_high", "high", INL),
     "inl_low": Schedule("inl_low", "low", INL),
-    "settle": Schedule("settle", None, SETTLE, ranges=SETTLE_RANGES, note=SETTLE_NOTE),
+    "settle": Schedule("settle", None, SETTLE, ranges=SETTLE_RANGES, note=SETTLE_NOTE,
+                       late=SETTLE_LATE),
     "mismatch": Schedule("mismatch", None, MISMATCH, ranges=MISMATCH_RANGES,
                          note=MISMATCH_NOTE),
     "supply": Schedule("supply", "low", SUPPLY),
@@ -207,14 +234,11 @@ def _ns(t):
 def pwl_points(schedule):
     """(time s, current A) corners of the detector current for a schedule."""
     pts = [(0.0, 0.0)]
-    for n, q in enumerate(schedule.charges):
-        if q == 0:
-            continue
+    for n in range(schedule.n_frames):
         s = frame_start(n)
-        peak = 2 * q / (PULSE_END - PULSE_START)
-        pts += [(s + PULSE_START, 0.0),
-                (s + (PULSE_START + PULSE_END) / 2, peak),
-                (s + PULSE_END, 0.0)]
+        for q, a, b in zip(schedule.pulses(n), (PULSE_START, LATE_START), (PULSE_END, LATE_END)):
+            if q > 1e-9 * QFS["high"]:
+                pts += [(s + a, 0.0), (s + (a + b) / 2, 2 * q / (b - a)), (s + b, 0.0)]
     pts.append((schedule.tstop, 0.0))
     return pts
 
@@ -236,10 +260,14 @@ def inc_text(schedule):
                          for a, b, r in s.range_runs())
         lines.append(f"* Range per sample: {runs}.")
     lines += [f"* {line}" for line in s.note]
-    lines += [
-        "* Triangle from 50 ns to 150 ns into the frame, peak 2*Q/100 ns, positive out of `in`.",
-        "* Charge per frame (pC):",
-    ]
+    lines.append("* Triangle from 50 ns to 150 ns into the frame, peak 2*Q/100 ns, positive out of "
+                 "`in`.")
+    if s.late:
+        ql = " or ".join(f"{QLATE[r] * 1e12:g} pC ({r})"
+                         for r in RANGES if any(s.range_of(n) == r for n in s.late))
+        lines.append(f"* Late frames {' '.join(map(str, s.late))}: the last QL of Q, {ql},")
+        lines.append("* as a triangle from 160 ns to 180 ns, peak 2*QL/20 ns.")
+    lines.append("* Charge per frame (pC):")
     for base in range(0, s.n_frames, 4):
         qs = " ".join(f"{q * 1e12:.6g}" for q in s.charges[base:base + 4])
         tag = ""

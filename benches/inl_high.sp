@@ -5,6 +5,7 @@ KNIVA high-range linearity bench
 * The rotator runs as its RTL in d_cosim (benches/rotator_cosim.spice) into the
 * slices' transistor phase drivers; every analog block is transistors.
 * Seven levels and a second zero on every slice, shuffled (benches/frames.py).
+* The detector is a plain 2 pF capacitor, the sensor's, off the MIM corner (ADC load: MIM).
 
 .param rng0=0 rng1=0 t_rng=1
 .include $ROOT/benches/rotator_cosim.spice

@@ -6,6 +6,7 @@ KNIVA low-range linearity bench
 * slices' transistor phase drivers; every analog block is transistors.
 * Seven levels and a second zero on every slice, shuffled (benches/frames.py); a zero
 * follows a full-scale sample on every slice, so a group not emptied in discharge shows.
+* The detector is a plain 2 pF capacitor, the sensor's, off the MIM corner (ADC load: MIM).
 
 .param rng0=1 rng1=1 t_rng=1
 .include $ROOT/benches/rotator_cosim.spice

@@ -6,6 +6,7 @@ KNIVA mismatch bench
 * slices' transistor phase drivers; every analog block is transistors.
 * High range in frames 4-20, low range in frames 25-41 of one transient: rng rises in the
 * middle of frame 20 and acts on each slice as it enters discharge.
+* The detector is a plain 2 pF capacitor, the sensor's, off the MIM corner (ADC load: MIM).
 
 .param rng0=0 rng1=1 t_rng=4.3u
 .include $ROOT/benches/rotator_cosim.spice

@@ -251,7 +251,8 @@ def fig_inl(sched, held):
 
 def settle_frames(wave, sched, column="vout", scale=100 / fr.SPAN):
     """Per presented frame m (4..N): max |column - its value at the frame's end| from 120 ns
-    on, times scale (default: out in % of the 0.8 V span)."""
+    on, times scale (default: out in % of the 0.8 V span). Frame m presents frame m-1's sample
+    while frame m's charge (a late aggressor if m is in sched.late) is sampled."""
     t, v = wave["time"], wave[column]
     out = {}
     for m in range(fr.WARMUP, sched.n_frames + 1):
@@ -281,12 +282,33 @@ def az_residual(wave, sched):
     return np.mean(after_fs) - np.mean(after_zero)
 
 
+def sn_minimum(wave, sched):
+    """Lowest v(sn) over the presented frames (V): the flip of a full-scale bus pulls the
+    floating sn down by the bus step."""
+    t, v = wave["time"], wave["vsn"]
+    inside = (t >= fr.frame_start(fr.WARMUP)) & (t <= fr.frame_start(sched.n_frames + 1))
+    if not inside.any():
+        raise MeasError(f"schedule {sched.name}: no sample of vsn in the presented frames")
+    return float(np.min(v[inside]))
+
+
 def fig_settle(wave, sched):
+    """settle_pct and the presented frame that sets it (settle_frame); the worst of the frames
+    sampled beside a late aggressor (settle_late_pct) and of the others (settle_centred_pct);
+    the lowest v(sn) (sn_min_v)."""
     per = settle_frames(wave, sched)
     bias = settle_frames(wave, sched, "vbpb", 1e6)
-    return _finite({"settle_pct": max(per.values()),
-                    "az_residual_uv": abs(az_residual(wave, sched)) * 1e6,
-                    "buf_bias_move_uv": max(bias.values())})
+    worst = max(per, key=per.get)
+    late = [per[m] for m in per if m in sched.late]
+    figs = {"settle_pct": per[worst],
+            "settle_frame": float(worst),
+            "settle_centred_pct": max(per[m] for m in per if m not in sched.late),
+            "az_residual_uv": abs(az_residual(wave, sched)) * 1e6,
+            "buf_bias_move_uv": max(bias.values()),
+            "sn_min_v": sn_minimum(wave, sched)}
+    if late:
+        figs["settle_late_pct"] = max(late)
+    return _finite(figs)
 
 
 def _range_estimates(sched, held, rng, part):

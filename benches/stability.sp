@@ -4,6 +4,11 @@ KNIVA stability bench: loop gain of every feedback amplifier by the Tian probe
 * ==============================================================================
 * Every case is its own copy of the leaf cells with its own supply, vref and bias, so the
 * cases share nothing and one netlist holds them all.
+* Every case has its own bias lines: a kniva_bias for the slice, and the buffer's two
+* branches (tail line and load line) copied from kniva_buffer (design review R27).
+* The detector is a plain 2 pF capacitor, not a kit MIM: the sensor's capacitance does not
+* follow the chip's MIM corner (design review R25). The ADC load stays a kit MIM.
+* The buffer's 1 us reference filter is left out: it lies outside the loop.
 
 * ------------------------------------------------------------------------------
 * Sizes and probes
@@ -12,19 +17,13 @@ KNIVA stability bench: loop gain of every feedback amplifier by the Tian probe
 .param swln=0.15 swlp=0.35
 .param smp_wn=4 smp_wp=8
 .param rst_wn=3 rst_wp=6
-.param trk_wn=12 trk_wp=24
+.param trk_wn=24 trk_wp=48
 .param sxt_wn=40 sxt_wp=8
 .param sxb_wn=32 sxb_wp=64
 .param sh_wn=4 sh_wp=8
 .param az_wn=4 az_wp=8
 .param fb_wn=12 fb_wp=24
-* buffer OTA sizes (the integrator OTA takes the cell's defaults)
-* small pair (its offset and 1/f noise cancel in the flip-around), tail 150 uA, stage 2
-* 500 uA for the 2 pF + C_s load (650 uA), Cc 1.27 pF
-.param b_wi=40 b_li=1 b_ni=1 b_mt=6 b_m2=20 b_wl=10 b_ll=2 b_wd=16 b_ld=0.5 b_wc=12 b_lc=0.5
-+ b_cc=25 b_lz=6 b_wvb=48 b_wvc=3.5
-* probe magnitudes, voltage run first, then current run (alterparam)
-.param vac=1 iac=0
+* the buffer's OTA is kniva_bufota; the integrator OTA takes kniva_ota's defaults
 .param vref=0.45
 
 * ------------------------------------------------------------------------------
@@ -45,6 +44,17 @@ Rvr vr vref 50
 Ibias vdda ibias 10u
 Rbias vdda ibias 100meg
 XBIAS ibias vbp vbpx1 vbpx2 vbpx3 vdda 0 kniva_bias
+* the buffer's tail line and load line, as in kniva_buffer
+XBN1 vbpb ibias 0 0 sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 m=2
++ ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)} nrd={0.29/5} nrs={0.29/5}
+XBP1 vbpb vbpb vdda vdda sky130_fd_pr__pfet_01v8 W=96 L=1 nf=8
++ ad={96*0.29} as={96*0.29} pd={96+0.58*8} ps={96+0.58*8} nrd={0.29/96} nrs={0.29/96}
+XBC1 vdda vbpb vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=10 nf=1
++ ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} nrd={0.29/20} nrs={0.29/20}
+XBN2 vbpl ibias 0 0 sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 m=8
++ ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)} nrd={0.29/5} nrs={0.29/5}
+XBP2 vbpl vbpl vdda vdda sky130_fd_pr__pfet_01v8 W=96 L=1 nf=8 m=4
++ ad={96*0.29} as={96*0.29} pd={96+0.58*8} ps={96+0.58*8} nrd={0.29/96} nrs={0.29/96}
 * gate levels
 Vsmp gsmp 0 {smp*vdd}
 Vsmpb gsmpb 0 {(1-smp)*vdd}
@@ -63,22 +73,22 @@ XOI vref sum oa o1 vbp vdda 0 kniva_ota
 * second Miller capacitor, gated by the case's rst and grp, so it is in for reset
 * and the low range and out for the high range's sample, hold and wait
 XCX o1 oa grst ggrp vbp vdda 0 kniva_ccsw
-Vprbi oa o DC 0 AC {vac*pi}
-Iprbi 0 oa DC 0 AC {iac*pi}
+Vprbi oa o DC 0 AC {pi}
+Iprbi 0 oa DC 0 AC 0
 XCAP sum o xt xb 0 kniva_capbank
 XSMP in sum gsmp gsmpb vdda 0 kniva_tgate wn={smp_wn} nl={swln} wp={smp_wp} pl={swlp}
 XRST o sum grst grstb vdda 0 kniva_tgate wn={rst_wn} nl={swln} wp={rst_wp} pl={swlp}
-XTRK o bus gtrk gtrkb vdda 0 kniva_tgate wn={trk_wn} nl={swln} wp={trk_wp} pl={swlp}
+XTRK1 o mid gtrk gtrkb vdda 0 kniva_tgate wn={trk_wn} nl={swln} wp={trk_wp} pl={swlp}
+XTRK2 mid bus gtrk gtrkb vdda 0 kniva_tgate wn={trk_wn} nl={swln} wp={trk_wp} pl={swlp}
+XTRKH mid gtrkb vref 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 XSXT xt sum ggrp ggrpb vdda 0 kniva_tgate wn={sxt_wn} nl={swln} wp={sxt_wp} pl={swlp}
 XSXB1 xb o ggrp ggrpb vdda 0 kniva_tgate wn={sxb_wn} nl={swln} wp={sxb_wp} pl={swlp}
 XSXB2 xb o ggrp ggrpb vdda 0 kniva_tgate wn={sxb_wn} nl={swln} wp={sxb_wp} pl={swlp}
 XHXT xt vref ggrpb ggrp vdda 0 kniva_tgate wn={sh_wn} nl={swln} wp={sh_wp} pl={swlp}
 XHXB xb vref ggrpb ggrp vdda 0 kniva_tgate wn={sh_wn} nl={swln} wp={sh_wp} pl={swlp}
-* detector: 2 pF, four 0.5 pF MIM units from `in` to ground
-XD1 in 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
-XD2 in 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
-XD3 in 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
-XD4 in 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+* detector, 2 pF
+CD in 0 2p
 * estimated wire loads on sum, the slice output, the bus (it spans four slices), sn
 * and the buffer output
 CWSUM sum 0 20f
@@ -90,11 +100,13 @@ CWOUT out 0 50f
 XCS1 sn bus sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCS2 sn bus sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 * buffer: OTA output ob, probe between ob and out
-XOB vref sn ob o1b vbp vdda 0 kniva_ota wi={b_wi} li={b_li} ni={b_ni} mt={b_mt} m2={b_m2}
-+ wl={b_wl} ll={b_ll} wd={b_wd} ld={b_ld} wc={b_wc} lc={b_lc} cc={b_cc} lz={b_lz} wvb={b_wvb} wvc={b_wvc}
-Vprbb ob out DC 0 AC {vac*pb}
-Iprbb 0 ob DC 0 AC {iac*pb}
-XAZ out sn gaz gazb vdda 0 kniva_tgate wn={az_wn} nl={swln} wp={az_wp} pl={swlp}
+XOB vref sn ob o1b vbpb vbpl vdda 0 kniva_bufota
+Vprbb ob out DC 0 AC {pb}
+Iprbb 0 ob DC 0 AC 0
+XAZN out gaz sn 0 sky130_fd_pr__nfet_01v8 W={az_wn} L={swln} nf=1
++ ad={az_wn*0.29} as={az_wn*0.29} pd={2*(az_wn+0.29)} ps={2*(az_wn+0.29)} nrd={0.29/az_wn} nrs={0.29/az_wn}
+XAZP out gazb sn vdda sky130_fd_pr__pfet_01v8_lvt W={az_wp} L={swlp} nf=1
++ ad={az_wp*0.29} as={az_wp*0.29} pd={2*(az_wp+0.29)} ps={2*(az_wp+0.29)} nrd={0.29/az_wp} nrs={0.29/az_wp}
 XFB bus out gfb gfbb vdda 0 kniva_tgate wn={fb_wn} nl={swln} wp={fb_wp} pl={swlp}
 * ADC load: 2 pF, four MIM units
 XL1 out 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
@@ -150,6 +162,22 @@ XFLP090  stbcase lvb=0.90 az=0 fb=1 pb=1
 XFLP135  stbcase lvb=1.35 az=0 fb=1 pb=1
 
 * ------------------------------------------------------------------------------
+* Operating point
+* ------------------------------------------------------------------------------
+* each loop's output at its fixture's level
+.nodeset v(xres045.o)=0.45 v(xshi045.o)=0.45 v(xshi090.o)=0.90 v(xshi135.o)=1.35
+.nodeset v(xslo045.o)=0.45 v(xslo090.o)=0.90 v(xslo135.o)=1.35 v(xhhi045.o)=0.45
+.nodeset v(xhhi090.o)=0.90 v(xhhi135.o)=1.35 v(xhlo045.o)=0.45 v(xhlo090.o)=0.90
+.nodeset v(xhlo135.o)=1.35 v(xwhi045.o)=0.45 v(xwhi090.o)=0.90 v(xwhi135.o)=1.35
+.nodeset v(xwlo045.o)=0.45 v(xwlo090.o)=0.90 v(xwlo135.o)=1.35 v(xtrk045.out)=0.45
+.nodeset v(xtrk090.out)=0.45 v(xtrk135.out)=0.45 v(xflp045.out)=0.45 v(xflp090.out)=0.90
+.nodeset v(xflp135.out)=1.35
+* Source stepping, not gmin stepping: on 25 cases the direct iteration fails and gmin
+* stepping took 27 s of each of the three operating points at ss_cold, source stepping 4 s,
+* with the same levels and margins to 0.06 deg.
+.options noopiter gminsteps=0
+
+* ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
 .control
@@ -181,11 +209,17 @@ if bad > 0
   echo "ERROR: $&bad operating point(s) outside 0.40-1.40 V: the loop is saturated"
   quit 1
 end
-* voltage-probe run, then current-probe run
+* voltage-probe run, then current-probe run: alter moves each probe's AC magnitude from
+* its source to its current source without parsing the netlist again
 ac dec 20 10k 10g
-alterparam vac=0
-alterparam iac=1
-reset
+foreach c xres045 xshi045 xshi090 xshi135 xslo045 xslo090 xslo135 xhhi045 xhhi090 xhhi135 xhlo045 xhlo090 xhlo135 xwhi045 xwhi090 xwhi135 xwlo045 xwlo090 xwlo135
+  alter v.{$c}.vprbi acmag=0
+  alter i.{$c}.iprbi acmag=1
+end
+foreach c xtrk045 xtrk090 xtrk135 xflp045 xflp090 xflp135
+  alter v.{$c}.vprbb acmag=0
+  alter i.{$c}.iprbb acmag=1
+end
 ac dec 20 10k 10g
 setplot ac2
 let pm_int = 1000
@@ -278,6 +312,27 @@ if ncase < 25
   echo ERROR: only $&ncase of 25 cases measured
   quit 1
 end
+* high-range sample loop: its lowest crossing
+let fu_shi = 1e12
+foreach c xshi045 xshi090 xshi135
+  let v1 = ac1.v({$c}.oa)
+  let i1 = ac1.i(v.{$c}.vprbi)
+  let v2 = ac2.v({$c}.oa)
+  let i2 = ac2.i(v.{$c}.vprbi)
+  let t = -1/(1-1/(2*(i1*v2-v1*i2)+v1+i2))
+  let tdb = db(t)
+  let ufa = -1
+  meas ac ufa when tdb=0
+  if ufa < 0
+    echo ERROR: no crossing in {$c}
+    quit 1
+  end
+  if ufa < fu_shi
+    let fu_shi = ufa
+  end
+end
+let fu_shi_mhz = fu_shi/1e6
+echo fu_sample_hi_mhz = $&fu_shi_mhz
 * worst of each group
 echo pm_int_deg = $&pm_int
 echo pm_buf_deg = $&pm_buf

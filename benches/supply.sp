@@ -6,6 +6,7 @@ KNIVA supply bench
 * tree and hold buffers) at transistor level, so that its clocked current is in idd_ma;
 * benches/post.py supply counts the phase edges off the table (edges_off). Low range, so
 * that grp moves too; reset, then frames 0-3.
+* The detector is a plain 2 pF capacitor, the sensor's, off the MIM corner (ADC load: MIM).
 
 .param rng0=1 rng1=1 t_rng=1
 .include $ROOT/build/flow/kniva_rotator.spice

@@ -1,12 +1,11 @@
 * ==============================================================================================
 * kniva_ota  two-stage Miller OTA, lvt pfet input
 * ==============================================================================================
-* Integrator amplifier of each slice (inn = sum) and the output buffer (inn = sn); both inputs
-* always sit at vref (0.45 V), so the pair never follows the signal. Every current source is a
-* copy of kniva_bias's 25 uA unit (pfet_01v8 W=96 L=1, gate vbp). The defaults are the
-* integrator's; the buffer's instance sets its own sizes and leaves o1 unconnected. In the
-* slice, kniva_ccsw hangs a second Miller capacitor on o1 in the unity-feedback
-* configurations (design review R19).
+* Integrator amplifier of each slice (inn = sum); both inputs always sit at vref (0.45 V), so
+* the pair never follows the signal. Every current source is a copy of kniva_bias's 25 uA unit
+* (pfet_01v8 W=96 L=1, gate vbp). The defaults are the integrator's; the buffer has its own
+* cell, kniva_bufota. In the slice, kniva_ccsw hangs a second Miller capacitor on o1 in the
+* unity-feedback configurations (design review R19).
 * Sizes in um; mt, m2 in 25 uA units; wvb is the width of vc's pfet source (12 is an eighth
 * of a unit); cc is the MIM side, C = 2 fF/um2 (cc + 0.15)^2.
 * Junctions: multi-finger estimate, ad = as = 0.29 um x W, pd = ps = W + 0.58 um per finger.

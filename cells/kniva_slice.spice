@@ -27,9 +27,17 @@ XSMP in sum smp_en smp_enb vdda vssa kniva_tgate wn=4 nl=0.15 wp=8 pl=0.35
 * unit 0 (tau 2 ns); kept small because its charge lands on the 0.5 pF unit (2 fC is 4 mV);
 * it opens at vref, where its pmos is off, so only the nmos's charge is injected
 XRST o sum rst_en rst_enb vdda vssa kniva_tgate wn=3 nl=0.15 wp=6 pl=0.35
-* output switch onto the bus, o-bus: loads the OTA with C_s (1 pF); Ron <= 1 kohm over
-* 0.43-1.40 V at ss_cold (W = 10 gave 1.02 kohm; W = 12 about 850 ohm)
-XTRK o bus trk_en trk_enb vdda vssa kniva_tgate wn=12 nl=0.15 wp=24 pl=0.35
+* output T-switch onto the bus, o-mid-bus: loads the OTA with C_s (1 pF); Ron of the pair
+* <= 1 kohm over 0.43-1.40 V at ss_cold (849 ohm with halves of 24/48 um). While it is open,
+* mid is held at vref, an AC ground, so no off gate faces the held bus with a slewing o
+* behind it (design review R23).
+XTRK1 o mid trk_en trk_enb vdda vssa kniva_tgate wn=24 nl=0.15 wp=48 pl=0.35
+XTRK2 mid bus trk_en trk_enb vdda vssa kniva_tgate wn=24 nl=0.15 wp=48 pl=0.35
+* shunt, mid-vref while trk is low, gate on enb: it opens as the pmos halves make and before
+* the nmos halves do (under 3 fC through it at the make). It closes one gate delay before the
+* nmos halves open, so up to 90 fC of o and bus reach vref then, after az has opened.
+XTRKH mid trk_enb vref vssa sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
 * ------------------------------------------------------------------------------
 * Range group
@@ -55,6 +63,9 @@ XHXB xb vref sh sh_b vdda vssa kniva_tgate wn=4 nl=0.15 wp=8 pl=0.35
 * output stages sized for edges of a few hundred ps into their gates
 XDSMP smp smp_en smp_enb vdda vssa kniva_drv wn=2 wp=4
 XDRST rst rst_en rst_enb vdda vssa kniva_drv wn=1 wp=2
+* trk's driver kept small: a break edge of about 1.5 ns into 96 um of pmos gate lets the OTA
+* take the gates' charge back while the halves still conduct; a four times larger driver left
+* it on the floating bus, and the flip then pulled sn further below ground
 XDTRK trk trk_en trk_enb vdda vssa kniva_drv wn=2 wp=4
 XNOV grp ser ser_b sh sh_b vdda vssa kniva_nov wn=6 wp=12
 .ends kniva_slice

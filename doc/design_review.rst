@@ -9,8 +9,9 @@ KNIVA design review
 --------
 
 The plan was reviewed before any circuit existed (R1 to R14), again through two cases of a
-second review (S1, S2), and then on the first cut's netlists and its signoff run (R15 to
-R22). The table gives each failing case, its severity, the fix or the reason for none, what
+second review (S1, S2), then on the first cut's netlists and its signoff run (R15 to R22),
+and then on the built design, its crossing runs and a fifth corner (R23 to R33; R34 to R36
+belong to the range mode, beyond the specification, and are not in this table). The table gives each failing case, its severity, the fix or the reason for none, what
 covers it, and where it stands. Severity is high for a case that breaks a row or the channel's
 function, medium for one that costs a row its margin or CI its time, low for one that only a
 record shows. The channel's figures are on the drawn slice, extracted with capacitance only,

@@ -44,7 +44,7 @@ set ::GAPIN 8.0   ;# before the sampling switch: in 13 um from xt
 set ::TP    0.9   ;# metal4 track and metal3 spine pitch
 # row offsets: array, switches, drivers, logic, OTA rows; set so that no two metal3 wires of
 # different nets meet in a channel
-set ::ROWDX {3.5 4.2 0 1.05 0.5 0 0 0 0 0 0 0 0 0}
+set ::ROWDX {7.81 0.8 3.5 1.05 0.5 0 0 0 0 0 0 0 0 0}
 set ::portnets {in vref bus vbp smp rst grp trk vdda vssa}
 set ::leftnets {o vdda bus trk rst smp}
 # Drawing primitives (microns, on the 5 nm grid)
@@ -415,21 +415,23 @@ proc build_rows {x0} {
         }
         incr k
     }
-    # tracks: nets reached from above first, then from both sides, then from below; o on
-    # the top track and sum on the bottom one, as far apart as the channel allows. in goes
-    # above o: no drop from below then crosses it, and o's track ends well left of its own.
+    # tracks: nets reached from above first, then from both sides, then from below; o and
+    # the T-switch's mid on the top tracks and sum on the bottom one, as far apart as the
+    # channel allows. in goes above o: no drop from below then crosses it, and o's track ends
+    # well left of its own.
     for {set k 0} {$k < $nrow} {incr k} {
         set ord {}
         foreach want {top first above both below last} {
             dict for {net sides} $chan($k) {
                 set s [expr {[llength $sides] == 2 ? "both" : [lindex $sides 0]}]
                 if {$net eq "in"} { set s top }
-                if {$net eq "o"} { set s first }
+                if {$net eq "o" || $net eq "mid"} { set s first }
                 if {$net eq "sum"} { set s last }
                 if {$s eq $want} { lappend ord $net }
             }
         }
         set order($k) $ord
+        puts "channel $k: $ord"
     }
 
     # rows top down
@@ -584,6 +586,19 @@ proc tgate {a b en enb wn nfn wp nfp} {
     return [list $n $p]
 }
 
+# output T-switch (XTRK1, XTRK2, XTRKH): bus on the far left with its pins down into the
+# drivers' channel, so that its track shares no channel with o, sum or in; mid and o up
+proc tswitch {wn nfn wp nfp} {
+    set fn [expr {double($wn) / $nfn}]
+    set fp [expr {double($wp) / $nfp}]
+    return [list \
+        [mos $::NL $fn $::LSN $nfn bus trk_en mid vssa 1 down up] \
+        [mos $::PL $fp $::LSP $nfp bus trk_enb mid vdda 1 down up] \
+        [mos $::N 2 0.15 1 mid trk_enb vref vssa 1 up up] \
+        [mos $::NL $fn $::LSN $nfn mid trk_en o vssa 1 up up] \
+        [mos $::PL $fp $::LSP $nfp mid trk_enb o vdda 1 up up]]
+}
+
 # local driver (kniva_drv): in -> enb -> en
 proc drv {in en enb wn wp} {
     set hn [expr {$wn / 2.0}]
@@ -675,24 +690,34 @@ set conns {}
 foreach {key net} $::capnets { lappend conns $key $net down }
 row [list [list $cap 0 $conns]]
 
-# switches: o side on the left, sum side on the right
+# switches: the output T-switch leftmost, then the o side; the sum side on the right. Side
+# by side, o and sum drops couple about 0.07 fF a micron, so the reset switch's nfet has its
+# sum pin under sum's exit from the array (the array's offset sets that) and its pfet is
+# turned round, sum on the left: only the pfet's o drop crosses sum's track. The gap keeps
+# the first series switch's o drop off the array's xb, xt and o exits.
 row [concat \
-    [tgate o bus trk_en trk_enb 12 4 24 4] \
-    [tgate xb o ser ser_b 32 8 64 8] \
-    [tgate xb o ser ser_b 32 8 64 8] \
-    [tgate o sum rst_en rst_enb 3 1 6 2] \
+    [tswitch 24 3 48 6] \
+    [tgate xb o ser ser_b 32 4 64 8] \
+    [list [list gap 2.05]] \
+    [tgate xb o ser ser_b 32 4 64 8] \
+    [list \
+        [mos $::NL 3 $::LSN 1 o rst_en sum vssa 1 up up] \
+        [mos $::PL 3 $::LSP 2 sum rst_enb o vdda 1 up up]] \
     [tgate xb vref sh sh_b 4 2 8 2] \
     [tgate xt vref sh sh_b 4 2 8 2] \
     [tgate xt sum ser ser_b 40 8 8 2] \
     [list [list gap $::GAPIN]] \
     [tgate in sum smp_en smp_enb 4 2 8 2]]
 
-# drivers, and the range group's non-overlap logic
+# drivers, and the range group's non-overlap logic; the gaps keep their drops off the
+# switches' gate drops
 row [concat \
     [drv trk trk_en trk_enb 2 4] \
+    [list [list gap 4.3]] \
     [drv rst rst_en rst_enb 1 2] \
     [drv smp smp_en smp_enb 2 4] \
     [drv a ser ser_b 6 12] \
+    [list [list gap 0.9]] \
     [drv b sh sh_b 6 12]]
 row [list \
     [mos $::N 0.65 0.15 1 inb grp vssa vssa] \

@@ -124,13 +124,42 @@ def test_inl_schedule(name, rng):
 
 def test_settle_schedule():
     """Frames 4-11 high, 12-17 low, full scale and zero alternating; rng rises mid-frame 9,
-    so the slice entering discharge at frame 10 (slice 0) takes the low range in frame 12."""
+    so the slice entering discharge at frame 10 (slice 0) takes the low range in frame 12.
+    Late frames: high beside a held high zero (10), low beside a held high zero (12) and
+    beside a held low zero (14); centred frames of both ranges remain (4, 6, 8, 16)."""
     s = fr.SCHEDULES["settle"]
     assert s.range is None and s.n_frames == 18 and s.tstop == pytest.approx(4.0e-6)
     assert s.fractions[4:] == [1, 0] * 7
     assert s.range_runs() == [(0, 11, "high"), (12, 17, "low")]
     assert fr.T_RNG_SETTLE == pytest.approx(fr.frame_start(9) + fr.TF / 2)
     assert s.charges[12] == pytest.approx(6.4e-12) and s.charges[10] == pytest.approx(0.4e-12)
+    assert s.late == (10, 12, 14)
+    held = {(s.range_of(n), s.range_of(n - 1), s.fractions[n - 1]) for n in s.late}
+    assert held == {("high", "high", 0), ("low", "high", 0), ("low", "low", 0)}
+    centred = [n for n in range(4, 18) if s.fractions[n] and n not in s.late]
+    assert {s.range_of(n) for n in centred} == {"high", "low"}
+
+
+def test_settle_late_pulses():
+    """Frame 10 (high): 0.4 pC as 0, 40 uA, 0 at 2360, 2370, 2380 ns. Frame 12 (low): 3.9 pC
+    centred (78 uA at 2700 ns) and 2.5 pC late (250 uA at 2770 ns). Frame 16: centred only."""
+    pts, text = committed_pwl("settle")
+    f10 = [p for p in pts if fr.frame_start(10) <= p[0] < fr.frame_start(11)]
+    assert [round(t * 1e9, 6) for t, _ in f10] == [2360, 2370, 2380]
+    assert [i for _, i in f10] == pytest.approx([0, 40e-6, 0])
+    f12 = [p for p in pts if fr.frame_start(12) <= p[0] < fr.frame_start(13)]
+    assert [round(t * 1e9, 6) for t, _ in f12] == [2650, 2700, 2750, 2760, 2770, 2780]
+    assert [i for _, i in f12] == pytest.approx([0, 78e-6, 0, 0, 250e-6, 0])
+    f16 = [p for p in pts if fr.frame_start(16) <= p[0] < fr.frame_start(17)]
+    assert [round(t * 1e9, 6) for t, _ in f16] == [3450, 3500, 3550]
+    assert "* Late frames 10 12 14:" in text
+
+
+@pytest.mark.parametrize("late, words", [((4,), "less than 0.4 pC"), ((18,), "outside"),
+                                         ((-1,), "outside")])
+def test_bad_late_frames_fail(late, words):
+    with pytest.raises(ValueError, match=words):
+        fr.Schedule("x", "high", [0] * 4 + [0.5] + [0] * 13, late=late)
 
 
 def test_mismatch_schedule():

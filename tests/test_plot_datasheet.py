@@ -34,8 +34,8 @@ def test_nan_figure_fails(tmp_path):
 
 
 def test_corner_missing_or_twice_fails(tmp_path):
-    runs = [fake_run(tmp_path, c, "supply", c, "idd_ma = 3.3\n") for c in pd.CORNERS[:3]]
-    with pytest.raises(pd.PlotError, match="ff_cold"):
+    runs = [fake_run(tmp_path, c, "supply", c, "idd_ma = 3.3\n") for c in pd.CORNERS[:4]]
+    with pytest.raises(pd.PlotError, match="ff_hot"):
         pd.by_corner(runs, "supply")
     twice = runs + [fake_run(tmp_path, "again", "supply", "tt", "idd_ma = 3.3\n")]
     with pytest.raises(pd.PlotError, match="two runs"):
@@ -46,7 +46,7 @@ def test_corners_kept_apart(tmp_path):
     runs = [fake_run(tmp_path, c, "supply", c, f"idd_ma = {i + 1}\n")
             for i, c in enumerate(reversed(pd.CORNERS))]
     figs = pd.by_corner(runs, "supply")
-    assert [figs[c]["idd_ma"] for c in pd.CORNERS] == [4, 3, 2, 1]
+    assert [figs[c]["idd_ma"] for c in pd.CORNERS] == [5, 4, 3, 2, 1]
 
 
 def test_no_run_fails(tmp_path):

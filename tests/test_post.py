@@ -246,6 +246,23 @@ def test_settle_known_step(tmp_path, m):
     assert run(tmp_path, "settle", {"wave.txt": w})["settle_pct"] == pytest.approx(0.05, abs=1e-4)
 
 
+@pytest.mark.parametrize("big, small", [(10, 16), (16, 10), (12, 13), (13, 14)])
+def test_settle_worst_frame_and_late(tmp_path, big, small):
+    """0.4 mV off in frame big, 0.2 mV in frame small: the worst frame is big, in either order;
+    frames 10, 12 and 14 (late aggressor sampled) count as late, the others as centred."""
+    s, w = settle_wave()
+    w["vout"][frame_slice(big, 165, 175)] += 0.4e-3
+    w["vout"][frame_slice(small, 165, 175)] -= 0.2e-3
+    figs = run(tmp_path, "settle", {"wave.txt": w})
+    assert figs["settle_pct"] == pytest.approx(0.05, abs=1e-4)
+    assert figs["settle_frame"] == big
+    late = {m: v for m, v in ((big, 0.05), (small, 0.025)) if m in (10, 12, 14)}
+    centred = {m: v for m, v in ((big, 0.05), (small, 0.025)) if m not in (10, 12, 14)}
+    assert figs["settle_late_pct"] == pytest.approx(max(late.values(), default=0), abs=1e-4)
+    assert figs["settle_centred_pct"] == pytest.approx(max(centred.values(), default=0),
+                                                       abs=1e-4)
+
+
 def test_settle_window_edges(tmp_path):
     s, w = settle_wave()
     w["vout"][frame_slice(9, 100, 119.9)] += 5e-3          # before 120 ns: not counted
@@ -294,6 +311,23 @@ def test_buffer_bias_move(tmp_path, sign):
     figs = run(tmp_path, "settle", {"wave.txt": w})
     assert figs["buf_bias_move_uv"] == pytest.approx(300, abs=0.5)
     assert figs["settle_pct"] < 1e-5
+
+
+@pytest.mark.parametrize("first, second", [(-0.30, -0.10), (-0.10, -0.30)])
+def test_sn_minimum_lowest_dip(tmp_path, first, second):
+    """Dips of sn at the flip in frames 6 and 11 (both orders); a deeper one in warm-up frame 2
+    is not counted."""
+    s, w = settle_wave()
+    w["vsn"][frame_slice(6, 57, 60)] = first
+    w["vsn"][frame_slice(11, 57, 60)] = second
+    w["vsn"][frame_slice(2, 57, 60)] = -0.9
+    figs = run(tmp_path, "settle", {"wave.txt": w})
+    assert figs["sn_min_v"] == pytest.approx(-0.30, abs=1e-9)
+
+
+def test_sn_minimum_ideal_is_vref(tmp_path):
+    s, w = settle_wave()
+    assert run(tmp_path, "settle", {"wave.txt": w})["sn_min_v"] == pytest.approx(fr.VREF)
 
 
 def test_buffer_bias_column_missing(tmp_path):

@@ -24,7 +24,7 @@ import frames as fr  # noqa: E402
 import phases  # noqa: E402
 import post  # noqa: E402
 
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 NOISE_TERMS = ("qn_sample_fc", "qn_handover_fc", "qn_reset_fc", "qn_hold_fc", "qn_buffer_fc")
 NOISE_LABELS = ("sample", "handed over", "reset", "hold", "buffer")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")

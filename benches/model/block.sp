@@ -7,6 +7,7 @@ KNIVA model bench, block simulation
 * (benches/phases.py) with 100 ps edges; no slice samples frames 4r+2 and 4r+3, so
 * the detector keeps B's residue until A samples again. B's rounds read what A hands
 * over and the previous presentation (benches/model/model.py).
+* The detector is a plain 2 pF capacitor, the sensor's, off the MIM corner (ADC load: MIM).
 
 .include $HEADER
 .include $NETLIST
@@ -55,19 +56,21 @@ XCREF14 vref 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCREF15 vref 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 CWBUS bus 0 100f
 CWIN in 0 50f
-* detector and ADC sampling capacitor, 2 pF each
-XCDET in 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+* detector, 2 pF, plain (the sensor's); ADC sampling capacitor, 2 pF, kit MIM
+CDET in 0 2p
 XCADC out 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 XDET in det_block
 
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-.options klu
+* 0.5 ns and reltol 1e-4: at 2 ns and 1e-3 the model's figure moved by a quarter of its
+* margin (design review R29)
+.options klu reltol=1e-4
 .control
 set num_threads=1
 save v(out) v(xa.o) v(xb.o)
-tran 0.1n $TSTOP 0 2n
+tran 0.1n $TSTOP 0 0.5n
 linearize v(out) v(xa.o) v(xb.o)
 let vout = v(out)
 let va = v(xa.o)

@@ -5,6 +5,9 @@ KNIVA model bench, channel on transistors
 * Run by benches/model/model.tcl, which inlines every .include. The rotator runs as
 * its RTL in d_cosim (benches/rotator_cosim.spice) into the slices' transistor
 * phase drivers; every analog block is transistors, the slices drawn and extracted.
+* The detector is a plain 2 pF capacitor, the sensor's, off the MIM corner (ADC load: MIM).
+* 0.5 ns step and reltol 1e-4: at 2 ns the figure moved by a quarter of its margin
+* (doc/runs/bench-accuracy.md).
 
 .param rng0=1 rng1=0 t_rng=$TRNG
 .include $HEADER
@@ -20,11 +23,11 @@ XDET in det_model
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-.options klu
+.options klu reltol=1e-4
 .control
 set num_threads=1
 save v(out) v(held1) v(held0) v(hrng) v(valid)
-tran 0.1n $TSTOP 0 2n
+tran 0.1n $TSTOP 0 0.5n
 linearize v(out) v(held1) v(held0) v(hrng) v(valid)
 let vout = v(out)
 set wr_singlescale

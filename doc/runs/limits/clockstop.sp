@@ -7,6 +7,7 @@ KNIVA limit run: 2 us clock stop
 * puts the extracted slice in place of kniva_slice.
 * High range: zeros and 0.75 FS triangles calibrate every slice, then 0.05 FS a frame
 * as a constant current; clk is held low for 160 ticks after tick 12.5 of frame 16.
+* The detector is a plain 2 pF capacitor, the sensor's, off the MIM corner (ADC load: MIM).
 
 .param rng0=0 rng1=0 t_rng=1
 .param t_rst_fall=1 t_rst_rise=2 t_clk_stop=3557.75n t_clk_run=5557.75n

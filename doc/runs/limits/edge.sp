@@ -8,6 +8,7 @@ KNIVA limit run: fast pulses on frame edges
 * Zeros and 0.75 FS triangles calibrate every slice, then triangles of 1 to 6.4 pC
 * centred on five frame edges, each followed by zero frames; the slices' sum and output
 * nodes show where the charge of the 6.25 ns gap goes.
+* The detector is a plain 2 pF capacitor, the sensor's, off the MIM corner (ADC load: MIM).
 
 .param rng0=1 rng1=1 t_rng=1
 .param t_rst_fall=1 t_rst_rise=2 t_clk_stop=1 t_clk_run=2

@@ -5,6 +5,7 @@
 * including this file. Reset is released at 181.25 ns as in benches/channel_fixture.spice,
 * falls again at t_rst_fall and rises at t_rst_rise; clk is held low from t_clk_stop to
 * t_clk_run. Times past tstop leave either source as in the standard fixture.
+* The detector is a plain 2 pF capacitor, the sensor's, off the MIM corner (ADC load: MIM).
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and bias
@@ -43,8 +44,8 @@ Xrng2 rng_b 0 0 vddd vddd rng sky130_fd_sc_hd__inv_1
 * ------------------------------------------------------------------------------
 * the channel
 XDUT in vref ibias rng clk rst_n out held1 held0 hrng valid vdda 0 vddd 0 kniva_channel
-* detector capacitance, 2 pF: C = 2 fF/um2 x (31.47 + 0.15)^2
-XCDET in 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+* detector, 2 pF, plain (design review R25)
+CDET in 0 2p
 * ADC sampling capacitor, 2 pF
 XCADC out 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 * the digital outputs' loads

@@ -7,6 +7,7 @@ KNIVA limit run: 2x and 10x full scale, then zeros
 * puts the extracted slice in place of kniva_slice.
 * 2 FS and 10 FS in one mid-frame triangle on each range, each followed by zero
 * frames; the slices' sum and output nodes show the overload.
+* The detector is a plain 2 pF capacitor, the sensor's, off the MIM corner (ADC load: MIM).
 
 .param rng0=0 rng1=1 t_rng=5500n
 .param t_rst_fall=1 t_rst_rise=2 t_clk_stop=1 t_clk_run=2

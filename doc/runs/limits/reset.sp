@@ -8,6 +8,7 @@ KNIVA limit run: rst_n asserted mid-run
 * High range: zeros and 0.75 FS triangles calibrate every slice, then 0.5 FS a frame
 * as a constant current; rst_n falls at tick 7.3 of frame 16 and rises two frames
 * later, 18.75 ns before a tick 0, as after the first reset.
+* The detector is a plain 2 pF capacitor, the sensor's, off the MIM corner (ADC load: MIM).
 
 .param rng0=0 rng1=0 t_rng=1
 .param t_rst_fall=3491.25n t_rst_rise=3781.25n t_clk_stop=1 t_clk_run=2

@@ -7,6 +7,7 @@ KNIVA limit run: DC stream across frame edges
 * puts the extracted slice in place of kniva_slice.
 * Each range: zeros and 0.75 FS triangles calibrate every slice, then 0.5 FS a frame
 * as a constant current for 12 frames (doc/runs/limits/limits.py).
+* The detector is a plain 2 pF capacitor, the sensor's, off the MIM corner (ADC load: MIM).
 
 .param rng0=0 rng1=1 t_rng=5500n
 .param t_rst_fall=1 t_rst_rise=2 t_clk_stop=1 t_clk_run=2
@@ -22,12 +23,14 @@ XDET in det_stream
 * ------------------------------------------------------------------------------
 * run
 * ------------------------------------------------------------------------------
-.options klu
+* 0.25 ns and reltol 1e-4: at the benches' 2 ns and 1e-3 the frame-to-frame scatter of a
+* constant current is about +-0.27 mV, mostly numerical (design review R29)
+.options klu reltol=1e-4
 
 .control
 set num_threads=1
 save v(out) v(in) v(held1) v(held0) v(hrng) v(valid)
-tran 0.1n 11u 0 2n
+tran 0.1n 11u 0 0.25n
 linearize v(out) v(in) v(held1) v(held0) v(hrng) v(valid)
 set wr_singlescale
 set wr_vecnames

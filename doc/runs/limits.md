@@ -16,13 +16,17 @@ build/limits/RUN/spec/RUN/tt/frames.txt:
     make limits      (signoff sim doc/runs/limits/limits.toml RUN --corner tt --out build/limits/RUN)
 
 The figures are those of `make limits` on commit 1c3dd49 (every file the decks use as in that
-commit), at tt, with the extracted slice. The runs and their wall time in that run (one core
-each, two at a time, with other simulations sharing the machine, 0.24-0.33 minutes per
-simulated microsecond) are these:
+commit), at tt, with the extracted slice, except those of section 2: the DC stream runs at a
+0.25 ns maximum step with reltol 1e-4 (the other runs at 2 ns and the default 1e-3), and its
+figures are from one run of that deck on commit 5e7de9a with the bench changes that followed
+it (the detector a plain 2 pF capacitor, design review R25), the slice extracted from that
+commit's layout. The runs and their wall time (one core each, two at a time, with other
+simulations sharing the machine: 0.24-0.33 minutes per simulated microsecond in the run at
+1c3dd49, 0.35 for the stream's own run at 0.25 ns) are these:
 
 | run       | deck                        | simulated | run time | what it feeds                              |
 |-----------|-----------------------------|-----------|----------|--------------------------------------------|
-| stream    | doc/runs/limits/stream.sp   | 11.0 us   | 181 s    | 0.5 FS a frame as a constant current, both ranges |
+| stream    | doc/runs/limits/stream.sp   | 11.0 us   | 232 s    | 0.5 FS a frame as a constant current, both ranges; 0.25 ns step |
 | edge      | doc/runs/limits/edge.sp     | 7.8 us    | 152 s    | five triangles centred on frame edges, low range |
 | overload  | doc/runs/limits/overload.sp | 11.0 us   | 196 s    | 2 FS and 10 FS in one frame, both ranges, then zeros |
 | clockstop | doc/runs/limits/clockstop.sp| 7.8 us    | 112 s    | clk held low for 2 us, 0.05 FS a frame    |
@@ -52,22 +56,31 @@ charge in.
 | figure                                          | high range  | low range   |
 |-------------------------------------------------|-------------|-------------|
 | charge in, 12 frames and the two after          | 2.4000 pC   | 38.400 pC   |
-| charge read over the same frames                | 2.4021 pC   | 38.406 pC   |
-| total, read against in                          | +0.089 %    | +0.017 %    |
-| frames 2-12 of the stream, worst error          | +0.078 % FS | +0.023 % FS |
-| first frame of the stream                       | -1.18 % FS  | -0.23 % FS  |
+| charge read over the same frames                | 2.4021 pC   | 38.407 pC   |
+| total, read against in                          | +0.088 %    | +0.019 %    |
+| frames 2-12 of the stream, worst error          | +0.052 % FS | +0.025 % FS |
+| frames 2-12 of the stream, mean error           | +0.042 % FS | +0.005 % FS |
+| frames 2-11, held value frame to frame          | within 0.06 mV | within 0.01 mV |
+| first frame of the stream                       | -1.18 % FS  | -0.22 % FS  |
 | first frame after the stream                    | +1.24 % FS  | +0.28 % FS  |
 | lowest `in` during the stream                   | 0.444 V     | 0.392 V     |
 
 Charge in equals charge out across the frame edges. Every frame inside the stream reads its
-charge within 0.078 % FS, and the sum over the stream reads 0.089 % high on the high range,
-the small gain difference between a constant current and the calibration's triangle. The first
-frame of a stream reads 4.7 fC short (high range) and the frame after the stream's end reads
-the same 5.0 fC extra. That charge is the integrator's tracking error while its output ramps
-(`in` sits 2.4 mV below its level in a zero frame, 4.8 fC on the detector's 2 pF), which the
-detector carries into the next frame. It is handed over, never lost. Over the 6.25 ns gap `in`
-falls by 4.5 mV on the high range and by 49 mV on the low range, well above the -0.3 V where
-junctions open.
+charge within 0.052 % FS on the high range and 0.025 % FS on the low range, and the sum over
+the stream reads 0.088 % high on the high range, the small gain difference between a constant
+current and the calibration's triangle: the high range's frames read a steady 0.042 % FS high
+on average, and what is left of the spread is each slice's own calibration (one zero and one
+triangle), since the held value moves by at most 0.06 mV from frame to frame. The same deck at
+the benches' 2 ns step and reltol 1e-3 reads 0.078 % FS at worst on the high range, because the
+held values of the stream's second and third frames move by 0.49 and 0.25 mV: the
+frame-to-frame scatter at that step is mostly numerical (design review R29). The first frame of
+a stream reads 4.7 fC short (high range) and the frame after the stream's end reads the same
+5.0 fC extra. That charge is the integrator's tracking error while its output ramps (`in` sits
+2.4 mV below its level in a zero frame, 4.8 fC on the detector's 2 pF), which the detector
+carries into the next frame. It is handed over, never lost. In the run at 1c3dd49, over the
+6.25 ns gap `in` fell by
+4.5 mV on the high range and by 49 mV on the low range, well above the -0.3 V where junctions
+open; the lowest `in` of the 0.25 ns run is the same to 1 mV.
 
 ## 3. Fast pulse on a frame edge
 
