@@ -212,3 +212,98 @@ block figures (ron, ota, stability, noise) are on the schematic.
        measured input capacitance (qn_reset_fc).
      - input_noise
      - closed: 0.009-0.030 fC, since the pair's input capacitance is 25-126 fF
+   * - R23
+     - The held output picked up a slewing slice through the 6.46 fF from `o` to `bus` of its
+       open output gate: hold_settling 0.0303 % FS at ss_cold, and 0.0297 % at tt with a fast
+       pulse late in the sampling frame, which the centred pulses hid.
+     - high
+     - A T-switch on the output (two lvt gates of 24/48 um in series, the middle node held at
+       vref by a 2 um nfet while open); the slice redrawn; the settle bench gains late
+       aggressors (frames 10, 12 and 14 end their full scale in 20 ns at 160-180 ns, beside a
+       held zero of either range).
+     - hold_settling at every corner on the extracted slice, late and centred; ron_mux;
+       slice.toml
+     - closed: C(o, bus) 0.053 fF extracted; hold_settling met at every corner and crossing;
+       the T-switch's break later cost inl_high at the hot corners (R33,
+       doc/notes/buffer-flip-az-conduction.md)
+   * - R24
+     - The fast, hot corner at 1.62 V (passives low) was not among the locked corners and
+       missed inl_high, hold_settling and input_noise there.
+     - high
+     - A fifth locked corner, ff_hot; the OTA's gain at the top of the swing there.
+     - every row at ff_hot, in kniva.toml and slice.toml
+     - open: the corner is run; hold_settling, function_all and both phase margins are met
+       there; inl_high, inl_low, input_noise and model_agreement are missed there and listed
+       in signoff/pending; the OTA's gain belongs to the integrator at ff_hot
+   * - R25
+     - The bench detector was a kit MIM, so it shrank with Cf at the cap-low corners.
+     - medium
+     - A plain 2 pF capacitor in every bench, limit runs and crossings included; the ADC load
+       stays a kit MIM; each bench's header says so.
+     - every row at every corner
+     - closed
+   * - R26
+     - The buffer kept 56.3 and 58.4 deg at ss, 1.62 V with the passives low.
+     - medium
+     - Margin rather than a tracking zero: Cc 1.27 to 1.70 pF, Rz 0.5/6 to 0.5/7, and a stage-1
+       mirror twice as wide, since the larger Cc alone slowed the flip loop at ff, 85 C
+       (doc/notes/buffer-margin-low-passives.md, doc/notes/buffer-mirror-triode-hot.md).
+     - buffer_stability; the crossing run
+     - closed: 63.8 and 65.0 deg at the low-passives crossings (doc/runs/crossings.md)
+   * - R27
+     - The noise bench hung every case on one bias line, whose gate load filtered its noise.
+     - medium
+     - A bias line a case in the noise bench (the stability bench had one already).
+     - input_noise at every corner and crossing
+     - closed as a bench fix: the figure rose at every corner (ss_hot 0.296 fC, ff_hot 0.416 fC,
+       missed and in signoff/pending)
+   * - R28
+     - Offset spread is met by the draw, not by the design (7.3 % of channels over 30 mV at
+       a sigma of 1.1 mV).
+     - medium
+     - Pair and mirror area, or the handover's share removed; a 64-seed run outside CI.
+     - offset_spread; the 64-seed run
+     - open: the next stage of the design (signoff/pending budget_offset)
+   * - R29
+     - Some channel figures were of the size of the simulator's error.
+     - medium
+     - Each channel bench's worst corner at a quarter of its step and reltol 1e-4, recorded;
+       finer in CI where a figure moves by more than a tenth of its margin.
+     - doc/runs/bench-accuracy.md
+     - closed: the model bench (a quarter of its margin) and the settle bench (a fifth, at
+       ff_hot) run at 0.5 ns and reltol 1e-4 in CI; the limit runs' DC stream at 0.25 ns
+       reads each frame within 0.052 % FS, not 0.078
+   * - R30
+     - Only the slice is drawn and extracted.
+     - medium
+     - The buffer, bias and top level drawn and extracted.
+     - configurations of kind analog for each drawn leaf
+     - open: a later stage
+   * - R31
+     - A chip integrator cannot take the channel as it is (no LEF, pins, blackbox, SI model
+       files).
+     - medium
+     - The integrator's views built by `make`.
+     - `make` on a fresh clone
+     - open: a later stage; the slice's drawn size in the documents is now the drawn one
+   * - R32
+     - Five corners and finer steps did not fit the CI budget as they stood.
+     - medium
+     - The stability bench's operating points by source stepping and `alter` in place of
+       `reset` (about 120 s to 35 s a corner); the planted buffer fault judged on a
+       typical-only model row; finer steps only where R29 asks.
+     - .ci/run; doc/runs/signoff-j2.md
+     - closed: see doc/runs/signoff-j2.md for the five-corner run and its CPU-minutes
+   * - R33
+     - At ff_hot the fixes move noise and loop speed the wrong way; the buffer's az residual
+       reads 1.04 mV there, and sn falls below ground at the flip.
+     - high
+     - The buffer's residual traced and fixed: the flip kicked its shared bias line and its
+       cascode gate, so the loads have their own line (kniva_bufota); the charge lost on sn
+       below ground went through the off lvt az nmos, which is now standard Vt, and the trk
+       driver's fast break, now slower.
+     - hold_settling, inl_high and integrator_stability at ff_hot; settle.sn_min_v and
+       az_residual_uv; stability.fu_sample_hi_mhz
+     - open: az residual 217 uV at ff_hot (1035 before); sn still 0.2-0.5 V below ground
+       (signoff/pending flip_sn_below_ground); noise, the sample loop (9.9 MHz) and the
+       handover at ff_hot belong to the integrator's next stage

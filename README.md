@@ -34,7 +34,9 @@ decks (benches/).
 
 out = vref + Q/Cf, rising as the detector draws charge from `in`; vref = 0.45 V, full scale
 0.45 V to 1.25 V. The range group (units 1-15) has T-switches on both plates: in feedback
-for the low range, emptied into vref in discharge and held there when unselected.
+for the low range, emptied into vref in discharge and held there when unselected. The output
+switch trk is a T-switch too, its middle node held at vref while it is open, so that a
+slewing slice does not reach the held bus.
 
 ## 1. Results
 
@@ -164,8 +166,9 @@ The folders hold the following.
 One integrator slice is drawn by layout/kniva_slice.tcl from the kit's device generators in
 Magic (`make layout`, then `make extract`): the sixteen 0.5 pF feedback units as a 4x4 common
 centroid inside a ring of dummies, unit 0 in the centre four, the OTA's input pair as a
-common centroid, the switches and drivers beside the array. It measures 156 um x 454 um
-(69 802 um2). `signoff run signoff/slice.toml` holds it to zero DRC errors, an LVS match
+common centroid, the switches and drivers beside the array, the output T-switch leftmost in
+the switch row so that the bus track shares no channel with `o`, `sum` or `in`. It measures
+160.73 um x 447.15 um (71 870 um2, the GDS's bounding box). `signoff run signoff/slice.toml` holds it to zero DRC errors, an LVS match
 against cells/kniva_slice.spice and the range ratio of the extracted slice alone
 (benches/slice_ratio.sp). The extracted netlist, capacitance only, passes through
 tools/extracted_slice.py (fingers merged, the metal4-metal3 overlap that Magic counts under

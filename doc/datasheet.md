@@ -319,7 +319,7 @@ signoff/pending.
 One integrator slice is drawn in Magic by layout/kniva_slice.tcl from the kit's device
 generators: the sixteen 0.5 pF feedback units as a 4x4 common centroid inside a ring of
 dummies, the OTA's input pair as a common centroid, and the switches and drivers beside the
-array. It measures 156 um x 454 um. `signoff run signoff/slice.toml` holds it to zero DRC
+array. It measures 160.73 um x 447.15 um (71 870 um2). `signoff run signoff/slice.toml` holds it to zero DRC
 errors, an LVS match and the range ratio of the extracted slice alone (-0.045 % to -0.072 % against 16 over the corners in `signoff run -j 4 signoff/slice.toml` on commit 19b27e0, SIGNOFF PASS). The
 buffer, bias and the channel's wiring are not drawn.
 
