@@ -11,8 +11,8 @@ KNIVA design review
 The plan was reviewed before any circuit existed (R1 to R14), again through two cases of a
 second review (S1, S2), then on the first cut's netlists and its signoff run (R15 to R22),
 and then on the built design, its crossing runs and a fifth corner (R23 to R33; R34 to R36
-belong to the range mode, beyond the specification, and are not in this table). The table gives each failing case, its severity, the fix or the reason for none, what
-covers it, and where it stands. Severity is high for a case that breaks a row or the channel's
+belong to the range mode, beyond the specification, and are not in this table). The table
+gives each failing case, its severity, the fix or the reason for none, what covers it, and where it stands. Severity is high for a case that breaks a row or the channel's
 function, medium for one that costs a row its margin or CI its time, low for one that only a
 record shows. The channel's figures are on the drawn slice, extracted with capacitance only,
 from the signoff run named in the README's table of results unless another run is named;
@@ -60,8 +60,8 @@ block figures (ron, ota, stability, noise) are on the schematic.
      - medium
      - Buffer speed budgeted on the az step; the settle bench prints the az residual.
      - hold_settling; settle.az_residual_uv
-     - open: 141-400 uV on sn against the 80 uV aim; the bus precharge is not built
-       (the high range settles to 0.0027-0.0102 % FS with it; the low range misses, see R16)
+     - open: 25-329 uV on sn over the five corners against the 80 uV aim; the bus
+       precharge is not built; hold_settling is met with it (R16)
    * - R6
      - In sample, hold and flip .op parks each OTA on a rail, so margin and noise describe
        a saturated amplifier.
@@ -136,17 +136,18 @@ block figures (ron, ota, stability, noise) are on the schematic.
      - high
      - Sample loop >= 16 MHz at every corner with pm >= 60 deg everywhere (R19).
      - inl_high, function_all, stability
-     - closed: inl_high 0.016-0.038 % FS on the extracted slice after each slice got its own
+     - closed at four corners: inl_high 0.024-0.061 % FS on the extracted slice (0.323 % at
+       ff_hot, R24) after each slice got its own
        bias line (doc/notes/bias-line-shared-slices.md)
    * - R16
      - hold_settling 0.0194 % at ff_cold before extraction, against 0.025.
      - medium
      - 0.0125 % at every corner on the schematic before the slice is drawn.
      - hold_settling, on both ranges since the model bench found the low-range case
-     - open: the high range reads 0.0027-0.0102 % FS; on the low range a slewing integrator
-       kicked vref into `out` (fixed by the buffer's own 1 us reference filter) and reaches
-       `out` through the output switch's 6.46 fF from `o` to `bus`: 0.0303 % FS at ss_cold,
-       three attempts (doc/notes/buffer-reference-kick.md, signoff/pending)
+     - closed on the extracted slice: 0.0031-0.0160 % FS over the five corners, late
+       aggressors included, after the buffer's own reference filter, the output T-switch (R23)
+       and the buffer's split bias lines (R33); the 0.0125 % schematic aim is missed at ff_hot
+       (0.016 %)
    * - R17
      - The kit-cell rotator skipped a tick at ff_cold and presented the wrong slice at
        ss_cold: clock and release race.
@@ -170,7 +171,7 @@ block figures (ron, ota, stability, noise) are on the schematic.
      - Compensation that follows the configuration; gm1 through gm/Id before current.
      - stability, noise, supply_current
      - closed: kniva_ccsw adds 3.5 pF in reset and on the low range; pm_int_deg
-       65.4-75.4, input_noise 0.283 fC at ss_hot, supply 3.384 mA
+       64.3-76.9, input_noise 0.296 fC at ss_hot (0.416 at ff_hot, R33), supply 3.386 mA
    * - R20
      - With the RTL in d_cosim the supply row loses the logic's current (about 0.1 mA).
      - medium
@@ -178,14 +179,14 @@ block figures (ron, ota, stability, noise) are on the schematic.
        the table.
      - supply_current, supply_edges
      - closed: the supply bench runs the flow's routed netlist (clock tree of clkbuf_8, hold
-       buffers): 3.384 mA, 0 edges off (doc/notes/flow-clock-tree-supply.md)
+       buffers): 3.386 mA, 0 edges off (doc/notes/flow-clock-tree-supply.md)
    * - R21
      - The settle residue is the shared bias line's kick, not the buffer's speed.
      - medium
      - Own bias branch for the buffer; the integrators' diode scaled with their load; the
        settle bench prints the buffer bias's movement.
      - hold_settling; settle.buf_bias_move_uv
-     - closed: the buffer has its own branch (its line moves 56-143 uV from 120 to 200 ns),
+     - closed: the buffer has its own branch (its tail line moves 61-144 uV from 120 to 200 ns),
        and each slice its own line (kniva_bias)
    * - R22
      - CI took 375 CPU-minutes and failed on time-outs.
@@ -293,7 +294,9 @@ block figures (ron, ota, stability, noise) are on the schematic.
        `reset` (about 120 s to 35 s a corner); the planted buffer fault judged on a
        typical-only model row; finer steps only where R29 asks.
      - .ci/run; doc/runs/signoff-j2.md
-     - closed: see doc/runs/signoff-j2.md for the five-corner run and its CPU-minutes
+     - closed: `.ci/run` at 97daa75 with five corners took 37 min 0 s and 68.8
+       CPU-minutes, `signoff run -j 2` 33 min 25 s for kniva.toml and 61 s for slice.toml
+       (doc/runs/signoff-j2.md)
    * - R33
      - At ff_hot the fixes move noise and loop speed the wrong way; the buffer's az residual
        reads 1.04 mV there, and sn falls below ground at the flip.
@@ -304,6 +307,6 @@ block figures (ron, ota, stability, noise) are on the schematic.
        driver's fast break, now slower.
      - hold_settling, inl_high and integrator_stability at ff_hot; settle.sn_min_v and
        az_residual_uv; stability.fu_sample_hi_mhz
-     - open: az residual 217 uV at ff_hot (1035 before); sn still 0.2-0.5 V below ground
+     - open: az residual 212 uV at ff_hot (1035 before); sn still 0.17-0.43 V below ground
        (signoff/pending flip_sn_below_ground); noise, the sample loop (9.9 MHz) and the
        handover at ff_hot belong to the integrator's next stage

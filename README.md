@@ -25,7 +25,7 @@ decks (benches/).
  kniva_buffer   vref --+          C_s (2 units)               |
                        |    +------------||-------------------+ bus
                        |    |  az: out--sn     fb: bus--out
-                       +--|+\ kniva_ota ----+----> out ---||--- 2 pF ADC
+                       +--|+\ kniva_bufota -+----> out ---||--- 2 pF ADC
                       sn--|-/               |
                           +------- az ------+
  ibias --> kniva_bias --> vbp0..vbp3 (a line a slice); the buffer mirrors ibias itself
@@ -42,48 +42,50 @@ slewing slice does not reach the held bus.
 
 The table below holds every row of the specification (locked in signoff/kniva.limits.toml) and
 the project's own rows, as `signoff run -j 2 signoff/kniva.toml` printed them in a run of
-`.ci/run` on a clean clone of commit 3faf067 with an empty HOME, on an 8-core machine
-(signoff 35 min 8 s for kniva.toml and 68 s for slice.toml; CI wall time 38 min 56 s and
-70.3 CPU-minutes; doc/runs/signoff-j2.md). The channel rows (function, supply, inl, hold settling,
+`.ci/run` on a clean clone of commit 97daa75 with an empty HOME, on an 8-core machine
+(signoff 33 min 25 s for kniva.toml and 61 s for slice.toml; CI wall time 37 min 0 s and
+68.8 CPU-minutes; doc/runs/signoff-j2.md). The channel rows (function, supply, inl, hold settling,
 the mismatch rows, the model) run on the drawn integrator slice, extracted with capacitance
 only (layout/kniva_slice.tcl, section 4), with the rest of the channel (buffer, bias, reference
 decoupling, bus wiring) from its schematic. The block rows (noise, the two phase margins, the
 switches and the tail headroom) run on the schematic cells; signoff prints "on the schematic"
-for every transistor row. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, res and cap
-high), ss_cold (1.62 V, -20 C, res and cap high) and ff_cold (1.98 V, -20 C, res and cap low);
-the mismatch rows are 8 fixed-seed samples at tt, and "Where" is the corner of the worst
-figure. The noise row is an estimate from .noise. The channel benches run the rotator as its
-RTL in d_cosim; the supply rows run the routed rotator from the OpenROAD flow as kit cells at
-transistor level at tt. The model, logic and flow rows come from command benches (the model
-against the channel on transistors, the rotator's bench and reset test in Icarus, the stock
-OpenROAD flow).
+for every transistor row. The five corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, res and
+cap high), ss_cold (1.62 V, -20 C, res and cap high), ff_cold (1.98 V, -20 C, res and cap low)
+and ff_hot (1.62 V, 85 C, res and cap low); the mismatch rows are 8 fixed-seed samples at tt,
+and "Where" is the corner of the worst figure. The noise row is an estimate from .noise. The
+channel benches run the rotator as its RTL in d_cosim; the supply rows run the routed rotator
+from the OpenROAD flow as kit cells at transistor level at tt. The model, logic and flow rows
+come from command benches (the model against the channel on transistors, the rotator's bench
+and reset test in Icarus, the stock OpenROAD flow).
 
-Every row is met except hold_settling at ss_cold: 0.0303 % FS against 0.025 in the frames that
-present a zero while another slice samples a low-range full scale. The slewing integrator's
-output reaches `out` through the drawn output switch's 6.46 fF from `o` to `bus`, and three
-recorded attempts left it unmet (doc/notes/buffer-reference-kick.md). It stands in the pending
-list, signoff/pending, with the project's own open items, so the run ends SIGNOFF OPEN. Only
-SIGNOFF PASS is signed off, so this design is not. The table is that run's
+Four rows are missed. At ff_hot inl_high reads 0.323 % FS, input_noise 0.416 fC and
+model_agreement 0.126 % FS: the integrators lose gain at the top of the swing there and hand
+part of each sample to the next slice, which is the next stage of the design. offset_spread
+reads 35.2 mV on the present draws (sample 1); the row was met by earlier draws, not by the
+design (design review R28). Each stands in the pending list, signoff/pending, with the
+project's own open items, so the run ends SIGNOFF OPEN. Only SIGNOFF PASS is signed off, so
+this design is not. hold_settling, which missed at 5e7de9a, is met at every corner with fast
+aggressors late in the sampling frame as well as centred ones. The table is that run's
 build/signoff/kniva/spec/table.md, written by signoff; doc/datasheet.md gives every row at
-each corner.
+each corner and where the rows do not hold (its section 4.1).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| High-range gain of each of the four integrators against 2 V/pC, worst (typical) | at most 2 | 0.71706 | % | tt | 0.71706 | 0.71706 | met on the schematic |
-| High-range gain of each of the four integrators against 2 V/pC, worst (every corner; the MIM corners move Cf by +13/-12%) | at most 15 | 12.772 | % | ff_cold | 0.71706 | 12.772 | met on the schematic |
-| Supply current, analog and digital, averaged over running frames | at most 3.4 | 3.3843 | mA | tt | 3.3843 | 3.3843 | met on the schematic |
-| Integral nonlinearity, high range (0.4 pC FS), worst integrator | at most 0.1 | 0.038216 | % FS | ss_hot | 0.015913 | 0.038216 | met on the schematic |
-| Integral nonlinearity, low range (6.4 pC FS), worst integrator | at most 0.1 | 0.047936 | % FS | ss_hot | 0.017167 | 0.047936 | met on the schematic |
-| Integral nonlinearity, high range, stretch | at most 0.05 | 0.038216 | % FS | ss_hot | 0.015913 | 0.038216 | met on the schematic (stretch) |
-| Integral nonlinearity, low range, stretch | at most 0.05 | 0.047936 | % FS | ss_hot | 0.017167 | 0.047936 | met on the schematic (stretch) |
-| Held output on the 2 pF load, 120 ns into hold to its end, against its final value, other integrators switching | at most 0.025 | 0.03027 | % FS | ss_cold | 0.010171 | 0.03027 | missed on the schematic |
-| Gain spread among the four integrators, either range, before trim (mismatch) | at most 0.2 | 0.14974 | % | tt sample 4 | 0.058596 | 0.14974 | met on the schematic |
-| Low-to-high range ratio against 16, worst integrator, before trim (mismatch) | at most 0.5 | 0.095865 | % | tt sample 5 | 0.045823 | 0.095865 | met on the schematic |
-| Output offset spread among the four at zero input, high range, before trim (mismatch) | at most 30 | 25.843 | mV | tt sample 3 | 7.206 | 25.843 | met on the schematic |
-| High-range input-referred noise with 2 pF detector (estimate from .noise) | at most 0.3 | 0.28345 | fC | ss_hot | 0.23614 | 0.28345 | met on the schematic |
-| Real-number model against the transistors' held output, worst frame | at most 0.1 | 0.046951 | % FS | ff_cold | 0.03353 | 0.046951 | met on the schematic |
-| Phase margin of the integrator loop, worst of its configurations | at least 60 | 65.425 | deg | ff_cold | 65.425 | 75.42 | met on the schematic |
-| Phase margin of the output buffer loop with the 2 pF ADC load, worst of its configurations | at least 60 | 61.746 | deg | ff_cold | 61.746 | 67.293 | met on the schematic |
+| High-range gain of each of the four integrators against 2 V/pC, worst (typical) | at most 2 | 0.68239 | % | tt | 0.68239 | 0.68239 | met on the schematic |
+| High-range gain of each of the four integrators against 2 V/pC, worst (every corner; the MIM corners move Cf by +13/-12%) | at most 15 | 14.007 | % | ff_hot | 0.68239 | 14.007 | met on the schematic |
+| Supply current, analog and digital, averaged over running frames | at most 3.4 | 3.3857 | mA | tt | 3.3857 | 3.3857 | met on the schematic |
+| Integral nonlinearity, high range (0.4 pC FS), worst integrator | at most 0.1 | 0.32311 | % FS | ff_hot | 0.024535 | 0.32311 | missed on the schematic |
+| Integral nonlinearity, low range (6.4 pC FS), worst integrator | at most 0.1 | 0.026882 | % FS | ff_hot | 0.0038215 | 0.026882 | met on the schematic |
+| Integral nonlinearity, high range, stretch | at most 0.05 | 0.32311 | % FS | ff_hot | 0.024535 | 0.32311 | missed on the schematic (stretch) |
+| Integral nonlinearity, low range, stretch | at most 0.05 | 0.026882 | % FS | ff_hot | 0.0038215 | 0.026882 | met on the schematic (stretch) |
+| Held output on the 2 pF load, 120 ns into hold to its end, against its final value, other integrators switching | at most 0.025 | 0.016027 | % FS | ff_hot | 0.0031035 | 0.016027 | met on the schematic |
+| Gain spread among the four integrators, either range, before trim (mismatch) | at most 0.2 | 0.14584 | % | tt sample 4 | 0.055838 | 0.14584 | met on the schematic |
+| Low-to-high range ratio against 16, worst integrator, before trim (mismatch) | at most 0.5 | 0.12505 | % | tt sample 1 | 0.068728 | 0.12505 | met on the schematic |
+| Output offset spread among the four at zero input, high range, before trim (mismatch) | at most 30 | 35.154 | mV | tt sample 1 | 8.6387 | 35.154 | missed on the schematic |
+| High-range input-referred noise with 2 pF detector (estimate from .noise) | at most 0.3 | 0.4157 | fC | ff_hot | 0.24586 | 0.4157 | missed on the schematic |
+| Real-number model against the transistors' held output, worst frame | at most 0.1 | 0.12574 | % FS | ff_hot | 0.039229 | 0.12574 | missed on the schematic |
+| Phase margin of the integrator loop, worst of its configurations | at least 60 | 64.288 | deg | ff_cold | 64.288 | 76.936 | met on the schematic |
+| Phase margin of the output buffer loop with the 2 pF ADC load, worst of its configurations | at least 60 | 68.716 | deg | ff_hot | 68.716 | 74.379 | met on the schematic |
 | Failures of the self-checking bench of the rotator around the channel model | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Unknown outputs after reset, in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Routing and DRC violations of the rotator through the kit's stock OpenROAD flow | at most 0 | 0 | count | tt | 0 | 0 | met |
@@ -92,30 +94,31 @@ each corner.
 | Phase edges of the transistor-level rotator off the phase table, reset and frames 0-3 | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
 | Input switch Ron at vref | at most 500 | 358.91 | ohm | ss_cold | 358.91 | 358.91 | met on the schematic |
 | Reset switch Ron, worst over 0.43-1.40 V | at most 5000 | 3738.6 | ohm | ss_cold | 3738.6 | 3738.6 | met on the schematic |
-| Output (mux) switch Ron, worst over 0.43-1.40 V | at most 1000 | 849.4 | ohm | ss_cold | 849.4 | 849.4 | met on the schematic |
+| Output (mux) switch Ron, worst over 0.43-1.40 V | at most 1000 | 849.13 | ohm | ss_cold | 849.13 | 849.13 | met on the schematic |
 | Flip switch Ron, worst over 0.43-1.40 V | at most 1000 | 849.4 | ohm | ss_cold | 849.4 | 849.4 | met on the schematic |
 | Range-group shunt switch Ron at vref | at most 1000 | 358.91 | ohm | ss_cold | 358.91 | 358.91 | met on the schematic |
 | Range-group series switches, Ron(xt-sum) at vref plus worst Ron(xb-out) over 0.43-1.40 V | at most 200 | 193.69 | ohm | ss_cold | 193.69 | 193.69 | met on the schematic |
+| Real-number model against the transistors' held output, worst frame (typical) | at most 0.1 | 0.044979 | % FS | tt | 0.044979 | 0.044979 | met on the schematic |
 | Source-drain voltage of the OTA's tail device, inputs at vref | at least 0.15 | 0.49838 | V | ss_cold | 0.49838 | 0.49838 | met on the schematic |
 
 The supply current splits by block as follows, from a scratch copy of the supply bench at tt
-with a 0 V meter in each block's supply (tree of commit 9389ff7, whose circuits and supply bench are those of the table, drawn slice, averaged over frames 1-3).
+with a 0 V meter in each block's supply, on the circuits of commit 97daa75 (drawn slice,
+averaged over frames 1-3).
 
 | block                                   | current  |
 |-----------------------------------------|----------|
-| slices 0-3 (OTA, switched Cc, drivers)  | 0.593-0.599 mA each, 2.388 mA in all |
-| buffer (OTA, own bias branch, drivers)  | 0.796 mA |
+| slices 0-3 (OTA, switched Cc, drivers)  | 0.593-0.599 mA each, 2.389 mA in all |
+| buffer (OTA, its two bias lines, drivers) | 0.796 mA |
 | bias lines (10 uA reference, four 25 uA units) | 0.104 mA |
-| analog, vdda                            | 3.288 mA |
-| logic, vddd (routed rotator and the bench's clock, reset, range and output inverters; the total less vdda) | 0.096 mA |
-| total                                   | 3.384 mA |
+| the rest: logic on vddd (routed rotator, the bench's clock, reset, range and output inverters) and the bench's 10 uA reference source | 0.097 mA |
+| total                                   | 3.386 mA |
 
 ![out over the frames of the function bench at tt](doc/plots/function_tt.png)
 
 doc/plots/function_tt.png shows v(out) of the function bench at tt on the drawn slice,
 extracted, with the charge injected in each frame and the frames where `valid` is high.
 tools/plot_function.py drew it from the bench's tt waveform in the signoff run of the
-datasheet (commit 19b27e0); `make` draws it again from its own run. The datasheet (doc/datasheet.md)
+CI run of section 1 (commit 97daa75); `make` draws it again from its own run. The datasheet (doc/datasheet.md)
 has the transfer, INL, hold settling, noise and supply curves.
 
 ## 2. Set-up
@@ -149,7 +152,7 @@ The folders hold the following.
 
 | folder | what |
 |---|---|
-| cells/ | one block a file: kniva_ota, kniva_ccsw, kniva_tgate, kniva_capbank, kniva_bias, kniva_drv, kniva_nov (leaf cells); kniva_slice (drawn), kniva_buffer, kniva_channel (levels above, included by the decks) |
+| cells/ | one block a file: kniva_ota, kniva_bufota (the buffer's OTA), kniva_ccsw, kniva_tgate, kniva_capbank, kniva_bias, kniva_drv, kniva_nov (leaf cells); kniva_slice (drawn), kniva_buffer, kniva_channel (levels above, included by the decks) |
 | layout/ | kniva_slice.tcl, the Magic script that draws the slice, and its make rules |
 | rtl/ | kniva_rotator.sv (the phase generator), kniva_channel_model.sv (the channel's real-number model) and their make rules |
 | flow/ | the rotator through the kit's stock OpenROAD flow: configuration, SDC, flow.tcl and its report |
@@ -175,11 +178,11 @@ tools/extracted_slice.py (fingers merged, the metal4-metal3 overlap that Magic c
 each MIM top plate taken out) and stands for kniva_slice in every channel bench.
 
 In the same run of `.ci/run`, `signoff run -j 2 signoff/slice.toml` ended SIGNOFF PASS in
-65 s, with this table (build/signoff/slice/spec/table.md, extracted slice):
+61 s at all five corners, with this table (build/signoff/slice/spec/table.md, extracted slice):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Low-range gain over high-range gain of one drawn slice against 16 (extracted C(sum, out) acts here) | at least -0.5, at most 0.5 | -0.07155 | % | ss_hot | -0.07155 | -0.044954 | met |
+| Low-range gain over high-range gain of one drawn slice against 16 (extracted C(sum, out) acts here) | at least -0.5, at most 0.5 | -0.16966 | % | ff_hot | -0.16966 | -0.01713 | met |
 
 Its layout fault (tests/faults/layout_dummy_on_xb.patch, a dummy unit's bottom plate tied to
 the range group's plate) failed LVS as it must.

@@ -41,20 +41,24 @@ with Cf = 0.5 pF on the high range and 8 pF on the low range, so full scale span
 their summing node there, and the buffer samples the held slice onto C_s in unity feedback
 (az) and then flips C_s between its output and its inverting input (fb). The buffer's gain and
 offset cancel, and its own reference reaches it through a 1 us filter, so that a slewing
-integrator's kick on vref does not reach `out`.
+integrator's kick on vref does not reach `out`. Each slice's output switch trk is a T-switch
+whose middle node is held at vref while it is open, so that a slewing slice does not reach
+the held bus.
 
-The main figures, worst over the corners (section 5 gives each row at every corner and
-names the run):
+The main figures, worst over the five corners (section 5 gives each row at every corner and
+names the run; ff_hot is ff, 1.62 V, 85 C with res and cap low):
 
 | figure | value | limit |
 |--------|-------|-------|
-| high-range gain, tt | 1.986 V/pC (-0.72 %) | within 2 % of 2 V/pC |
-| INL, high and low range | 0.038 and 0.048 % FS | 0.1 % FS |
-| hold settling, 120 ns into hold | 0.030 % FS (ss_cold, low range) | 0.025 % FS |
-| gain spread, range ratio, offset spread (8 samples) | 0.150 %, 0.096 %, 25.8 mV | 0.2 %, 0.5 %, 30 mV |
-| input noise, high range (estimate) | 0.283 fC | 0.3 fC |
-| supply current, tt | 3.384 mA | 3.4 mA |
-| model against transistors | 0.047 % FS | 0.1 % FS |
+| high-range gain, tt | 1.986 V/pC (-0.68 %) | within 2 % of 2 V/pC |
+| INL, high range | 0.061 % FS (ss_hot); 0.323 % FS at ff_hot, missed | 0.1 % FS |
+| INL, low range | 0.027 % FS (ff_hot) | 0.1 % FS |
+| hold settling, 120 ns into hold | 0.016 % FS (ff_hot) | 0.025 % FS |
+| gain spread, range ratio (8 samples) | 0.146 %, 0.125 % | 0.2 %, 0.5 % |
+| offset spread (8 samples) | 35.2 mV, missed on these draws | 30 mV |
+| input noise, high range (estimate) | 0.296 fC (ss_hot); 0.416 fC at ff_hot, missed | 0.3 fC |
+| supply current, tt | 3.386 mA | 3.4 mA |
+| model against transistors | 0.066 % FS (ff_cold); 0.126 % FS at ff_hot, missed | 0.1 % FS |
 
 ## 2. Pins
 
@@ -111,7 +115,8 @@ rejoin and are presented with valid low.
 
 ## 4. Operating conditions
 
-The rows of section 5 hold over these conditions.
+The rows of section 5 are held over these conditions, and they hold there except where
+section 4.1 says they do not.
 
 | parameter | min | typ | max | unit |
 |-----------|-----|-----|-----|------|
@@ -121,90 +126,109 @@ The rows of section 5 hold over these conditions.
 | vref source resistance (bench) | | 50 | | ohm |
 | ibias | | 10 | | uA |
 | clk | | 80 | | MHz |
-| detector capacitance | | 2 | | pF |
+| detector capacitance (the sensor's; the benches use a plain capacitor) | | 2 | | pF |
 | load on out | | 2 | | pF |
 | charge per frame, high range | 0 | | 0.4 | pC |
 | charge per frame, low range | 0 | | 6.4 | pC |
 
-The benches drive the detector with a current triangle of 100 ns base centred in its frame.
-Section 8 gives what happens beyond these conditions.
+The benches drive the detector with a current triangle of 100 ns base centred in its frame;
+the settle bench also ends three full-scale frames with a 20 ns pulse at 160-180 ns. Section 8
+gives what happens beyond these conditions.
+
+### 4.1 Where the rows do not hold
+
+Every exception below is listed in signoff/pending, and the signoff run of section 5 ends
+SIGNOFF OPEN on them.
+
+| condition | rows missed | figure |
+|-----------|-------------|--------|
+| ff, 1.62 V, 85 C, res and cap low (the corner ff_hot) | inl_high, input_noise, model_agreement | 0.323 % FS, 0.416 fC, 0.126 % FS |
+| ff, 1.62 V, 85 C, res and cap high (crossing run, schematic) | input_noise | 0.359 fC |
+| ss, 1.62 V, 85 C, res and cap low (crossing run, schematic) | input_noise | 0.324 fC |
+| tt, eight fixed-seed mismatch samples | offset_spread | 35.2 mV (sample 1) |
+
+The offset spread depends on the draw as much as on the design: about 7 % of channels are
+estimated to exceed 30 mV at the present input-offset sigma (design review R28), so the row is
+not guaranteed on other samples. The stretch row inl_high_stretch (0.05 % FS) is missed at
+ss_hot (0.061 %) and ff_hot.
 
 ## 5. Electrical characteristics
 
 The rows below are the specification's (locked) and the project's own, as
-`signoff run -j 7 signoff/kniva.toml` measured them on the tree of commit 19b27e0 (signoff's
-spec/values.csv); `.ci/run` on a clean clone of commit 3faf067 printed the same worst figures
-for every row. The channel rows run on the drawn integrator slice, extracted with
-capacitance only, with the buffer, bias and wiring from their schematics and the rotator as its
-RTL in d_cosim; the supply rows run the routed rotator as kit cells at transistor level; the
-block rows (noise, phase margins, switches, tail) run on the schematic cells. signoff prints
-"on the schematic" for every transistor row, the drawn slice's rows included. The mismatch
-rows are the worst of 8 fixed-seed samples at tt, and input_noise is an estimate from .noise.
-A blank cell is a corner that the row does not hold. tools/datasheet_rows.py wrote the table
-from that run.
+`signoff run -j 2 signoff/kniva.toml` measured them in `.ci/run` on a clean clone of commit
+97daa75 (signoff's spec/values.csv; doc/runs/signoff-j2.md). The channel rows run on the drawn
+integrator slice, extracted with capacitance only, with the buffer, bias and wiring from their
+schematics and the rotator as its RTL in d_cosim; the supply rows run the routed rotator as kit
+cells at transistor level; the block rows (noise, phase margins, switches, tail) run on the
+schematic cells. signoff prints "on the schematic" for every transistor row, the drawn slice's
+rows included. The mismatch rows are the worst of 8 fixed-seed samples at tt, and input_noise
+is an estimate from .noise. A blank cell is a corner that the row does not hold.
+tools/datasheet_rows.py wrote the table from that run.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | unit | simulated |
-|---|---|---|---|---|---|---|---|
-| function_typ | ≤ 2 | 0.7171 |  |  |  | % | extracted slice |
-| function_all | ≤ 15 | 0.7171 | 11.88 | 11.94 | 12.77 | % | extracted slice |
-| supply_current | ≤ 3.4 | 3.384 |  |  |  | mA | extracted slice, kit-cell rotator |
-| inl_high | ≤ 0.1 | 0.02029 | 0.03822 | 0.01591 | 0.01867 | % FS | extracted slice |
-| inl_low | ≤ 0.1 | 0.02748 | 0.04794 | 0.02101 | 0.01717 | % FS | extracted slice |
-| inl_high_stretch (stretch) | ≤ 0.05 | 0.02029 | 0.03822 | 0.01591 | 0.01867 | % FS | extracted slice |
-| inl_low_stretch (stretch) | ≤ 0.05 | 0.02748 | 0.04794 | 0.02101 | 0.01717 | % FS | extracted slice |
-| hold_settling | ≤ 0.025 | 0.01655 | 0.01017 | 0.03027 | 0.02407 | % FS | extracted slice |
-| gain_mismatch | ≤ 0.2 | 0.1497 |  |  |  | % | extracted slice, worst of 8 mismatch samples |
-| range_ratio | ≤ 0.5 | 0.09587 |  |  |  | % | extracted slice, worst of 8 mismatch samples |
-| offset_spread | ≤ 30 | 25.84 |  |  |  | mV | extracted slice, worst of 8 mismatch samples |
-| input_noise | ≤ 0.3 | 0.2687 | 0.2835 | 0.2361 | 0.2577 | fC | schematic |
-| model_agreement | ≤ 0.1 | 0.04139 | 0.03353 | 0.0363 | 0.04695 | % FS | model against extracted slice |
-| integrator_stability | ≥ 60 | 70.61 | 74.96 | 75.42 | 65.43 | deg | schematic |
-| buffer_stability | ≥ 60 | 65.06 | 67.29 | 66.38 | 61.75 | deg | schematic |
-| logic_bench | ≤ 0 | 0 |  |  |  | count | RTL and model (Icarus) |
-| logic_reset | ≤ 0 | 0 |  |  |  | count | RTL and model (Icarus) |
-| flow_routed | ≤ 0 | 0 |  |  |  | count | routed rotator (OpenROAD) |
-| flow_setup | ≥ 0 | 0.138 |  |  |  | ns | routed rotator (OpenROAD) |
-| flow_hold | ≥ 0 | 0.1411 |  |  |  | ns | routed rotator (OpenROAD) |
-| supply_edges | ≤ 0 | 0 |  |  |  | count | extracted slice, kit-cell rotator |
-| ron_input | ≤ 500 |  |  | 358.9 |  | ohm | schematic |
-| ron_reset | ≤ 5000 |  |  | 3739 |  | ohm | schematic |
-| ron_mux | ≤ 1000 |  |  | 849.4 |  | ohm | schematic |
-| ron_flip | ≤ 1000 |  |  | 849.4 |  | ohm | schematic |
-| ron_shunt | ≤ 1000 |  |  | 358.9 |  | ohm | schematic |
-| ron_series | ≤ 200 |  |  | 193.7 |  | ohm | schematic |
-| tail_headroom | ≥ 0.15 |  |  | 0.4984 |  | V | schematic |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | unit | simulated |
+|---|---|---|---|---|---|---|---|---|
+| function_typ | ≤ 2 | 0.6824 |  |  |  |  | % | extracted slice |
+| function_all | ≤ 15 | 0.6824 | 11.87 | 11.91 | 12.85 | 14.01 | % | extracted slice |
+| supply_current | ≤ 3.4 | 3.386 |  |  |  |  | mA | extracted slice, kit-cell rotator |
+| inl_high | ≤ 0.1 | 0.03529 | 0.06088 | 0.0249 | 0.02453 | 0.3231 | % FS | extracted slice |
+| inl_low | ≤ 0.1 | 0.008345 | 0.02305 | 0.01015 | 0.003821 | 0.02688 | % FS | extracted slice |
+| inl_high_stretch (stretch) | ≤ 0.05 | 0.03529 | 0.06088 | 0.0249 | 0.02453 | 0.3231 | % FS | extracted slice |
+| inl_low_stretch (stretch) | ≤ 0.05 | 0.008345 | 0.02305 | 0.01015 | 0.003821 | 0.02688 | % FS | extracted slice |
+| hold_settling | ≤ 0.025 | 0.003913 | 0.003103 | 0.008476 | 0.005638 | 0.01603 | % FS | extracted slice |
+| gain_mismatch | ≤ 0.2 | 0.1458 |  |  |  |  | % | extracted slice, worst of 8 mismatch samples |
+| range_ratio | ≤ 0.5 | 0.125 |  |  |  |  | % | extracted slice, worst of 8 mismatch samples |
+| offset_spread | ≤ 30 | 35.15 |  |  |  |  | mV | extracted slice, worst of 8 mismatch samples |
+| input_noise | ≤ 0.3 | 0.2794 | 0.2961 | 0.2459 | 0.2684 | 0.4157 | fC | schematic |
+| model_agreement | ≤ 0.1 | 0.04498 | 0.03923 | 0.06481 | 0.06579 | 0.1257 | % FS | model against extracted slice |
+| integrator_stability | ≥ 60 | 68.86 | 73.04 | 73.98 | 64.29 | 76.94 | deg | schematic |
+| buffer_stability | ≥ 60 | 72.71 | 74.38 | 74.12 | 69.72 | 68.72 | deg | schematic |
+| logic_bench | ≤ 0 | 0 |  |  |  |  | count | RTL and model (Icarus) |
+| logic_reset | ≤ 0 | 0 |  |  |  |  | count | RTL and model (Icarus) |
+| flow_routed | ≤ 0 | 0 |  |  |  |  | count | routed rotator (OpenROAD) |
+| flow_setup | ≥ 0 | 0.138 |  |  |  |  | ns | routed rotator (OpenROAD) |
+| flow_hold | ≥ 0 | 0.1411 |  |  |  |  | ns | routed rotator (OpenROAD) |
+| supply_edges | ≤ 0 | 0 |  |  |  |  | count | extracted slice, kit-cell rotator |
+| ron_input | ≤ 500 |  |  | 358.9 |  |  | ohm | schematic |
+| ron_reset | ≤ 5000 |  |  | 3739 |  |  | ohm | schematic |
+| ron_mux | ≤ 1000 |  |  | 849.1 |  |  | ohm | schematic |
+| ron_flip | ≤ 1000 |  |  | 849.4 |  |  | ohm | schematic |
+| ron_shunt | ≤ 1000 |  |  | 358.9 |  |  | ohm | schematic |
+| ron_series | ≤ 200 |  |  | 193.7 |  |  | ohm | schematic |
+| model_agreement_typ | ≤ 0.1 | 0.04498 |  |  |  |  | % FS | model against extracted slice |
+| tail_headroom | ≥ 0.15 |  |  | 0.4984 |  |  | V | schematic |
 
-Every row is met except hold_settling at ss_cold (0.0303 % FS against 0.025), in the frames
-that present a zero while another slice samples a low-range full scale (section 8). The same
-run ended SIGNOFF OPEN, and only SIGNOFF PASS is signed off, so this design is not.
+Every row is met except inl_high, input_noise and model_agreement at ff_hot and offset_spread
+on the present mismatch draws (section 4.1). The same run ended SIGNOFF OPEN, and only SIGNOFF
+PASS is signed off, so this design is not.
 
 The noise row sums five terms in quadrature. The table gives them from the same run
-(high range, 2 pF detector, fC rms, estimate).
+(high range, 2 pF detector, fC rms, estimate). Each term's case has its own bias line, as
+every slice has in the channel.
 
-| term | tt | ss_hot | ss_cold | ff_cold |
-|------|----|--------|---------|---------|
-| sample-phase amplifier | 0.161 | 0.174 | 0.152 | 0.153 |
-| handed over on the detector | 0.116 | 0.120 | 0.109 | 0.110 |
-| frozen at reset | 0.011 | 0.013 | 0.008 | 0.009 |
-| hold (slice amplifier into C_s) | 0.142 | 0.139 | 0.098 | 0.141 |
-| buffer | 0.113 | 0.127 | 0.105 | 0.106 |
-| total | 0.269 | 0.283 | 0.236 | 0.258 |
+| term | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|------|----|--------|---------|---------|--------|
+| sample-phase amplifier | 0.172 | 0.182 | 0.156 | 0.169 | 0.293 |
+| handed over on the detector | 0.117 | 0.130 | 0.117 | 0.104 | 0.135 |
+| frozen at reset | 0.009 | 0.011 | 0.006 | 0.008 | 0.046 |
+| hold (slice amplifier into C_s) | 0.148 | 0.145 | 0.104 | 0.148 | 0.225 |
+| buffer | 0.113 | 0.128 | 0.109 | 0.104 | 0.128 |
+| total | 0.279 | 0.296 | 0.246 | 0.268 | 0.416 |
 
 The supply current splits by block as follows at tt, from a scratch copy of the supply bench
-with a 0 V meter in each block's supply (tree of commit 9389ff7, whose circuits and supply bench are those of the table, drawn slice, averaged over frames 1-3).
+with a 0 V meter in each block's supply, on the circuits of commit 97daa75 (drawn slice,
+averaged over frames 1-3).
 
 | block                                   | current  |
 |-----------------------------------------|----------|
-| slices 0-3 (OTA, switched Cc, drivers)  | 0.593-0.599 mA each, 2.388 mA in all |
-| buffer (OTA, own bias branch, drivers)  | 0.796 mA |
+| slices 0-3 (OTA, switched Cc, drivers)  | 0.593-0.599 mA each, 2.389 mA in all |
+| buffer (OTA, its two bias lines, drivers) | 0.796 mA |
 | bias lines (10 uA reference, four 25 uA units) | 0.104 mA |
-| analog, vdda                            | 3.288 mA |
-| logic, vddd (routed rotator and the bench's clock, reset, range and output inverters; the total less vdda) | 0.096 mA |
-| total                                   | 3.384 mA |
+| the rest: logic on vddd (routed rotator, the bench's clock, reset, range and output inverters) and the bench's 10 uA reference source | 0.097 mA |
+| total                                   | 3.386 mA |
 
-The limit holds at tt only. Over the corners the same bench reads 3.384 mA (tt), 3.348 mA
-(ss_hot), 3.280 mA (ss_cold) and 3.428 mA (ff_cold), from `signoff sim` of the supply bench
-at each corner on the same circuits.
+The limit holds at tt only. Over the corners the same bench reads 3.386 mA (tt, the CI run),
+3.350 mA (ss_hot), 3.281 mA (ss_cold), 3.430 mA (ff_cold) and 3.347 mA (ff_hot), from
+`signoff sim` of the supply bench at each other corner on the circuits of commit 97daa75.
 
 ## 6. Typical characteristics
 
@@ -213,10 +237,11 @@ run of section 5 (drawn slice extracted, each slice's residual from its own leas
 
 ![transfer and INL](plots/transfer_inl.png)
 
-The held output on the 2 pF load at ss_cold, the worst corner, with the other slices switching,
+The held output on the 2 pF load at ff_hot, the worst corner, with the other slices switching,
 from the settle bench in the same run: full scale and zero in turn, frames 4-11 on the high
-range and 12-17 on the low range. The spike near 138 ns comes in the frames where another slice
-samples a low-range full scale (section 8).
+range and 12-17 on the low range, frames 10, 12 and 14 ending their full scale in a 20 ns
+pulse at 160-180 ns. The slowest frames are the high-range full scales presented after a zero,
+which settle along the buffer's flip loop.
 
 ![hold settling](plots/settle.png)
 
@@ -245,23 +270,25 @@ extracted, with the buffer and bias, then runs one frame schedule on the channel
 model. The parameters below come from its runs in section 5's signoff run; doc/model/ holds
 the full tables.
 
-| parameter | tt | ss_hot | ss_cold | ff_cold | unit |
-|-----------|----|--------|---------|---------|------|
-| high-range gain | 1.985 | 1.761 | 1.76 | 2.254 | V/pC |
-| low-range gain | 0.1241 | 0.1101 | 0.1101 | 0.141 | V/pC |
-| slice offset, high range | 23.39 | 16.69 | 25.43 | 29.65 | mV |
-| slice offset, low range | 1.96 | -0.1239 | 8.552 | 2.881 | mV |
-| share handed over, high range | -0.06424 | -0.1241 | -0.06323 | -0.03615 | % |
-| share handed over, low range | -0.003411 | -0.004297 | -0.00224 | -0.002667 | % |
-| buffer offset | 3.154 | 2.462 | 2.133 | 4.29 | mV |
-| settling time constant | 1.482 | 2.937 | 0.9117 | 0.8761 | ns |
-| share of the previous presentation | 0.04656 | 0.08411 | 0.03846 | 0.02929 | % |
+| parameter | tt | ss_hot | ss_cold | ff_cold | ff_hot | unit |
+|-----------|----|--------|---------|---------|--------|------|
+| high-range gain | 1.985 | 1.761 | 1.760 | 2.255 | 2.262 | V/pC |
+| low-range gain | 0.1241 | 0.1101 | 0.1101 | 0.1410 | 0.1410 | V/pC |
+| slice offset, high range | 23.55 | 16.96 | 25.52 | 30.01 | -2.367 | mV |
+| slice offset, low range | 2.074 | 0.064 | 8.574 | 3.026 | -23.67 | mV |
+| share handed over, high range | -0.0677 | -0.1221 | -0.0648 | -0.0480 | -0.4559 | % |
+| share handed over, low range | -0.00353 | -0.00470 | -0.00299 | -0.00356 | -0.02367 | % |
+| buffer offset | 2.851 | 2.000 | 1.948 | 3.811 | 2.106 | mV |
+| settling time constant | 2.777 | 4.523 | 3.216 | 0.957 | 3.150 | ns |
+| share of the previous presentation | 0.0132 | 0.0413 | 0.0199 | 0.0052 | 0.0289 | % |
 
-Held outputs of the model and the transistors differ by at most 0.047 % FS at the end of
-valid (model_agreement, section 5). On the model alone, with the tt parameters, 64 levels on
-each range give an INL of 0.0097 % FS (high) and 0.0238 % FS (low), and a 10 us
-fluorescence-like stream of 202 pulses keeps its charge to 2e-8 % (doc/runs/model-records.md,
-`make model-linearity`, `make model-stream`).
+Held outputs of the model and the transistors differ by at most 0.066 % FS at the end of
+valid at four corners and by 0.126 % FS at ff_hot, where the handover depends on the level
+and the model's one share per range does not follow it (model_agreement, section 5). The
+model alone, with the tt parameters of section 5's run, gives an INL of 0.030 % FS (high) and
+0.0053 % FS (low) over 64 levels on each range, and a 10 us fluorescence-like stream of 202
+pulses keeps its charge to 3e-8 % (doc/runs/model-records.md, `make model-linearity`,
+`make model-stream`).
 
 ### 7.2 Rotator
 
@@ -288,11 +315,13 @@ rotator alone put no edge off the phase table at ss_cold or ff_cold
 ## 8. Limits of use
 
 The channel was run outside CI at the edges of its use, at tt on the drawn slice extracted
-(doc/runs/limits.md, `make limits` on commit 1c3dd49). The table sums up what it does.
+(doc/runs/limits.md, `make limits` on commit 1c3dd49, the DC stream again at a finer step
+before the output T-switch). They were not run again on the present slice and buffer. The
+table sums up what they showed.
 
 | case | result |
 |------|--------|
-| constant current across frame edges, both ranges | charge kept: the total reads +0.089 % (high) and +0.017 % (low); each frame within 0.078 % FS |
+| constant current across frame edges, both ranges | charge kept: the total reads +0.088 % (high) and +0.019 % (low); each frame within 0.052 % FS (high) and 0.025 % FS (low), held values within 0.06 mV frame to frame (0.25 ns step, reltol 1e-4) |
 | 1 pC and 2.5 pC in 20 ns on a frame edge, low range | kept within 0.03 % over the frames |
 | 5 pC in 20 ns on a frame edge, low range | -8.2 % over the two frames, 4 % lost; `in` falls to -0.61 V |
 | 2x and 10x full scale in one frame | the frame reads about 1.5 FS with valid high; the next frame reads +46 mV up to saturation; the high range is back within 0.1 % FS after 4-5 frames |
@@ -304,15 +333,12 @@ about 2.5 pC in the gap the detector node falls below -0.3 V, junctions and off 
 conduct, and charge leaks into other slices. The channel has no over-range flag. Both wait for
 the range comparator's rework, beyond this specification.
 
-The runs of the specification's crossings (doc/runs/crossings.md, schematic, commit 04313b3)
-miss inl_high (0.139 % FS), hold_settling (0.057 % FS) and input_noise (0.332 fC) at ff, 85 C,
-1.62 V, and buffer_stability (56.3 deg) at ss, -20 C, 1.62 V with res and cap low.
-
-Hold settling misses on the low range at ss_cold (0.0303 % FS, 0.0241 % at ff_cold). A
-slice that samples a low-range full scale slews, and the reversal of its output couples
-through the 6.46 fF from `o` to `bus` of its drawn output switch onto the held output. Three
-attempts (doc/notes/buffer-reference-kick.md) left it unmet. Every open item is listed in
-signoff/pending.
+The runs of the specification's crossings (doc/runs/crossings.md, schematic, the circuits of
+commit 97daa75) meet every row that they run except input_noise at 85 C and 1.62 V (0.324 fC
+at ss with the passives low, 0.359 fC at ff with them high, 0.416 fC at ff with them low) and
+inl_high at ff, 85 C, 1.62 V with the passives low (0.217 % FS, the corner ff_hot). The
+buffer keeps 63.8 and 65.0 deg at ss, 1.62 V with the passives low. Every open item is listed
+in signoff/pending.
 
 ## 9. Layout
 
@@ -320,7 +346,10 @@ One integrator slice is drawn in Magic by layout/kniva_slice.tcl from the kit's 
 generators: the sixteen 0.5 pF feedback units as a 4x4 common centroid inside a ring of
 dummies, the OTA's input pair as a common centroid, and the switches and drivers beside the
 array. It measures 160.73 um x 447.15 um (71 870 um2). `signoff run signoff/slice.toml` holds it to zero DRC
-errors, an LVS match and the range ratio of the extracted slice alone (-0.045 % to -0.072 % against 16 over the corners in `signoff run -j 4 signoff/slice.toml` on commit 19b27e0, SIGNOFF PASS). The
-buffer, bias and the channel's wiring are not drawn.
+errors, an LVS match and the range ratio of the extracted slice alone (-0.017 % to -0.170 %
+against 16 over the five corners in `signoff run -j 2 signoff/slice.toml` in the CI run of
+section 5, SIGNOFF PASS). The output T-switch sits leftmost in the switch row, so that the bus
+track shares no channel with `o`, `sum` or `in`; the extracted C(o, bus) across the open
+switch is 0.053 fF. The buffer, bias and the channel's wiring are not drawn.
 
 ![the drawn slice](plots/slice_layout.png)

@@ -48,5 +48,5 @@ measured or trimmed channel. The same bench then runs the channel on transistors
 in d_cosim, and the model in Icarus on one detector current, and prints the worst difference of
 the held outputs at the end of valid as err_pct.
 
-The tables params_tt.md, params_ss_hot.md, params_ss_cold.md and params_ff_cold.md are written
+The tables params_tt.md, params_ss_hot.md, params_ss_cold.md, params_ff_cold.md and params_ff_hot.md are written
 by that bench in its own run and copied here by `make model-params`.

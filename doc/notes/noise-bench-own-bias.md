@@ -26,3 +26,7 @@ corners (3-10 %); what makes the line's noise so much larger there was not run a
 that case's reference node as the channel does (the buffer's 8-unit copy on ibias) moves the
 sample term only from 0.293 to 0.290 fC. The ff_hot budget of design review R33 has to be
 drawn again from these terms; input_noise stays missed there.
+
+On the circuits of commit 97daa75 (output T-switch, the buffer's own OTA cell, the standard-Vt
+az nmos) the CI run reads 0.279, 0.296, 0.246, 0.268 and 0.416 fC at tt, ss_hot, ss_cold,
+ff_cold and ff_hot (datasheet, section 5).

@@ -11,8 +11,9 @@ writes the table of section 2 to build/crossings/table.md:
 
     make crossings        (tclsh doc/runs/crossings/run.tcl -j 2)
 
-The runs add up to about 22 minutes of one core (inl_high 81-98 s a crossing, stability
-84-151 s, settle 50-55 s, the others a few seconds; 4 min 3 s with `SIGNOFF_JOBS=6`). The crossings are these:
+The runs add up to about 21 minutes of one core on the present benches (inl_high 86-96 s a
+crossing, settle 86-94 s, stability 54-69 s, the others a few seconds), measured on a
+machine shared with other simulations with `-j 5`. The crossings are these:
 
 | crossing     | process | vdd    | temp   | res, cap | against the transistors     |
 |--------------|---------|--------|--------|----------|-----------------------------|
@@ -22,15 +23,15 @@ The runs add up to about 22 minutes of one core (inl_high 81-98 s a crossing, st
 | ff_cold_high | ff      | 1.98 V | -20 C  | high     | fast and cold, passives high|
 | ff_hot_high  | ff      | 1.62 V | 85 C   | high     | fast and hot, passives high |
 
-The circuits, benches and measurements are those of commit 04313b3 (the tree of the CI run
-at 3faf067): the integrator with its switched Miller capacitor, the buffer with its own bias
-branch and its own 1 us reference filter, a bias line a slice, and the settle bench on both
-ranges. The
-slice is its schematic here (crossings.toml lists no layout), so every figure is from the
-schematic. The benches are ota, ron, stability and noise (seconds to minutes each) and the
-channel's inl_high and settle (the rotator as RTL in d_cosim). A first run on commit bc2cec8,
-before the integrator and buffer were reworked, and a second on commit 57b240f, before the
-buffer's reference filter, are summed up at the end of section 3.
+The circuits, benches and measurements are those of commit 97daa75: the output T-switch,
+the buffer's own OTA cell with split bias lines, Cc 1.70 pF, Rz 0.5/7 and a wider stage-1
+mirror, the standard-Vt az nmos, the plain 2 pF bench detector and a bias line a noise case.
+ff_hot_low is now also the locked corner ff_hot, where the channel benches run on the drawn
+slice; here, as at every crossing, the slice is its schematic (crossings.toml lists no
+layout), so every figure is from the schematic. The benches are ota, ron, stability and noise
+(seconds to a minute each) and the channel's inl_high and settle (the rotator as RTL in
+d_cosim; settle at 0.5 ns and reltol 1e-4, as in CI). The run on commit 04313b3, before these
+changes, is summed up at the end of section 3 with the earlier ones.
 
 ## 2. Figures
 
@@ -46,37 +47,35 @@ nothing. Every run printed its figures.
 | ota.gbw_mhz | integrator GBW budget (ss_hot) | >= 75 | 132.1 | 195.5 | 157.1 | 153.4 | 103 |
 | ron.ron_smp_ohm | ron_input | <= 500 | 346.7 | 358.9 | 475.6 | 201 | 346.7 |
 | ron.ron_rst_ohm | ron_reset | <= 5000 | 1398 | 3739 | 2319 | 882.1 | 1398 |
-| ron.ron_trk_ohm | ron_mux | <= 1000 | 346.8 | 849.4 | 557 | 211.6 | 346.8 |
+| ron.ron_trk_ohm | ron_mux | <= 1000 | 347.5 | 849.1 | 556 | 211.8 | 347.5 |
 | ron.ron_fb_ohm | ron_flip | <= 1000 | 346.8 | 849.4 | 557 | 211.6 | 346.8 |
 | ron.ron_shunt_ohm | ron_shunt | <= 1000 | 346.7 | 358.9 | 475.6 | 201 | 346.7 |
 | ron.ron_series_ohm | ron_series | <= 200 | 102.7 | 193.7 | 151.4 | 59.54 | 102.7 |
-| stability.pm_int_deg | integrator_stability | >= 60 | 77.04 | 63.8 | 64.01 | 77.21 | 85.49 |
-| stability.pm_buf_deg | buffer_stability | >= 60 | 67.38 | 56.31 (missed) | 58.43 (missed) | 71.11 | 74.08 |
-| noise.qn_fc | input_noise | <= 0.3 | 0.3324 (missed) | 0.2519 | 0.3101 (missed) | 0.2394 | 0.298 |
-| inl_high.inl_pct | inl_high | <= 0.1 | 0.1386 (missed) | 0.02275 | 0.0226 | 0.01769 | 0.106 (missed) |
-| settle.settle_pct | hold_settling | <= 0.025 | 0.05725 (missed) | 0.002903 | 0.01362 | 0.002756 | 0.04136 (missed) |
+| stability.pm_int_deg | integrator_stability | >= 60 | 76.94 | 62.26 | 62.8 | 75.29 | 83.37 |
+| stability.pm_buf_deg | buffer_stability | >= 60 | 68.72 | 63.77 | 65.04 | 79.52 | 76.93 |
+| noise.qn_fc | input_noise | <= 0.3 | 0.4157 (missed) | 0.2591 | 0.3235 (missed) | 0.2504 | 0.359 (missed) |
+| inl_high.inl_pct | inl_high | <= 0.1 | 0.2165 (missed) | 0.02142 | 0.03813 | 0.0157 | 0.08115 |
+| settle.settle_pct | hold_settling | <= 0.025 | 0.0125 | 0.00399 | 0.003066 | 0.002546 | 0.002536 |
 
-Other figures of the same runs: high-range gain 2.276 V/pC at ss_cold_low, 2.277 at
-ss_hot_low, 2.283 at ff_hot_low, 1.773 at ff_cold_high and 1.777 at ff_hot_high (inl_high);
-memory up to 0.015 % at ss_cold_low, 0.044 at ss_hot_low, 0.015 at ff_cold_high, and 0.142
-and 0.175 % at ff_hot_low and ff_hot_high; the buffer's az residual 1040 and 1106 uV at
-ff_hot_low and ff_hot_high, 366 uV at ss_hot_low (settle).
+Other figures of the same runs: the high-range sample loop crosses at 9.9 MHz at ff_hot_low
+and 9.7 MHz at ff_hot_high (stability.fu_sample_hi_mhz); the buffer's az residual reads 207,
+183, 86, 205 and 295 uV and sn falls to -0.33, -0.39, -0.34, -0.22 and -0.19 V at the flip
+(settle, in the table's order of crossings).
 
 ## 3. What it shows
 
-**Fast and hot at 1.62 V, the channel works but misses three rows.** With the passives low
-it reads inl_high 0.139 % FS, hold settling 0.057 % FS and input_noise 0.332 fC; with them
-high 0.106 % FS and 0.041 % FS, noise met at 0.298 fC. The OTA bench's gain at out = 1.40 V falls
-to 67.6 dB there against the 74 dB budget, and the memory reads 0.14-0.18 %: the held value
-still follows the previous sample. Which of the two sets the INL miss was not run apart.
+**Every row but input_noise is met at the crossings, except inl_high at ff_hot_low.** The
+buffer keeps 63.8 deg at ss, -20 C and 65.0 deg at ss, 85 C with the passives low (56.3 and
+58.4 on commit 04313b3), and hold settling is met at every crossing, 0.0125 % FS at the most.
+inl_high reads 0.217 % FS at ff, 85 C, 1.62 V with the passives low: the integrator's gain
+at the top of the swing there (the OTA bench's 67.6 dB at 1.40 V) and its slow sample loop.
+input_noise misses at every 85 C crossing at 1.62 V: 0.416 fC at ff with the passives low,
+0.359 fC with them high, 0.324 fC at ss with them low; the noise bench's own bias line a case
+raised each of them (doc/notes/noise-bench-own-bias.md).
 
-**Slow with the passives low, the buffer misses its margin row.** buffer_stability reads
-56.3 deg at ss, -20 C (R10's case) and 58.4 deg at ss, 85 C, against 60; the locked corners
-give at least 61.7 deg. The integrator keeps 63.8 deg and more at every crossing. inl_high
-reads 0.023 % FS at both (0.0945 and 0.384 on commit bc2cec8), and input_noise
-0.310 fC at ss, 85 C, with the passives low.
-
-**Fast and cold at 1.98 V with the passives high meets every row.**
+**On commit 04313b3** buffer_stability missed at ss, 1.62 V with the passives low (56.3 and
+58.4 deg), inl_high at ff, 85 C, 1.62 V (0.139 and 0.106 % FS), hold settling there (0.057
+and 0.041 % FS) and input_noise (0.332 and 0.310 fC); the integrator kept 63.8 deg and more.
 
 **On commit 57b240f**, before the buffer's reference filter and with the settle bench on
 the high range alone, the same rows were missed at the same crossings: inl_high 0.133 and

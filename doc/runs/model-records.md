@@ -3,9 +3,10 @@
 ## 1. Runs
 
 Both records run on kniva_channel_model alone in Icarus 13, with the parameters that the
-model bench fitted at tt in `signoff run -j 7 signoff/kniva.toml` on the tree of commit 19b27e0
-(doc/model/params_tt.md holds them), through the make targets of rtl/model.mk, which read that
-run's build/signoff/kniva/spec/model/tt/model_params.txt by default:
+model bench fitted at tt in `signoff run -j 2 signoff/kniva.toml` in `.ci/run` on a clean clone
+of commit 97daa75 (doc/model/params_tt.md holds them), through the make targets of
+rtl/model.mk, which read a run's build/signoff/kniva/spec/model/tt/model_params.txt
+(MODEL_RUN names the run):
 
     make model-linearity
     make model-stream
@@ -21,12 +22,14 @@ scatter that the handed-over share and the previous presentation leave with a sh
 
 | range | worst slice INL | unit |
 |---|---|---|
-| high (0.4 pC FS) | 0.0097 | % FS |
-| low (6.4 pC FS) | 0.0238 | % FS |
+| high (0.4 pC FS) | 0.0301 | % FS |
+| low (6.4 pC FS) | 0.0053 | % FS |
 
-On the high range the two memory terms partly cancel (mu_hi = -0.064 %, az_prev = +0.047 %);
-on the low range mu_lo is -0.003 %, so the previous presentation's share stands alone. With
-every memory term at zero both figures fall below 1e-7 % FS (same run, ideal parameters).
+On the high range the handed-over share (mu_hi = -0.068 %) now stands nearly alone, since the
+previous presentation's share fell to +0.013 % with the buffer's split bias lines; on the low
+range mu_lo is -0.004 % and az_prev +0.013 %. On the parameters of commit 19b27e0 (mu_hi
+-0.064 %, az_prev +0.047 %) the same record read 0.0097 and 0.0238 % FS. With every memory
+term at zero both figures fall below 1e-7 % FS (ideal parameters, on commit 19b27e0).
 
 ## 3. Fluorescence-like stream, 10 us
 
@@ -40,11 +43,11 @@ that the detector delivered in its frame.
 |---|---|
 | charge in, frames 4-57 | 2.95096 pC |
 | charge read back | 2.95096 pC |
-| balance | -2e-8 % |
+| balance | -3e-8 % |
 | worst frame, read back against delivered | 0.030 % FS |
 | rms over frames | 0.012 % FS |
 
 The charge is conserved: what a frame leaves on the detector, and what arrives in the gap,
 appears in the next frame. The worst frame's 0.030 % FS is the part of a pulse that crosses a
 frame edge in the 0.05 ns between the edge and the input switch's break, plus the handed-over
-share; with ideal parameters it is 0.031 % FS, all of it the edge.
+share; with ideal parameters it is 0.031 % FS, all of it the edge (on commit 19b27e0).
