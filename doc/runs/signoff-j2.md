@@ -30,6 +30,11 @@ the same hour, whose circuits and benches are those of 97daa75 and whose pending
 the offset row, gave the same figure for every row, 4128 CPU-seconds and 36 min 41 s, and
 ended SIGNOFF FAIL on that row and a stale pending row.
 
+`.ci/run` on a clean clone of commit fdd5de9 (97daa75 with the documents of this record and the
+reasons of signoff/pending), with nothing else running, ended green too: kniva.toml SIGNOFF
+OPEN in 2021 s, slice.toml SIGNOFF PASS in 67 s, CI wall time 37 min 31 s and 4211 s
+(70.2 minutes) of processor time, with the same figure for every row.
+
 No run was made on a 2-core machine. There the two benches that signoff runs at a time have a
 core each, as here; what competes is signoff's own work, the flow's second thread and the
 faults. The bench runs and faults of kniva.toml come to about 63 CPU-minutes, 32 minutes of
