@@ -39,6 +39,8 @@ XSXBA2 xba oa off on vdd 0 kniva_tgate wn=32 nl=0.15 wp=64 pl=0.35
 XHXTA xta vref on off vdd 0 kniva_tgate wn=4 nl=0.15 wp=8 pl=0.35
 XHXBA xba vref on off vdd 0 kniva_tgate wn=4 nl=0.15 wp=8 pl=0.35
 CDETA ina 0 2p
+* charge gain: an AC current into the detector node, off but in its own AC run
+IQA 0 ina DC 0 AC 0
 CBUSA busa 0 100f
 RFA oa fa 1G noisy=0
 VFA fa suma DC {vo-0.45}
@@ -182,29 +184,50 @@ echo "cin_ff = $&cin_ff"
 * sampling takes the 1/f noise away.
 * A slice is referred to its own reset, which opens about 450 ns before the end of its
 * sample (350 kHz), and the buffer's flip to its auto-zero, about 155 ns earlier (1 MHz).
-* Terms at out are referred to the input by the nominal gain (Cf = 0.5 pF).
+* Terms at out are referred to the input through the case's own charge gain: the high-range
+* Cf that an AC current into the detector node meets at the slice output at 100 kHz, stop
+* outside 400-600 fF (MIM corners +-13 %)
+alter @vref[acmag] = 0
+alter @vm[acmag] = 0
+alter @iqa[acmag] = 1
+ac lin 1 100k 100k
+let cf = 1 / (2*pi*1e5 * abs(v(oa)))
+let cf_ff = cf*1e15
+echo "cf_ff = $&cf_ff"
+if (cf_ff < 400) | (cf_ff > 600)
+  echo "error: the sample case's charge gain is outside 400-600 fF: the terms at out would be referred by a broken loop"
+  quit 1
+end
+alter @vref[acmag] = 1
+alter @iqa[acmag] = 0
+set cf_f = $&cf
 * sample, v(o) x Cf
 noise v(oa) vref dec 20 350k 10G
-let q_sample = onoise_total * 0.5e-12
+let q_sample = onoise_total * $cf_f
+set q_sample = $&q_sample
 * handover, v(in) x Cdet. The previous slice's noise on in is frozen on the detector
 * when its input switch opens, and the next slice takes it.
 noise v(ina) vref dec 20 350k 10G
 let q_handover = onoise_total * 2e-12
+set q_handover = $&q_handover
 * reset, v(sum) x Cin. The noise frozen on sum when rst opens is later moved onto Cf.
 noise v(sumb) vref dec 20 350k 10G
 let q_reset = onoise_total * ac1.cin
+set q_reset = $&q_reset
 * hold, v(bus) - v(sn) when az opens (kT/C of C_s)
 noise v(busc,snc) vref dec 20 350k 10G
-let q_hold = onoise_total * 0.5e-12
+let q_hold = onoise_total * $cf_f
+set q_hold = $&q_hold
 * buffer in flip, v(out) x Cf
 noise v(outd) vref dec 20 1meg 10G
-let q_buffer = onoise_total * 0.5e-12
+let q_buffer = onoise_total * $cf_f
+set q_buffer = $&q_buffer
 * in fC, added in quadrature
-let qn_sample_fc = noise2.q_sample*1e15
-let qn_handover_fc = noise4.q_handover*1e15
-let qn_reset_fc = noise6.q_reset*1e15
-let qn_hold_fc = noise8.q_hold*1e15
-let qn_buffer_fc = q_buffer*1e15
+let qn_sample_fc = $q_sample*1e15
+let qn_handover_fc = $q_handover*1e15
+let qn_reset_fc = $q_reset*1e15
+let qn_hold_fc = $q_hold*1e15
+let qn_buffer_fc = $q_buffer*1e15
 let qn_fc = sqrt(qn_sample_fc^2 + qn_handover_fc^2 + qn_reset_fc^2 + qn_hold_fc^2 + qn_buffer_fc^2)
 echo "note: the noise figures are an estimate from .noise (ngspice has no periodic noise analysis)"
 echo "qn_sample_fc = $&qn_sample_fc"
