@@ -10,14 +10,20 @@
 * of a unit); cc is the MIM side, C = 2 fF/um2 (cc + 0.15)^2.
 * Junctions: multi-finger estimate, ad = as = 0.29 um x W, pd = ps = W + 0.58 um per finger.
 .subckt kniva_ota inp inn out o1 vbp vdda vssa wi=100 li=0.7 ni=6 mt=12 m2=10
-+ wk=100 lk=0.35 wl=40 ll=2 wd=32 ld=0.5 wc=12 lc=0.5 wvc=1 lvc=4 wvb=12 wx=3 lx=1 cc=32.5 lz=6
++ wk=100 lk=0.35 wl=45 ll=2 wd=32 ld=0.5 wc=12 lc=0.5 wvc=1 lvc=4 wvb=12 wx=3 lx=1 cc=32.5 lz=5
 
 * ----------------------------------------------------------------------------------------------
 * Stage 1
 * ----------------------------------------------------------------------------------------------
 * tail: mt units (300 uA); Vsd 0.50 V at ss_cold with the inputs at vref (R4: >= 0.15 V)
-XMT tail vbp vdda vdda sky130_fd_pr__pfet_01v8 W=96 L=1 nf=8 m={mt}
+XMT tail vbpt vdda vdda sky130_fd_pr__pfet_01v8 W=96 L=1 nf=8 m={mt}
 + ad={96*0.29} as={96*0.29} pd={96+0.58*8} ps={96+0.58*8} nrd={0.29/96} nrs={0.29/96}
+* tail-gate filter: an lvt nfet, gate at vdda, as a 0.30-0.40 Mohm resistor into the tail's
+* gates (about 7 pF), pole near 60 kHz. The bias line's noise moves the tail current, and at
+* 85 C that moves the pair's offset: 0.16 fC of the sample term at ff, 85 C, 1.98 V came from
+* the line. Its time constant, 2-3 us, adds to the start-up after power-up.
+XRFT vbp vdda vbpt vssa sky130_fd_pr__nfet_01v8_lvt W=1 L=16 nf=1
++ ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} nrd={0.29/1} nrs={0.29/1}
 * input pair: 6 x 100/0.7 = 420 um2 a side, so the offset is no worse than the first cut's
 * 400 um2 (kit lvt mismatch 13.9 mV.um a device: sigma 0.96 mV). W/L = 860 holds 150 uA a
 * side near weak inversion (gm/Id 13.4/V at ss_hot, 16.7/V at ss_cold), gm1 2.0 mS at
@@ -37,6 +43,9 @@ XK2 o1 vcp p2 p2 sky130_fd_pr__pfet_01v8_lvt W={wk} L={lk} nf={wk/10} m={mt/6}
 * cascode gate: a small lvt diode from the tail, run about 40x denser than the pair, so vcp
 * sits one pair Vsg plus about 0.2 V below the tail and M2 keeps Vsd 0.20-0.22 V at every
 * corner; it draws 3 uA from the tail into a copy of the nfet diode below
+* vcp held to the tail by 1 pF: the 3 uA reference's noise (XMS, XMSD, XMBS) moved p2 and so
+* M2's current; 66 x 7.5 um, as low as the cascode row
+XCCP vcp tail sky130_fd_pr__cap_mim_m3_1 W=66 L=7.5
 XMX vcp vcp tail tail sky130_fd_pr__pfet_01v8_lvt W={wx} L={lx} nf=1
 + ad={wx*0.29} as={wx*0.29} pd={2*(wx+0.29)} ps={2*(wx+0.29)} nrd={0.29/wx} nrs={0.29/wx}
 XMS vcp vs vssa vssa sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
@@ -47,8 +56,10 @@ XMBS vs vbp vdda vdda sky130_fd_pr__pfet_01v8 W=12 L=1 nf=1
 + ad={12*0.29} as={12*0.29} pd={2*(12+0.29)} ps={2*(12+0.29)} nrd={0.29/12} nrs={0.29/12}
 XMSD vs vs vssa vssa sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
 + ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)} nrd={0.29/4} nrs={0.29/4}
-* nfet lvt mirror load: W/L = 20 in strong inversion, so d1 sits at 0.70 V at ss_hot and
-* M1 keeps 0.23 V; gm3/gm1 near 0.5 (its mismatch and noise stay small beside the pair's)
+* nfet lvt mirror load: W/L = 22.5 in strong inversion. At ff, 85 C the diode side sets M1's
+* Vsd; at W/L = 20 M1 sat at its triode edge, where the tail current moves the pair's offset,
+* and with the tail filtered inl_high read 0.151 % FS at ff, 85 C, passives high (schematic;
+* 0.036 % here). W/L = 25 cost the model's agreement at ff_hot (0.179 % FS, 0.146 here)
 XM3 d1 d1 vssa vssa sky130_fd_pr__nfet_01v8_lvt W={wl} L={ll} nf=2
 + ad={wl*0.29} as={wl*0.29} pd={wl+1.16} ps={wl+1.16} nrd={0.29/wl} nrs={0.29/wl}
 XM4 o1 d1 vssa vssa sky130_fd_pr__nfet_01v8_lvt W={wl} L={ll} nf=2
@@ -84,8 +95,10 @@ XMCV vssa vc vssa vssa sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1
 * ----------------------------------------------------------------------------------------------
 * Cc 2.15 pF alone is the high-range sample loop's (GBW 119 MHz at ss_hot, loop crossing
 * 17.3 MHz with the 2 pF detector), and the hold and wait loops on the high range; the
-* sample noise term goes as 1/Cc. Rz 650 ohm against 1/gm2 near 250 ohm puts the LHP zero
-* near 185 MHz, which lifts the high-range hold loop (beta near 0.7) to 66 deg at ff_cold.
+* sample noise term goes as 1/Cc. Rz 0.5/5 (about 540 ohm) against 1/gm2 near 250 ohm puts
+* the LHP zero near 255 MHz, which lifts the high-range hold loop (beta near 0.7). Above
+* 1/(Rz C_o1) stage 2 no longer holds out down, and half the sample term lies above 100 MHz:
+* 0.5/6 read 0.01 fC more on that term, 0.5/4 cost 3 deg more at ff_cold.
 * res_generic_po: a plain resistor, so it makes noise in .noise (res_high_po is silent)
 XRZ o1 z sky130_fd_pr__res_generic_po w=0.5 l={lz}
 XCC z out sky130_fd_pr__cap_mim_m3_1 W={cc} L={cc}

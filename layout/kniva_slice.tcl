@@ -20,7 +20,7 @@ set ::NFI   10
 set ::WK    100   ;# stage-1 cascode, mt/6 devices
 set ::LK    0.35
 set ::NFK   10
-set ::WL    40    ;# mirror load, as four fingers of 10 um
+set ::WL    45    ;# mirror load, as four fingers of 12.5 um
 set ::LL    2
 set ::W6F   12    ;# tail: 12 units as 8 cells of 12 fingers of 12 um
 set ::NF6   12
@@ -32,7 +32,9 @@ set ::WCF   3     ;# second-stage cascode, the same
 set ::LC    0.5
 set ::NF5   20
 set ::CC    32.5  ;# Miller MIM side
-set ::LZ    6     ;# nulling resistor length
+set ::LZ    5     ;# nulling resistor length
+set ::CPW   66    ;# cascode-gate MIM, 1 pF, as low as the cascode row
+set ::CPL   7.5
 set ::CC2   41.7  ;# switched Miller MIM side (kniva_ccsw)
 set ::LZ2   6.5   ;# its nulling resistor length
 
@@ -622,10 +624,11 @@ proc ota {} {
     set rz [list [resistor 0.5 $::LZ] 0 [list D o1 down S z down B vssa down]]
     lappend rows [list $m6 $m6 $m6 $m6 $cc $rz]
     lappend rows [list $m6 $m6 $m6 $m6]
-    set mt [mos $::P $::W6F 1 $::NF6 tail vbp vdda vdda]
+    set mt [mos $::P $::W6F 1 $::NF6 tail vbpt vdda vdda]
     lappend rows [list $mt $mt $mt $mt \
         [mos $::P 6 1 2 vc vbp vdda vdda] \
-        [mos $::P 6 1 2 vs vbp vdda vdda]]
+        [mos $::P 6 1 2 vs vbp vdda vdda] \
+        [mos $::NL 1 16 1 vbp vdda vbpt vssa]]
     lappend rows [list $mt $mt $mt $mt]
     set wf [expr {double($::WI) / $::NFI}]
     set a [mos $::PL $wf $::LI $::NFI d1 sum  tail tail]
@@ -634,7 +637,8 @@ proc ota {} {
     lappend rows [list $b $a $a $b]
     lappend rows [list $a $b $b $a]
     set k2 [mos $::PL [expr {double($::WK) / $::NFK}] $::LK $::NFK o1 vcp p2 p2 0 up up]
-    lappend rows [list $k2 $k2 [mos $::PL 3 1 1 vcp vcp tail tail 0 up up]]
+    set ccp [list [mim_device $::CPW $::CPL] 0 [list T vcp down P tail down]]
+    lappend rows [list $k2 $k2 [mos $::PL 3 1 1 vcp vcp tail tail 0 up up] $ccp]
     lappend rows [list \
         [mos $::NL [expr {$::WL / 4.0}] $::LL 4 d1 d1 vssa vssa] \
         [mos $::NL [expr {$::WL / 4.0}] $::LL 4 o1 d1 vssa vssa] \
