@@ -10,8 +10,8 @@ KNIVA design review
 
 The plan was reviewed before any circuit existed (R1 to R14), again through two cases of a
 second review (S1, S2), then on the first cut's netlists and its signoff run (R15 to R22),
-and then on the built design, its crossing runs and a fifth corner (R23 to R33; R34 to R36
-belong to the range mode, beyond the specification, and are not in this table). The table
+and then on the built design, its crossing runs and a fifth corner (R23 to R33 and R37; R34 to
+R36 belong to the range mode, beyond the specification, and are not in this table). The table
 gives each failing case, its severity, the fix or the reason for none, what covers it, and where it stands. Severity is high for a case that breaks a row or the channel's
 function, medium for one that costs a row its margin or CI its time, low for one that only a
 record shows. The channel's figures are on the drawn slice, extracted with capacitance only,
@@ -136,15 +136,15 @@ block figures (ron, ota, stability, noise) are on the schematic.
      - high
      - Sample loop >= 16 MHz at every corner with pm >= 60 deg everywhere (R19).
      - inl_high, function_all, stability
-     - closed at four corners: inl_high 0.024-0.061 % FS on the extracted slice (0.323 % at
-       ff_hot, R24) after each slice got its own
-       bias line (doc/notes/bias-line-shared-slices.md)
+     - closed: inl_high 0.027-0.094 % FS on the extracted slice at the five corners, after
+       each slice got its own bias line (doc/notes/bias-line-shared-slices.md) and the
+       integrator's mirror widened (R37)
    * - R16
      - hold_settling 0.0194 % at ff_cold before extraction, against 0.025.
      - medium
      - 0.0125 % at every corner on the schematic before the slice is drawn.
      - hold_settling, on both ranges since the model bench found the low-range case
-     - closed on the extracted slice: 0.0031-0.0160 % FS over the five corners, late
+     - closed on the extracted slice: 0.0035-0.0164 % FS over the five corners, late
        aggressors included, after the buffer's own reference filter, the output T-switch (R23)
        and the buffer's split bias lines (R33); the 0.0125 % schematic aim is missed at ff_hot
        (0.016 %)
@@ -171,7 +171,7 @@ block figures (ron, ota, stability, noise) are on the schematic.
      - Compensation that follows the configuration; gm1 through gm/Id before current.
      - stability, noise, supply_current
      - closed: kniva_ccsw adds 3.5 pF in reset and on the low range; pm_int_deg
-       64.3-76.9, input_noise 0.296 fC at ss_hot (0.416 at ff_hot, R33), supply 3.386 mA
+       64.5-73.8, input_noise 0.282 fC at ss_hot (R37), supply 3.388 mA
    * - R20
      - With the RTL in d_cosim the supply row loses the logic's current (about 0.1 mA).
      - medium
@@ -179,7 +179,7 @@ block figures (ron, ota, stability, noise) are on the schematic.
        the table.
      - supply_current, supply_edges
      - closed: the supply bench runs the flow's routed netlist (clock tree of clkbuf_8, hold
-       buffers): 3.386 mA, 0 edges off (doc/notes/flow-clock-tree-supply.md)
+       buffers): 3.388 mA, 0 edges off (doc/notes/flow-clock-tree-supply.md)
    * - R21
      - The settle residue is the shared bias line's kick, not the buffer's speed.
      - medium
@@ -233,9 +233,9 @@ block figures (ron, ota, stability, noise) are on the schematic.
      - high
      - A fifth locked corner, ff_hot; the OTA's gain at the top of the swing there.
      - every row at ff_hot, in kniva.toml and slice.toml
-     - open: the corner is run; hold_settling, function_all and both phase margins are met
-       there; inl_high, inl_low, input_noise and model_agreement are missed there and listed
-       in signoff/pending; the OTA's gain belongs to the integrator at ff_hot
+     - open: the corner is run; every row but model_agreement (0.146 % FS, in
+       signoff/pending) is met there; the OTA's gain at the top of the swing (66.5 dB at
+       1.40 V) belongs to the integrator at ff_hot
    * - R25
      - The bench detector was a kit MIM, so it shrank with Cf at the cap-low corners.
      - medium
@@ -256,8 +256,7 @@ block figures (ron, ota, stability, noise) are on the schematic.
      - medium
      - A bias line a case in the noise bench (the stability bench had one already).
      - input_noise at every corner and crossing
-     - closed as a bench fix: the figure rose at every corner (ss_hot 0.296 fC, ff_hot 0.416 fC,
-       missed and in signoff/pending)
+     - closed as a bench fix; the figures it raised are met since R37
    * - R28
      - Offset spread is met by the draw, not by the design (7.3 % of channels over 30 mV at
        a sigma of 1.1 mV).
@@ -307,6 +306,12 @@ block figures (ron, ota, stability, noise) are on the schematic.
        driver's fast break, now slower.
      - hold_settling, inl_high and integrator_stability at ff_hot; settle.sn_min_v and
        az_residual_uv; stability.fu_sample_hi_mhz
-     - open: az residual 212 uV at ff_hot (1035 before); sn still 0.17-0.43 V below ground
-       (signoff/pending flip_sn_below_ground); noise, the sample loop (9.9 MHz) and the
-       handover at ff_hot belong to the integrator's next stage
+     - open: az residual 153 uV at ff_hot (1035 before); sn still 0.18-0.45 V below ground
+       (signoff/pending flip_sn_below_ground); noise is met (R37); the sample loop (11.7 MHz)
+       at ff_hot belongs to the integrator's next stage
+   * - R37
+     - Input noise over 0.3 fC at 85 C on every process and both supplies.
+     - high
+     - Tail gates filtered; cascode-gate references quieted; smaller Rz; wider mirror.
+     - input_noise, input_noise_hot (terms referred by the measured Cf)
+     - closed: 0.292 fC worst (schematic)

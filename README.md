@@ -41,10 +41,9 @@ slewing slice does not reach the held bus.
 ## 1. Results
 
 The table below holds every row of the specification (locked in signoff/kniva.limits.toml) and
-the project's own rows, as `signoff run -j 2 signoff/kniva.toml` printed them in a run of
-`.ci/run` on a clean clone of commit 97daa75 with an empty HOME, on an 8-core machine
-(signoff 33 min 25 s for kniva.toml and 61 s for slice.toml; CI wall time 37 min 0 s and
-68.8 CPU-minutes; doc/runs/signoff-j2.md). The channel rows (function, supply, inl, hold settling,
+the project's own rows, as `signoff run -j 8 signoff/kniva.toml` printed them on the tree of
+commit 3113576, on an 8-core machine (12 min 26 s); `.ci/run` on a clean clone, which runs
+the same with two benches at a time, is recorded in doc/runs/signoff-j2.md. The channel rows (function, supply, inl, hold settling,
 the mismatch rows, the model) run on the drawn integrator slice, extracted with capacitance
 only (layout/kniva_slice.tcl, section 4), with the rest of the channel (buffer, bias, reference
 decoupling, bus wiring) from its schematic. The block rows (noise, the two phase margins, the
@@ -58,34 +57,35 @@ from the OpenROAD flow as kit cells at transistor level at tt. The model, logic 
 come from command benches (the model against the channel on transistors, the rotator's bench
 and reset test in Icarus, the stock OpenROAD flow).
 
-Four rows are missed. At ff_hot inl_high reads 0.323 % FS, input_noise 0.416 fC and
-model_agreement 0.126 % FS: the integrators lose gain at the top of the swing there and hand
-part of each sample to the next slice, which is the next stage of the design. offset_spread
-reads 35.2 mV on the present draws (sample 1); the row was met by earlier draws, not by the
-design (design review R28). Each stands in the pending list, signoff/pending, with the
-project's own open items, so the run ends SIGNOFF OPEN. Only SIGNOFF PASS is signed off, so
-this design is not. hold_settling, which missed at 5e7de9a, is met at every corner with fast
-aggressors late in the sampling frame as well as centred ones. The table is that run's
-build/signoff/kniva/spec/table.md, written by signoff; doc/datasheet.md gives every row at
-each corner and where the rows do not hold (its section 4.1).
+One row is missed: model_agreement at ff_hot, 0.146 % FS, where two slices' presentations part
+from the model's one set of parameters. It stands in the pending list, signoff/pending, with
+the project's own open items, and `.ci/run` ends SIGNOFF OPEN on it (doc/runs/signoff-j2.md).
+Only SIGNOFF PASS is signed off, so this design is not. input_noise is met at every corner,
+and input_noise_hot (a project row) at 85 C on typical, slow and fast transistors at 1.62 and
+1.98 V, 0.292 fC at the most; each output term is referred through the charge gain that the
+noise bench measures at its corner. inl_high reads 0.094 % FS at ff_hot, its worst corner.
+offset_spread reads 20.6 mV on the present mismatch draws; it is met by the draw, not by the
+design (design review R28). The table is that run's build/signoff/kniva/spec/table.md, written by signoff;
+doc/datasheet.md gives every row at each corner and where the rows do not hold (its section
+4.1).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| High-range gain of each of the four integrators against 2 V/pC, worst (typical) | at most 2 | 0.68239 | % | tt | 0.68239 | 0.68239 | met on the schematic |
-| High-range gain of each of the four integrators against 2 V/pC, worst (every corner; the MIM corners move Cf by +13/-12%) | at most 15 | 14.007 | % | ff_hot | 0.68239 | 14.007 | met on the schematic |
-| Supply current, analog and digital, averaged over running frames | at most 3.4 | 3.3857 | mA | tt | 3.3857 | 3.3857 | met on the schematic |
-| Integral nonlinearity, high range (0.4 pC FS), worst integrator | at most 0.1 | 0.32311 | % FS | ff_hot | 0.024535 | 0.32311 | missed on the schematic |
-| Integral nonlinearity, low range (6.4 pC FS), worst integrator | at most 0.1 | 0.026882 | % FS | ff_hot | 0.0038215 | 0.026882 | met on the schematic |
-| Integral nonlinearity, high range, stretch | at most 0.05 | 0.32311 | % FS | ff_hot | 0.024535 | 0.32311 | missed on the schematic (stretch) |
-| Integral nonlinearity, low range, stretch | at most 0.05 | 0.026882 | % FS | ff_hot | 0.0038215 | 0.026882 | met on the schematic (stretch) |
-| Held output on the 2 pF load, 120 ns into hold to its end, against its final value, other integrators switching | at most 0.025 | 0.016027 | % FS | ff_hot | 0.0031035 | 0.016027 | met on the schematic |
-| Gain spread among the four integrators, either range, before trim (mismatch) | at most 0.2 | 0.14584 | % | tt sample 4 | 0.055838 | 0.14584 | met on the schematic |
-| Low-to-high range ratio against 16, worst integrator, before trim (mismatch) | at most 0.5 | 0.12505 | % | tt sample 1 | 0.068728 | 0.12505 | met on the schematic |
-| Output offset spread among the four at zero input, high range, before trim (mismatch) | at most 30 | 35.154 | mV | tt sample 1 | 8.6387 | 35.154 | missed on the schematic |
-| High-range input-referred noise with 2 pF detector (estimate from .noise) | at most 0.3 | 0.4157 | fC | ff_hot | 0.24586 | 0.4157 | missed on the schematic |
-| Real-number model against the transistors' held output, worst frame | at most 0.1 | 0.12574 | % FS | ff_hot | 0.039229 | 0.12574 | missed on the schematic |
-| Phase margin of the integrator loop, worst of its configurations | at least 60 | 64.288 | deg | ff_cold | 64.288 | 76.936 | met on the schematic |
-| Phase margin of the output buffer loop with the 2 pF ADC load, worst of its configurations | at least 60 | 68.716 | deg | ff_hot | 68.716 | 74.379 | met on the schematic |
+| High-range gain of each of the four integrators against 2 V/pC, worst (typical) | at most 2 | 0.61833 | % | tt | 0.61833 | 0.61833 | met on the schematic |
+| High-range gain of each of the four integrators against 2 V/pC, worst (every corner; the MIM corners move Cf by +13/-12%) | at most 15 | 13.005 | % | ff_hot | 0.61833 | 13.005 | met on the schematic |
+| Supply current, analog and digital, averaged over running frames | at most 3.4 | 3.3879 | mA | tt | 3.3879 | 3.3879 | met on the schematic |
+| Integral nonlinearity, high range (0.4 pC FS), worst integrator | at most 0.1 | 0.09409 | % FS | ff_hot | 0.027124 | 0.09409 | met on the schematic |
+| Integral nonlinearity, low range (6.4 pC FS), worst integrator | at most 0.1 | 0.027449 | % FS | ff_hot | 0.0050152 | 0.027449 | met on the schematic |
+| Integral nonlinearity, high range, stretch | at most 0.05 | 0.09409 | % FS | ff_hot | 0.027124 | 0.09409 | missed on the schematic (stretch) |
+| Integral nonlinearity, low range, stretch | at most 0.05 | 0.027449 | % FS | ff_hot | 0.0050152 | 0.027449 | met on the schematic (stretch) |
+| Held output on the 2 pF load, 120 ns into hold to its end, against its final value, other integrators switching | at most 0.025 | 0.016431 | % FS | ff_hot | 0.0035219 | 0.016431 | met on the schematic |
+| Gain spread among the four integrators, either range, before trim (mismatch) | at most 0.2 | 0.07501 | % | tt sample 8 | 0.036805 | 0.07501 | met on the schematic |
+| Low-to-high range ratio against 16, worst integrator, before trim (mismatch) | at most 0.5 | 0.15743 | % | tt sample 2 | 0.1057 | 0.15743 | met on the schematic |
+| Output offset spread among the four at zero input, high range, before trim (mismatch) | at most 30 | 20.551 | mV | tt sample 6 | 3.4069 | 20.551 | met on the schematic |
+| High-range input-referred noise with 2 pF detector (estimate from .noise) | at most 0.3 | 0.28212 | fC | ss_hot | 0.21384 | 0.28212 | met on the schematic |
+| Real-number model against the transistors' held output, worst frame | at most 0.1 | 0.14552 | % FS | ff_hot | 0.02742 | 0.14552 | missed on the schematic |
+| Phase margin of the integrator loop, worst of its configurations | at least 60 | 64.458 | deg | ff_cold | 64.458 | 73.792 | met on the schematic |
+| Phase margin of the output buffer loop with the 2 pF ADC load, worst of its configurations | at least 60 | 67.337 | deg | ff_hot | 67.337 | 72.439 | met on the schematic |
 | Failures of the self-checking bench of the rotator around the channel model | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Unknown outputs after reset, in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Routing and DRC violations of the rotator through the kit's stock OpenROAD flow | at most 0 | 0 | count | tt | 0 | 0 | met |
@@ -98,12 +98,14 @@ each corner and where the rows do not hold (its section 4.1).
 | Flip switch Ron, worst over 0.43-1.40 V | at most 1000 | 849.4 | ohm | ss_cold | 849.4 | 849.4 | met on the schematic |
 | Range-group shunt switch Ron at vref | at most 1000 | 358.91 | ohm | ss_cold | 358.91 | 358.91 | met on the schematic |
 | Range-group series switches, Ron(xt-sum) at vref plus worst Ron(xb-out) over 0.43-1.40 V | at most 200 | 193.69 | ohm | ss_cold | 193.69 | 193.69 | met on the schematic |
-| Real-number model against the transistors' held output, worst frame (typical) | at most 0.1 | 0.044979 | % FS | tt | 0.044979 | 0.044979 | met on the schematic |
-| Source-drain voltage of the OTA's tail device, inputs at vref | at least 0.15 | 0.49838 | V | ss_cold | 0.49838 | 0.49838 | met on the schematic |
+| High-range input-referred noise with 2 pF detector at 85 C, both supply ends (estimate from .noise) | at most 0.3 | 0.29236 | fC | ss_hot temp=85 vdd=1.98 | 0.26108 | 0.29236 | met on the schematic |
+| Real-number model against the transistors' held output, worst frame (typical) | at most 0.1 | 0.02742 | % FS | tt | 0.02742 | 0.02742 | met on the schematic |
+| Source-drain voltage of the OTA's tail device, inputs at vref | at least 0.15 | 0.49835 | V | ss_cold | 0.49835 | 0.49835 | met on the schematic |
 
 The supply current splits by block as follows, from a scratch copy of the supply bench at tt
 with a 0 V meter in each block's supply, on the circuits of commit 97daa75 (drawn slice,
-averaged over frames 1-3).
+averaged over frames 1-3). It was not run again: since then the buffer's cascode-gate
+reference doubled (3 uA more), and the supply bench reads 3.388 mA in all at tt.
 
 | block                                   | current  |
 |-----------------------------------------|----------|
@@ -118,7 +120,7 @@ averaged over frames 1-3).
 doc/plots/function_tt.png shows v(out) of the function bench at tt on the drawn slice,
 extracted, with the charge injected in each frame and the frames where `valid` is high.
 tools/plot_function.py drew it from the bench's tt waveform in the signoff run of the
-CI run of section 1 (commit 97daa75); `make` draws it again from its own run. The datasheet (doc/datasheet.md)
+run of section 1 (commit 3113576); `make` draws it again from its own run. The datasheet (doc/datasheet.md)
 has the transfer, INL, hold settling, noise and supply curves.
 
 ## 2. Set-up
@@ -171,18 +173,18 @@ Magic (`make layout`, then `make extract`): the sixteen 0.5 pF feedback units as
 centroid inside a ring of dummies, unit 0 in the centre four, the OTA's input pair as a
 common centroid, the switches and drivers beside the array, the output T-switch leftmost in
 the switch row so that the bus track shares no channel with `o`, `sum` or `in`. It measures
-160.73 um x 447.15 um (71 870 um2, the GDS's bounding box). `signoff run signoff/slice.toml` holds it to zero DRC errors, an LVS match
+161.63 um x 449.28 um (72 617 um2, the GDS's bounding box). `signoff run signoff/slice.toml` holds it to zero DRC errors, an LVS match
 against cells/kniva_slice.spice and the range ratio of the extracted slice alone
 (benches/slice_ratio.sp). The extracted netlist, capacitance only, passes through
 tools/extracted_slice.py (fingers merged, the metal4-metal3 overlap that Magic counts under
 each MIM top plate taken out) and stands for kniva_slice in every channel bench.
 
-In the same run of `.ci/run`, `signoff run -j 2 signoff/slice.toml` ended SIGNOFF PASS in
-61 s at all five corners, with this table (build/signoff/slice/spec/table.md, extracted slice):
+On the same tree, `signoff run -j 2 signoff/slice.toml` ended SIGNOFF PASS at all five corners,
+with this table (build/signoff/slice/spec/table.md, extracted slice):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Low-range gain over high-range gain of one drawn slice against 16 (extracted C(sum, out) acts here) | at least -0.5, at most 0.5 | -0.16966 | % | ff_hot | -0.16966 | -0.01713 | met |
+| Low-range gain over high-range gain of one drawn slice against 16 (extracted C(sum, out) acts here) | at least -0.5, at most 0.5 | 0.075581 | % | ff_hot | 0.017216 | 0.075581 | met |
 
 Its layout fault (tests/faults/layout_dummy_on_xb.patch, a dummy unit's bottom plate tied to
 the range group's plate) failed LVS as it must.

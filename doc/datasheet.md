@@ -43,22 +43,24 @@ their summing node there, and the buffer samples the held slice onto C_s in unit
 offset cancel, and its own reference reaches it through a 1 us filter, so that a slewing
 integrator's kick on vref does not reach `out`. Each slice's output switch trk is a T-switch
 whose middle node is held at vref while it is open, so that a slewing slice does not reach
-the held bus.
+the held bus. Each integrator's tail current source takes its slice's bias line through a
+filter of its own (about 60 kHz, time constant 2-3 us), so that the line's noise does not
+move the input pair.
 
 The main figures, worst over the five corners (section 5 gives each row at every corner and
 names the run; ff_hot is ff, 1.62 V, 85 C with res and cap low):
 
 | figure | value | limit |
 |--------|-------|-------|
-| high-range gain, tt | 1.986 V/pC (-0.68 %) | within 2 % of 2 V/pC |
-| INL, high range | 0.061 % FS (ss_hot); 0.323 % FS at ff_hot, missed | 0.1 % FS |
+| high-range gain, tt | 1.988 V/pC (-0.62 %) | within 2 % of 2 V/pC |
+| INL, high range | 0.094 % FS (ff_hot) | 0.1 % FS |
 | INL, low range | 0.027 % FS (ff_hot) | 0.1 % FS |
 | hold settling, 120 ns into hold | 0.016 % FS (ff_hot) | 0.025 % FS |
-| gain spread, range ratio (8 samples) | 0.146 %, 0.125 % | 0.2 %, 0.5 % |
-| offset spread (8 samples) | 35.2 mV, missed on these draws | 30 mV |
-| input noise, high range (estimate) | 0.296 fC (ss_hot); 0.416 fC at ff_hot, missed | 0.3 fC |
-| supply current, tt | 3.386 mA | 3.4 mA |
-| model against transistors | 0.066 % FS (ff_cold); 0.126 % FS at ff_hot, missed | 0.1 % FS |
+| gain spread, range ratio (8 samples) | 0.075 %, 0.157 % | 0.2 %, 0.5 % |
+| offset spread (8 samples) | 20.6 mV, on these draws | 30 mV |
+| input noise, high range (estimate) | 0.282 fC (ss_hot); 0.292 fC at 85 C, 1.98 V | 0.3 fC |
+| supply current, tt | 3.388 mA | 3.4 mA |
+| model against transistors | 0.090 % FS (ss_cold); 0.146 % FS at ff_hot, missed | 0.1 % FS |
 
 ## 2. Pins
 
@@ -137,51 +139,50 @@ gives what happens beyond these conditions.
 
 ### 4.1 Where the rows do not hold
 
-Every exception below is listed in signoff/pending, and the signoff run of section 5 ends
-SIGNOFF OPEN on them.
+Every exception below is listed in signoff/pending, and `.ci/run` ends SIGNOFF OPEN on them
+(doc/runs/signoff-j2.md).
 
 | condition | rows missed | figure |
 |-----------|-------------|--------|
-| ff, 1.62 V, 85 C, res and cap low (the corner ff_hot) | inl_high, input_noise, model_agreement | 0.323 % FS, 0.416 fC, 0.126 % FS |
-| ff, 1.62 V, 85 C, res and cap high (crossing run, schematic) | input_noise | 0.359 fC |
-| ss, 1.62 V, 85 C, res and cap low (crossing run, schematic) | input_noise | 0.324 fC |
-| tt, eight fixed-seed mismatch samples | offset_spread | 35.2 mV (sample 1) |
+| ff, 1.62 V, 85 C, res and cap low (the corner ff_hot) | model_agreement | 0.146 % FS |
 
 The offset spread depends on the draw as much as on the design: about 7 % of channels are
 estimated to exceed 30 mV at the present input-offset sigma (design review R28), so the row is
-not guaranteed on other samples. The stretch row inl_high_stretch (0.05 % FS) is missed at
-ss_hot (0.061 %) and ff_hot.
+not guaranteed on other samples; these draws read 20.6 mV. The stretch row inl_high_stretch
+(0.05 % FS) is missed at ss_hot (0.051 %) and ff_hot (0.094 %).
 
 ## 5. Electrical characteristics
 
 The rows below are the specification's (locked) and the project's own, as
-`signoff run -j 2 signoff/kniva.toml` measured them in `.ci/run` on a clean clone of commit
-97daa75 (signoff's spec/values.csv; doc/runs/signoff-j2.md). The channel rows run on the drawn
+`signoff run -j 8 signoff/kniva.toml` measured them on the tree of commit 3113576 (signoff's
+spec/values.csv; `.ci/run` runs the same, doc/runs/signoff-j2.md). The channel rows run on the drawn
 integrator slice, extracted with capacitance only, with the buffer, bias and wiring from their
 schematics and the rotator as its RTL in d_cosim; the supply rows run the routed rotator as kit
 cells at transistor level; the block rows (noise, phase margins, switches, tail) run on the
 schematic cells. signoff prints "on the schematic" for every transistor row, the drawn slice's
 rows included. The mismatch rows are the worst of 8 fixed-seed samples at tt, and input_noise
-is an estimate from .noise. A blank cell is a corner that the row does not hold.
+is an estimate from .noise. input_noise_hot runs the noise bench at 85 C and at 1.62 and 1.98 V
+on the corners' transistors and passives; its cell is the worse of the two supplies. A blank
+cell is a corner that the row does not hold.
 tools/datasheet_rows.py wrote the table from that run.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | unit | simulated |
 |---|---|---|---|---|---|---|---|---|
-| function_typ | ≤ 2 | 0.6824 |  |  |  |  | % | extracted slice |
-| function_all | ≤ 15 | 0.6824 | 11.87 | 11.91 | 12.85 | 14.01 | % | extracted slice |
-| supply_current | ≤ 3.4 | 3.386 |  |  |  |  | mA | extracted slice, kit-cell rotator |
-| inl_high | ≤ 0.1 | 0.03529 | 0.06088 | 0.0249 | 0.02453 | 0.3231 | % FS | extracted slice |
-| inl_low | ≤ 0.1 | 0.008345 | 0.02305 | 0.01015 | 0.003821 | 0.02688 | % FS | extracted slice |
-| inl_high_stretch (stretch) | ≤ 0.05 | 0.03529 | 0.06088 | 0.0249 | 0.02453 | 0.3231 | % FS | extracted slice |
-| inl_low_stretch (stretch) | ≤ 0.05 | 0.008345 | 0.02305 | 0.01015 | 0.003821 | 0.02688 | % FS | extracted slice |
-| hold_settling | ≤ 0.025 | 0.003913 | 0.003103 | 0.008476 | 0.005638 | 0.01603 | % FS | extracted slice |
-| gain_mismatch | ≤ 0.2 | 0.1458 |  |  |  |  | % | extracted slice, worst of 8 mismatch samples |
-| range_ratio | ≤ 0.5 | 0.125 |  |  |  |  | % | extracted slice, worst of 8 mismatch samples |
-| offset_spread | ≤ 30 | 35.15 |  |  |  |  | mV | extracted slice, worst of 8 mismatch samples |
-| input_noise | ≤ 0.3 | 0.2794 | 0.2961 | 0.2459 | 0.2684 | 0.4157 | fC | schematic |
-| model_agreement | ≤ 0.1 | 0.04498 | 0.03923 | 0.06481 | 0.06579 | 0.1257 | % FS | model against extracted slice |
-| integrator_stability | ≥ 60 | 68.86 | 73.04 | 73.98 | 64.29 | 76.94 | deg | schematic |
-| buffer_stability | ≥ 60 | 72.71 | 74.38 | 74.12 | 69.72 | 68.72 | deg | schematic |
+| function_typ | ≤ 2 | 0.6183 |  |  |  |  | % | extracted slice |
+| function_all | ≤ 15 | 0.6183 | 11.83 | 11.86 | 12.94 | 13 | % | extracted slice |
+| supply_current | ≤ 3.4 | 3.388 |  |  |  |  | mA | extracted slice, kit-cell rotator |
+| inl_high | ≤ 0.1 | 0.02825 | 0.0513 | 0.03296 | 0.02712 | 0.09409 | % FS | extracted slice |
+| inl_low | ≤ 0.1 | 0.005833 | 0.02185 | 0.009499 | 0.005015 | 0.02745 | % FS | extracted slice |
+| inl_high_stretch (stretch) | ≤ 0.05 | 0.02825 | 0.0513 | 0.03296 | 0.02712 | 0.09409 | % FS | extracted slice |
+| inl_low_stretch (stretch) | ≤ 0.05 | 0.005833 | 0.02185 | 0.009499 | 0.005015 | 0.02745 | % FS | extracted slice |
+| hold_settling | ≤ 0.025 | 0.003794 | 0.003522 | 0.008356 | 0.005379 | 0.01643 | % FS | extracted slice |
+| gain_mismatch | ≤ 0.2 | 0.07501 |  |  |  |  | % | extracted slice, worst of 8 mismatch samples |
+| range_ratio | ≤ 0.5 | 0.1574 |  |  |  |  | % | extracted slice, worst of 8 mismatch samples |
+| offset_spread | ≤ 30 | 20.55 |  |  |  |  | mV | extracted slice, worst of 8 mismatch samples |
+| input_noise | ≤ 0.3 | 0.2444 | 0.2821 | 0.2351 | 0.2138 | 0.2611 | fC | schematic |
+| model_agreement | ≤ 0.1 | 0.02742 | 0.03355 | 0.08993 | 0.06107 | 0.1455 | % FS | model against extracted slice |
+| integrator_stability | ≥ 60 | 68.27 | 72.41 | 73.79 | 64.46 | 73.31 | deg | schematic |
+| buffer_stability | ≥ 60 | 70.93 | 72.44 | 71.97 | 68.16 | 67.34 | deg | schematic |
 | logic_bench | ≤ 0 | 0 |  |  |  |  | count | RTL and model (Icarus) |
 | logic_reset | ≤ 0 | 0 |  |  |  |  | count | RTL and model (Icarus) |
 | flow_routed | ≤ 0 | 0 |  |  |  |  | count | routed rotator (OpenROAD) |
@@ -194,12 +195,13 @@ tools/datasheet_rows.py wrote the table from that run.
 | ron_flip | ≤ 1000 |  |  | 849.4 |  |  | ohm | schematic |
 | ron_shunt | ≤ 1000 |  |  | 358.9 |  |  | ohm | schematic |
 | ron_series | ≤ 200 |  |  | 193.7 |  |  | ohm | schematic |
-| model_agreement_typ | ≤ 0.1 | 0.04498 |  |  |  |  | % FS | model against extracted slice |
+| input_noise_hot | ≤ 0.3 | 0.2697 | 0.2924 |  |  | 0.2647 | fC | schematic |
+| model_agreement_typ | ≤ 0.1 | 0.02742 |  |  |  |  | % FS | model against extracted slice |
 | tail_headroom | ≥ 0.15 |  |  | 0.4984 |  |  | V | schematic |
 
-Every row is met except inl_high, input_noise and model_agreement at ff_hot and offset_spread
-on the present mismatch draws (section 4.1). The same run ended SIGNOFF OPEN, and only SIGNOFF
-PASS is signed off, so this design is not.
+Every row is met except model_agreement at ff_hot (section 4.1). With that row in
+signoff/pending, `.ci/run` ends SIGNOFF OPEN (doc/runs/signoff-j2.md), and only SIGNOFF PASS is
+signed off, so this design is not.
 
 The noise row sums five terms in quadrature. The table gives them from the same run
 (high range, 2 pF detector, fC rms, estimate). Each term's case has its own bias line, as
@@ -207,16 +209,35 @@ every slice has in the channel.
 
 | term | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |------|----|--------|---------|---------|--------|
-| sample-phase amplifier | 0.172 | 0.182 | 0.156 | 0.169 | 0.293 |
-| handed over on the detector | 0.117 | 0.130 | 0.117 | 0.104 | 0.135 |
-| frozen at reset | 0.009 | 0.011 | 0.006 | 0.008 | 0.046 |
-| hold (slice amplifier into C_s) | 0.148 | 0.145 | 0.104 | 0.148 | 0.225 |
-| buffer | 0.113 | 0.128 | 0.109 | 0.104 | 0.128 |
-| total | 0.279 | 0.296 | 0.246 | 0.268 | 0.416 |
+| sample-phase amplifier | 0.149 | 0.178 | 0.153 | 0.129 | 0.162 |
+| handed over on the detector | 0.105 | 0.116 | 0.100 | 0.095 | 0.110 |
+| frozen at reset | 0.011 | 0.013 | 0.008 | 0.009 | 0.037 |
+| hold (slice amplifier into C_s) | 0.125 | 0.134 | 0.099 | 0.113 | 0.134 |
+| buffer | 0.102 | 0.128 | 0.110 | 0.085 | 0.103 |
+| total | 0.244 | 0.282 | 0.235 | 0.214 | 0.261 |
+| Cf that the bench measures (pF) | 0.500 | 0.564 | 0.564 | 0.440 | 0.440 |
+
+The sample, hold and buffer terms are voltages at the slice or buffer output, referred to the
+input through the Cf of the last line: the charge gain that the deck measures in its sample
+case, an AC current into the detector node against the slice output at 100 kHz. The same terms
+at 85 C (input_noise_hot, same run):
+
+| term | tt, 1.62 V | tt, 1.98 V | ss, 1.62 V | ss, 1.98 V | ff, 1.62 V | ff, 1.98 V |
+|------|------------|------------|------------|------------|------------|------------|
+| sample-phase amplifier | 0.162 | 0.163 | 0.178 | 0.179 | 0.162 | 0.163 |
+| handed over on the detector | 0.112 | 0.114 | 0.116 | 0.120 | 0.110 | 0.112 |
+| frozen at reset | 0.018 | 0.019 | 0.013 | 0.013 | 0.037 | 0.039 |
+| hold (slice amplifier into C_s) | 0.133 | 0.140 | 0.134 | 0.149 | 0.134 | 0.137 |
+| buffer | 0.113 | 0.114 | 0.128 | 0.129 | 0.103 | 0.103 |
+| total | 0.264 | 0.270 | 0.282 | 0.292 | 0.261 | 0.265 |
+
+With the bench's 20 points a decade doubled (a copy of the deck, `signoff sim`), the ss, 1.98 V
+total reads 0.2926 fC against 0.2924 fC.
 
 The supply current splits by block as follows at tt, from a scratch copy of the supply bench
 with a 0 V meter in each block's supply, on the circuits of commit 97daa75 (drawn slice,
-averaged over frames 1-3).
+averaged over frames 1-3). It was not run again: since then the buffer's cascode-gate
+reference doubled (3 uA more), and the supply bench reads 3.388 mA in all at tt.
 
 | block                                   | current  |
 |-----------------------------------------|----------|
@@ -226,9 +247,10 @@ averaged over frames 1-3).
 | the rest: logic on vddd (routed rotator, the bench's clock, reset, range and output inverters) and the bench's 10 uA reference source | 0.097 mA |
 | total                                   | 3.386 mA |
 
-The limit holds at tt only. Over the corners the same bench reads 3.386 mA (tt, the CI run),
-3.350 mA (ss_hot), 3.281 mA (ss_cold), 3.430 mA (ff_cold) and 3.347 mA (ff_hot), from
-`signoff sim` of the supply bench at each other corner on the circuits of commit 97daa75.
+The limit holds at tt only. Over the corners the same bench reads 3.388 mA (tt, the run above),
+3.352 mA (ss_hot), 3.283 mA (ss_cold), 3.432 mA (ff_cold) and 3.349 mA (ff_hot), from
+`signoff sim` of the supply bench at each other corner on the circuits of commit 3113576 with
+the integrators' mirror at W=40, which sets no current.
 
 ## 6. Typical characteristics
 
@@ -272,23 +294,23 @@ the full tables.
 
 | parameter | tt | ss_hot | ss_cold | ff_cold | ff_hot | unit |
 |-----------|----|--------|---------|---------|--------|------|
-| high-range gain | 1.985 | 1.761 | 1.760 | 2.255 | 2.262 | V/pC |
-| low-range gain | 0.1241 | 0.1101 | 0.1101 | 0.1410 | 0.1410 | V/pC |
-| slice offset, high range | 23.55 | 16.96 | 25.52 | 30.01 | -2.367 | mV |
-| slice offset, low range | 2.074 | 0.064 | 8.574 | 3.026 | -23.67 | mV |
-| share handed over, high range | -0.0677 | -0.1221 | -0.0648 | -0.0480 | -0.4559 | % |
-| share handed over, low range | -0.00353 | -0.00470 | -0.00299 | -0.00356 | -0.02367 | % |
-| buffer offset | 2.851 | 2.000 | 1.948 | 3.811 | 2.106 | mV |
-| settling time constant | 2.777 | 4.523 | 3.216 | 0.957 | 3.150 | ns |
-| share of the previous presentation | 0.0132 | 0.0413 | 0.0199 | 0.0052 | 0.0289 | % |
+| high-range gain | 1.986 | 1.761 | 1.762 | 2.256 | 2.254 | V/pC |
+| low-range gain | 0.1241 | 0.1101 | 0.1102 | 0.1410 | 0.1409 | V/pC |
+| slice offset, high range | 24.47 | 18.10 | 26.11 | 30.93 | 5.04 | mV |
+| slice offset, low range | 2.862 | 1.156 | 9.064 | 3.676 | -16.119 | mV |
+| share handed over, high range | -0.0627 | -0.1104 | -0.0661 | -0.0439 | -0.0500 | % |
+| share handed over, low range | -0.00552 | -0.00663 | -0.00572 | -0.00526 | -0.00769 | % |
+| buffer offset | 2.860 | 2.038 | 1.953 | 3.799 | 2.097 | mV |
+| settling time constant | 2.604 | 4.172 | 3.206 | 1.002 | 3.021 | ns |
+| share of the previous presentation | 0.0133 | 0.0426 | 0.0180 | 0.0058 | 0.0231 | % |
 
-Held outputs of the model and the transistors differ by at most 0.066 % FS at the end of
-valid at four corners and by 0.126 % FS at ff_hot, where the handover depends on the level
-and the model's one share per range does not follow it (model_agreement, section 5). The
-model alone, with the tt parameters of section 5's run, gives an INL of 0.030 % FS (high) and
-0.0053 % FS (low) over 64 levels on each range, and a 10 us fluorescence-like stream of 202
-pulses keeps its charge to 3e-8 % (doc/runs/model-records.md, `make model-linearity`,
-`make model-stream`).
+Held outputs of the model and the transistors differ by at most 0.090 % FS at the end of
+valid at four corners and by 0.146 % FS at ff_hot, where the presentations of one slice (frames
+9 and 13 of the model bench) part from the model's one set of parameters for the four slices
+(model_agreement, section 5). The model alone, with the tt parameters of section 5's run, gives
+an INL of 0.027 % FS (high) and 0.0043 % FS (low) over 64 levels on each range, and a 10 us
+fluorescence-like stream of 202 pulses keeps its charge to 1.4e-8 % (doc/runs/model-records.md,
+`make model-linearity`, `make model-stream`).
 
 ### 7.2 Rotator
 
@@ -334,21 +356,21 @@ conduct, and charge leaks into other slices. The channel has no over-range flag.
 the range comparator's rework, beyond this specification.
 
 The runs of the specification's crossings (doc/runs/crossings.md, schematic, the circuits of
-commit 97daa75) meet every row that they run except input_noise at 85 C and 1.62 V (0.324 fC
-at ss with the passives low, 0.359 fC at ff with them high, 0.416 fC at ff with them low) and
-inl_high at ff, 85 C, 1.62 V with the passives low (0.217 % FS, the corner ff_hot). The
-buffer keeps 63.8 and 65.0 deg at ss, 1.62 V with the passives low. Every open item is listed
-in signoff/pending.
+commit 3113576) meet every row that they run: input_noise reads 0.290 fC at the most (ff,
+85 C, 1.62 V, passives high; 0.295 fC there at 1.98 V), inl_high 0.079 % FS and hold settling
+0.0133 % FS. The integrator keeps 63.0 deg and the buffer 62.3 deg at ss, -20 C, 1.62 V with
+the passives low. Every open item is listed in signoff/pending.
 
 ## 9. Layout
 
 One integrator slice is drawn in Magic by layout/kniva_slice.tcl from the kit's device
 generators: the sixteen 0.5 pF feedback units as a 4x4 common centroid inside a ring of
 dummies, the OTA's input pair as a common centroid, and the switches and drivers beside the
-array. It measures 160.73 um x 447.15 um (71 870 um2). `signoff run signoff/slice.toml` holds it to zero DRC
-errors, an LVS match and the range ratio of the extracted slice alone (-0.017 % to -0.170 %
-against 16 over the five corners in `signoff run -j 2 signoff/slice.toml` in the CI run of
-section 5, SIGNOFF PASS). The output T-switch sits leftmost in the switch row, so that the bus
+array. It measures 161.63 um x 449.28 um (72 617 um2). `signoff run signoff/slice.toml` holds it to zero DRC
+errors, an LVS match and the range ratio of the extracted slice alone (+0.017 % to +0.076 %
+against 16 over the five corners in `signoff run -j 2 signoff/slice.toml` on the tree of
+section 5, SIGNOFF PASS). The integrator's tail-gate filter (a 16 um long lvt nfet) sits in
+the tail's row and its cascode-gate MIM (66 x 7.5 um) in the cascode's row. The output T-switch sits leftmost in the switch row, so that the bus
 track shares no channel with `o`, `sum` or `in`; the extracted C(o, bus) across the open
 switch is 0.053 fF. The buffer, bias and the channel's wiring are not drawn.
 

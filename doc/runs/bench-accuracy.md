@@ -79,3 +79,18 @@ The frame that sets it is frame 5 at both settings (a centred high-range full sc
 after a zero); the late aggressors read 0.0026 and 0.0025 % FS, the az residual 728 and
 729 uV. The move is a fifth of the margin, so the settle bench runs at 0.5 ns and reltol
 1e-4 in CI too (benches/settle.sp), about 1.6 times its time at 2 ns.
+
+## 5. Figures near their limits on commit 3113576
+
+The figures of commit 3113576 that sit within a tenth of their limit were run again at a finer
+setting on the same tree: each a copy of the project with only the bench's step changed, run by
+`signoff sim` at the figure's corner.
+
+| bench    | corner                 | figure (row, limit)                      | at its setting | finer  | finer setting |
+|----------|------------------------|------------------------------------------|----------------|--------|---------------|
+| inl_high | ff_hot                 | inl_pct (inl_high, 0.1 % FS)             | 0.0941         | 0.0940 | 0.5 ns maximum step (from 2 ns) |
+| model    | ss_cold                | err_pct (model_agreement, 0.1 % FS)      | 0.0899         | 0.0897 | 0.25 ns in both decks (from 0.5 ns) |
+| model    | ff_hot                 | err_pct (model_agreement, 0.1 % FS), missed | 0.1455      | 0.1445 | 0.25 ns in both decks |
+| noise    | ss_hot, 85 C, 1.98 V   | qn_fc (input_noise_hot, 0.3 fC)          | 0.2924         | 0.2926 | 40 points a decade (from 20) |
+
+None moves by a tenth of its margin.

@@ -3,8 +3,8 @@
 ## 1. Runs
 
 Both records run on kniva_channel_model alone in Icarus 13, with the parameters that the
-model bench fitted at tt in `signoff run -j 2 signoff/kniva.toml` in `.ci/run` on a clean clone
-of commit 97daa75 (doc/model/params_tt.md holds them), through the make targets of
+model bench fitted at tt in `signoff run -j 8 signoff/kniva.toml` on the tree of commit 3113576
+(doc/model/params_tt.md holds them), through the make targets of
 rtl/model.mk, which read a run's build/signoff/kniva/spec/model/tt/model_params.txt
 (MODEL_RUN names the run):
 
@@ -22,12 +22,12 @@ scatter that the handed-over share and the previous presentation leave with a sh
 
 | range | worst slice INL | unit |
 |---|---|---|
-| high (0.4 pC FS) | 0.0301 | % FS |
-| low (6.4 pC FS) | 0.0053 | % FS |
+| high (0.4 pC FS) | 0.0273 | % FS |
+| low (6.4 pC FS) | 0.0043 | % FS |
 
-On the high range the handed-over share (mu_hi = -0.068 %) now stands nearly alone, since the
-previous presentation's share fell to +0.013 % with the buffer's split bias lines; on the low
-range mu_lo is -0.004 % and az_prev +0.013 %. On the parameters of commit 19b27e0 (mu_hi
+On the high range the handed-over share (mu_hi = -0.063 %) stands nearly alone beside the
+previous presentation's share of +0.013 %; on the low range mu_lo is -0.006 % and az_prev
++0.013 %. On the parameters of commit 19b27e0 (mu_hi
 -0.064 %, az_prev +0.047 %) the same record read 0.0097 and 0.0238 % FS. With every memory
 term at zero both figures fall below 1e-7 % FS (ideal parameters, on commit 19b27e0).
 
@@ -43,7 +43,7 @@ that the detector delivered in its frame.
 |---|---|
 | charge in, frames 4-57 | 2.95096 pC |
 | charge read back | 2.95096 pC |
-| balance | -3e-8 % |
+| balance | -1.4e-8 % |
 | worst frame, read back against delivered | 0.030 % FS |
 | rms over frames | 0.012 % FS |
 
