@@ -163,7 +163,7 @@ block figures (ron, ota, stability, noise) are on the schematic.
      - medium
      - The function bench runs the RTL in d_cosim at every corner.
      - function bench run times
-     - closed: 40 s a corner at the most in the CI run (doc/runs/signoff-j2.md)
+     - closed: 50 s a corner at the most in the CI run (doc/runs/signoff-j2.md)
    * - R19
      - One Miller capacitor cannot give the 16 MHz sample loop with the margin, noise and
        current rows.
@@ -293,9 +293,10 @@ block figures (ron, ota, stability, noise) are on the schematic.
        `reset` (about 120 s to 35 s a corner); the planted buffer fault judged on a
        typical-only model row; finer steps only where R29 asks.
      - .ci/run; doc/runs/signoff-j2.md
-     - closed: `.ci/run` at 97daa75 with five corners took 37 min 0 s and 68.8
-       CPU-minutes, `signoff run -j 2` 33 min 25 s for kniva.toml and 61 s for slice.toml
-       (doc/runs/signoff-j2.md)
+     - open: `.ci/run` at 7155ab7 took 48 min 27 s and 90.9 CPU-minutes, `signoff run -j 2`
+       43 min 49 s for kniva.toml, over the budget; run for run the benches cost what they did
+       at 97daa75 (37 min 0 s, 68.8 CPU-minutes) on this machine the same hour
+       (doc/runs/signoff-j2.md; signoff/pending ci_budget)
    * - R33
      - At ff_hot the fixes move noise and loop speed the wrong way; the buffer's az residual
        reads 1.04 mV there, and sn falls below ground at the flip.

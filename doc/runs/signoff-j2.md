@@ -1,45 +1,39 @@
-# signoff run -j 2 of every configuration at commit 97daa75
+# signoff run -j 2 of every configuration at commit 7155ab7
 
 ## 1. Run
 
-`.ci/run` on a clean clone of commit 97daa75, beside the shared lock, with an empty HOME,
-TERM=dumb and CI=true, under `/usr/bin/time`, on an 8-core machine with a few other
-simulations running. `make test` built the rotator, drew and extracted the slice, took the
-rotator through the OpenROAD flow (`make flow`), ran pytest (263 passed) and then
-`signoff run -j 2` on each configuration in signoff/, two benches at a time, at the lock's
-five corners. kniva.toml ended SIGNOFF OPEN (inl_high, input_noise and model_agreement at
-ff_hot and offset_spread on the present draws, all in signoff/pending) and slice.toml SIGNOFF
-PASS; the faults were caught, 3 of 3 in kniva.toml and 1 of 1 in slice.toml.
+`.ci/run` on a clean clone of commit 7155ab7, beside the shared lock, with an empty HOME,
+TERM=dumb and CI=true, under `/usr/bin/time`, on an 8-core machine with nothing else running.
+`make test` built the rotator, took it through the OpenROAD flow (`make flow`), ran pytest (263
+passed), drew and extracted the slice and then ran `signoff run -j 2` on each configuration in
+signoff/, two benches at a time, at the lock's five corners. kniva.toml ended SIGNOFF OPEN
+(model_agreement at ff_hot, in signoff/pending) and slice.toml SIGNOFF PASS; the faults were
+caught, 3 of 3 in kniva.toml and 1 of 1 in slice.toml.
 
 | what                                  | figure                 |
 |---------------------------------------|------------------------|
-| signoff run -j 2 signoff/kniva.toml   | 2005 s (33 min 25 s), OPEN |
-| signoff run -j 2 signoff/slice.toml   | 61 s, PASS |
-| both configurations                   | 2066 s (34 min 26 s) |
-| CI wall time (.ci/run)                | 37 min 0 s |
-| CI processor time (user + system, .ci/run and all it started) | 4129 s (68.8 minutes) |
-| bench runs of kniva.toml, summed      | 3695 s (61.6 minutes) |
-| faults of kniva.toml                  | 110 s |
+| signoff run -j 2 signoff/kniva.toml   | 2629 s (43 min 49 s), OPEN |
+| signoff run -j 2 signoff/slice.toml   | 84 s, PASS |
+| CI wall time (.ci/run)                | 48 min 27 s |
+| CI processor time (user + system, .ci/run and all it started) | 5456 s (90.9 minutes) |
+| bench runs of kniva.toml, summed      | 4906 s (81.8 minutes) |
+
+**This run is over the CI budget**: 90.9 CPU-minutes against 80, and 43 min 49 s for
+`signoff run -j 2 signoff/kniva.toml` against 40. The same benches on the circuits of 1252d13
+took 3695 s (section 3). Two comparisons on this machine in the hour after, each pair started
+together with `signoff sim` and the extracted slices of both commits, show the circuits as
+cheap as before: inl_high at ff_cold 112 s (1252d13) against 120 s (7155ab7), settle at
+ff_cold 110 s against 105 s, and two mismatch samples at tt 2 min 18 s against 2 min 8 s. The
+benches that did not change took longer too (supply 437 s against 395, flow 129 s against 111),
+so most of the rise is this machine's speed on the day, which was not measured apart. What the
+design adds is the row input_noise_hot: six more noise runs, 53 s. A 2-core machine as slow as
+this one would not keep `signoff run -j 2` within 40 minutes.
 
 The processor time is `/usr/bin/time`'s, over everything that `.ci/run` started and waited
-for, against the 80 CPU-minutes of the whole of CI. The summed time adds up every run's time
-from its deck's creation to its log's last write (build/signoff/kniva/spec/BENCH/CORNER/), so
-it counts what each run spent on one core and leaves out signoff's own work between runs, the
-faults, the slice's configuration, `make flow`, the build and pytest. A run of commit 7677143
-the same hour, whose circuits and benches are those of 97daa75 and whose pending list lacked
-the offset row, gave the same figure for every row, 4128 CPU-seconds and 36 min 41 s, and
-ended SIGNOFF FAIL on that row and a stale pending row.
-
-`.ci/run` on a clean clone of commit fdd5de9 (97daa75 with the documents of this record and the
-reasons of signoff/pending), with nothing else running, ended green too: kniva.toml SIGNOFF
-OPEN in 2021 s, slice.toml SIGNOFF PASS in 67 s, CI wall time 37 min 31 s and 4211 s
-(70.2 minutes) of processor time, with the same figure for every row.
-
-No run was made on a 2-core machine. There the two benches that signoff runs at a time have a
-core each, as here; what competes is signoff's own work, the flow's second thread and the
-faults. The bench runs and faults of kniva.toml come to about 63 CPU-minutes, 32 minutes of
-two cores, against the 33 min 25 s measured here with two benches at a time, so a 2-core host
-with cores as fast should stay within 40 minutes.
+for. The summed time adds up every run's time from its deck's creation to its folder's last
+write (build/signoff/kniva/spec/BENCH/CORNER/), so it counts what each run spent on one core
+and leaves out signoff's own work between runs, the faults, the slice's configuration, `make
+flow`, the build and pytest.
 
 ## 2. Bench runs
 
@@ -48,16 +42,16 @@ signoff/kniva.toml.
 
 | bench     | runs | sum    | slowest run | corner or sample | minutes (time-out) |
 |-----------|------|--------|-------------|------------------|--------------------|
-| mismatch  | 8    | 932 s  | 132 s | tt sample 7 | 15 |
-| inl_low   | 5    | 502 s  | 105 s | ff_cold | 15 |
-| model     | 5    | 487 s  | 104 s | tt | 8 |
-| inl_high  | 5    | 440 s  | 92 s  | ff_cold | 15 |
-| supply    | 1    | 395 s  | 395 s | tt | 45 |
-| settle    | 5    | 369 s  | 79 s  | tt | 10 |
-| stability | 5    | 224 s  | 60 s  | tt | signoff's default (30) |
-| function  | 5    | 200 s  | 47 s  | ff_cold | 10 |
-| flow      | 1    | 111 s  | 111 s | tt | 15 |
-| noise     | 5    | 34 s   | 10 s  | ss_cold | signoff's default (30) |
+| mismatch  | 8    | 1396 s | 211 s | tt sample 4 | 15 |
+| inl_low   | 5    | 716 s  | 152 s | ff_hot | 15 |
+| inl_high  | 5    | 590 s  | 131 s | ff_cold | 15 |
+| settle    | 5    | 582 s  | 128 s | ss_cold | 10 |
+| model     | 5    | 498 s  | 107 s | tt | 8 |
+| supply    | 1    | 437 s  | 437 s | tt | 45 |
+| stability | 5    | 252 s  | 61 s  | ff_cold | signoff's default (30) |
+| function  | 5    | 216 s  | 50 s  | ff_cold | 10 |
+| flow      | 1    | 129 s  | 129 s | tt | 15 |
+| noise     | 11   | 87 s   | 12 s  | ss_cold | signoff's default (30) |
 | ota       | 1    | 1 s    | 1 s   | ss_cold | signoff's default (30) |
 | logic     | 1    | under 1 s | under 1 s | tt | 2 |
 | ron       | 1    | under 1 s | under 1 s | ss_cold | signoff's default (30) |
@@ -72,6 +66,14 @@ run at 0.5 ns and reltol 1e-4 (doc/runs/bench-accuracy.md), about 1.6-1.9 times 
 not at every corner.
 
 ## 3. Earlier runs
+
+`.ci/run` on a clean clone of commit 97daa75 (five corners, before the noise work of design
+review R37) ended green on this machine with a few other simulations running: kniva.toml
+SIGNOFF OPEN in 2005 s (33 min 25 s), slice.toml SIGNOFF PASS in 61 s, CI wall time 37 min 0 s
+and 4129 s (68.8 minutes) of processor time, 3695 s of bench runs (mismatch 932, inl_low 502,
+model 487, inl_high 440, supply 395, settle 369, stability 224, function 200, flow 111, noise
+34 s), 110 s of faults. A run of commit fdd5de9 (97daa75 with its documents), with nothing else
+running, gave the same figures in 37 min 31 s and 4211 s (70.2 minutes).
 
 `.ci/run` on a clean clone of commit 3faf067, four corners, ended green: kniva.toml SIGNOFF
 OPEN in 2108 s (35 min 8 s), slice.toml SIGNOFF PASS in 68 s, CI wall time 38 min 56 s and
