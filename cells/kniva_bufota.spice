@@ -65,8 +65,9 @@ XMD vc vc vssa vssa sky130_fd_pr__nfet_01v8_lvt W=3.5 L=4 nf=1
 * ----------------------------------------------------------------------------------------------
 * Cc 1.70 pF: with 1.27 pF and Rz 0.5/6 the track loop kept 52.9 deg at ss, -20 C, 1.62 V
 * with the passives low (design review R26). Rz 0.5/6 (about 650 ohm): the buffer's noise
-* above 100 MHz falls with Rz, 0.005 fC less than at 0.5/7; at 0.5/4, 0.02 fC less, the model
-* bench read 0.115 % FS at ss_cold (0.083 at 0.5/7). res_generic_po makes noise in .noise
+* above 100 MHz falls with Rz; the noise total at ss, 85 C, 1.98 V reads 0.005 fC less than at
+* 0.5/7, and at 0.5/4 the model bench read 0.115 % FS at ss_cold (0.083 at 0.5/7).
+* res_generic_po makes noise in .noise
 XRZ o1 z sky130_fd_pr__res_generic_po w=0.5 l=6
 XCC z out sky130_fd_pr__cap_mim_m3_1 W=29 L=29
 .ends kniva_bufota

@@ -3,9 +3,9 @@
 * ==============================================================================================
 * Integrator amplifier of each slice (inn = sum); both inputs always sit at vref (0.45 V), so
 * the pair never follows the signal. Every current source is a copy of kniva_bias's 25 uA unit
-* (pfet_01v8 W=96 L=1, gate vbp). The defaults are the integrator's; the buffer has its own
-* cell, kniva_bufota. In the slice, kniva_ccsw hangs a second Miller capacitor on o1 in the
-* unity-feedback configurations (design review R19).
+* (pfet_01v8 W=96 L=1, gate vbp; the tail's through a filter). The defaults are the
+* integrator's; the buffer has its own cell, kniva_bufota. In the slice, kniva_ccsw hangs a
+* second Miller capacitor on o1 in the unity-feedback configurations (design review R19).
 * Sizes in um; mt, m2 in 25 uA units; wvb is the width of vc's pfet source (12 is an eighth
 * of a unit); cc is the MIM side, C = 2 fF/um2 (cc + 0.15)^2.
 * Junctions: multi-finger estimate, ad = as = 0.29 um x W, pd = ps = W + 0.58 um per finger.
@@ -97,8 +97,8 @@ XMCV vssa vc vssa vssa sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1
 * 17.3 MHz with the 2 pF detector), and the hold and wait loops on the high range; the
 * sample noise term goes as 1/Cc. Rz 0.5/5 (about 540 ohm) against 1/gm2 near 250 ohm puts
 * the LHP zero near 255 MHz, which lifts the high-range hold loop (beta near 0.7). Above
-* 1/(Rz C_o1) stage 2 no longer holds out down, and half the sample term lies above 100 MHz:
-* 0.5/6 read 0.01 fC more on that term, 0.5/4 cost 3 deg more at ff_cold.
+* 1/(Rz C_o1) the output node rises above 1/gm of stage 2, and half the sample term lies
+* above 100 MHz: 0.5/6 read 0.01 fC more on that term, 0.5/4 cost 3 deg more at ff_cold.
 * res_generic_po: a plain resistor, so it makes noise in .noise (res_high_po is silent)
 XRZ o1 z sky130_fd_pr__res_generic_po w=0.5 l={lz}
 XCC z out sky130_fd_pr__cap_mim_m3_1 W={cc} L={cc}
