@@ -20,7 +20,7 @@ set ::NFI   10
 set ::WK    100   ;# stage-1 cascode, mt/6 devices
 set ::LK    0.35
 set ::NFK   10
-set ::WL    45    ;# mirror load, as four fingers of 12.5 um
+set ::WL    45    ;# mirror load, as four fingers of 11.25 um
 set ::LL    2
 set ::W6F   12    ;# tail: 12 units as 8 cells of 12 fingers of 12 um
 set ::NF6   12
