@@ -293,9 +293,9 @@ block figures (ron, ota, stability, noise) are on the schematic.
        `reset` (about 120 s to 35 s a corner); the planted buffer fault judged on a
        typical-only model row; finer steps only where R29 asks.
      - .ci/run; doc/runs/signoff-j2.md
-     - open: `.ci/run` at 7155ab7 took 48 min 27 s and 90.9 CPU-minutes, `signoff run -j 2`
-       43 min 49 s for kniva.toml, over the budget; run for run the benches cost what they did
-       at 97daa75 (37 min 0 s, 68.8 CPU-minutes) on this machine the same hour
+     - open: `.ci/run` at 4161ae8 took 42 min 56 s and 81.5 CPU-minutes, `signoff run -j 2`
+       39 min 0 s for kniva.toml; at 7155ab7 48 min 27 s and 90.9 CPU-minutes; run for run the
+       benches cost what 1252d13's did on this machine the same hour
        (doc/runs/signoff-j2.md; signoff/pending ci_budget)
    * - R33
      - At ff_hot the fixes move noise and loop speed the wrong way; the buffer's az residual

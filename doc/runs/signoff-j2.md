@@ -29,6 +29,14 @@ so most of the rise is this machine's speed on the day, which was not measured a
 design adds is the row input_noise_hot: six more noise runs, 53 s. A 2-core machine as slow as
 this one would not keep `signoff run -j 2` within 40 minutes.
 
+`.ci/run` on a clean clone of commit 4161ae8 (7155ab7 with this record's first form, comments in
+two cells and in the layout script, and the pending row ci_budget), with nothing else running,
+ended green with the same figure for every row: kniva.toml SIGNOFF OPEN in 2340 s (39 min 0 s),
+slice.toml SIGNOFF PASS in 65 s, CI wall time 42 min 56 s and 4889 s (81.5 minutes) of
+processor time, 4450 s of bench runs (mismatch 1114, inl_low 762, settle 543, inl_high 526,
+model 489, supply 440, stability 214, function 186, flow 98, noise 76 s), faults 92 s. That is
+still 1.5 CPU-minutes over the budget, with 1 minute left under the 40.
+
 The processor time is `/usr/bin/time`'s, over everything that `.ci/run` started and waited
 for. The summed time adds up every run's time from its deck's creation to its folder's last
 write (build/signoff/kniva/spec/BENCH/CORNER/), so it counts what each run spent on one core
