@@ -19,15 +19,16 @@ caught, 3 of 3 in kniva.toml and 1 of 1 in slice.toml.
 | bench runs of kniva.toml, summed      | 4906 s (81.8 minutes) |
 
 **This run is over the CI budget**: 90.9 CPU-minutes against 80, and 43 min 49 s for
-`signoff run -j 2 signoff/kniva.toml` against 40. The same benches on the circuits of 1252d13
-took 3695 s (section 3). Two comparisons on this machine in the hour after, each pair started
-together with `signoff sim` and the extracted slices of both commits, show the circuits as
-cheap as before: inl_high at ff_cold 112 s (1252d13) against 120 s (7155ab7), settle at
-ff_cold 110 s against 105 s, and two mismatch samples at tt 2 min 18 s against 2 min 8 s. The
-benches that did not change took longer too (supply 437 s against 395, flow 129 s against 111),
-so most of the rise is this machine's speed on the day, which was not measured apart. What the
-design adds is the row input_noise_hot: six more noise runs, 53 s. A 2-core machine as slow as
-this one would not keep `signoff run -j 2` within 40 minutes.
+`signoff run -j 2 signoff/kniva.toml` against 40. The same benches on the circuits of 97daa75
+took 3695 s (section 3). Pairs of runs on this machine in the hours after, each pair started
+together with `signoff sim` on the extracted slices of 1252d13 and of the present commit, show
+the circuits as cheap as before, neither side always the slower: inl_high at ff_cold 112 s
+(1252d13) against 120 s, settle at ff_cold 110 s against 105 s, two mismatch samples at tt
+2 min 18 s against 2 min 8 s, and with eight runs at a time inl_low at ff_cold 132 s against
+134 s and at tt 130 s against 119 s, settle at tt 93 s against 108 s. In this run the
+unchanged supply and flow benches took 11-16 % longer than in 97daa75's record, so most of the
+rise is this machine's speed on the day, which was not measured apart. What the design adds is
+the row input_noise_hot: six more noise runs, 53 s.
 
 `.ci/run` on a clean clone of commit 4161ae8 (7155ab7 with this record's first form, comments in
 two cells and in the layout script, and the pending row ci_budget), with nothing else running,
