@@ -248,6 +248,103 @@ def test_reset_late_valid_and_wrong_first_frame():
     assert f["frames_to_right"] == 1
 
 
+def startup_wave(run, **kw):
+    """An ideal channel from power-up: every line rises from 0 V with its own time constant
+    and valid comes with the fifth frame after the release."""
+    w = make_wave(run, **kw)
+    t = w["time"]
+    rise = np.clip(t - lm.STARTUP_RAMP, 0, None)
+    for node in lm.STARTUP_NODES[:-1]:
+        w[node] = 0.5 * (1 - np.exp(-rise / 0.1e-6))
+    w["vrefb"] = lm.fr.VREF * (1 - np.exp(-rise / 1e-6))
+    for k in range(4):
+        w[f"vbpt{k}"] = 1.0 + 0.5 * np.exp(-rise / 2e-6)
+    w["vout"][t < lm.STARTUP_RELEASE] = w["vrefb"][t < lm.STARTUP_RELEASE]
+    return w
+
+
+def startup_figures(w):
+    run = lm.run_startup()
+    return lm.fig_startup(run, lm.read_run(run, w), w)
+
+
+def exp_settle(v, tau, b, band):
+    """Time for v (1 - exp(-t / tau)) to stay within band of its value at b."""
+    return -tau * np.log(band / v + np.exp(-b / tau))
+
+
+def test_settle_time_known_answer_both_ways():
+    run = lm.run_startup()
+    w = startup_wave(run)
+    b = lm.STARTUP_RELEASE - 2e-9 - lm.STARTUP_RAMP
+    rising = lm.settle_time(w, "vrefb", lm.STARTUP_RAMP, lm.STARTUP_RELEASE - 2e-9, 1e-3)
+    assert rising == pytest.approx(exp_settle(0.45, 1e-6, b, 1e-3), abs=2e-10)
+    assert rising == pytest.approx(6.10e-6, rel=2e-3)
+    # falling from 1.5 V towards 1.0 V: 0.5 V to go, time constant 2 us
+    falling = lm.settle_time(w, "vbpt0", lm.STARTUP_RAMP, lm.STARTUP_RELEASE - 2e-9, 1e-3)
+    assert falling == pytest.approx(exp_settle(0.5, 2e-6, b, 1e-3), abs=2e-10)
+    # a line that never leaves the band
+    w["flat"] = np.full_like(w["time"], 0.7)
+    assert lm.settle_time(w, "flat", lm.STARTUP_RAMP, 5e-6, 1e-3) == 0
+    with pytest.raises(lm.MeasError, match="no points"):
+        lm.settle_time(w, "flat", 5e-6, 5e-6, 1e-3)
+
+
+def test_startup_ideal():
+    f = startup_figures(startup_wave(lm.run_startup()))
+    assert f["first_valid_frame"] == 4
+    assert f["valid_in_hold"] == 0
+    assert f["valid_err_pct_fs"] == pytest.approx(0, abs=1e-9)
+    assert f["step_err_pct"] == pytest.approx(0, abs=1e-9)
+    assert f["zero_drift_mv"] == pytest.approx(0, abs=1e-9)
+    assert f["hold_move_mv"] == pytest.approx(0, abs=1e-9)
+    assert f["vrefb_settle_us"] == pytest.approx(6.10, rel=2e-3)
+    # 10.007 us of rise before the reference point, 2 ns before the release
+    assert f["vrefb_at_release_v"] == pytest.approx(0.45 * (1 - np.exp(-10.007)), abs=1e-7)
+    # 0.45 V x (exp(-9.807) - exp(-10.007)) over the last frame before the release
+    assert f["vrefb_last_frame_uv"] == pytest.approx(4.49, rel=0.01)
+    # 0.5 V x (exp(-5.003) - exp(-4.903)), falling
+    assert f["vbpt2_last_frame_uv"] == pytest.approx(-353.1, rel=0.01)
+
+
+def test_startup_zero_drift_both_signs():
+    # the zero frames r3-r7 read 0.5 mV high, then 0.5 mV low, against the late zeros
+    early = {"r3", "r4", "r5", "r6", "r7"}
+    for mv in (0.5, -0.5):
+        def read(n, q, mv=mv):
+            return q + mv * 1e-3 * lm.fr.CF["high"] / GAINS[int(n[1:]) % 4] if n in early else q
+        f = startup_figures(startup_wave(lm.run_startup(), read=read))
+        assert f["zero_drift_mv"] == pytest.approx(mv, rel=1e-6)
+
+
+def test_startup_step_short():
+    # r13, a full-scale step, reads 10 % short: 10 % FS
+    f = startup_figures(startup_wave(lm.run_startup(),
+                                     read=lambda n, q: q * 0.9 if n == "r13" else q))
+    assert f["step_err_pct"] == pytest.approx(-10.0, rel=1e-6)
+    assert f["valid_err_pct_fs"] == pytest.approx(-10.0, rel=1e-6)
+    assert f["zero_drift_mv"] == pytest.approx(0, abs=1e-9)
+
+
+def test_startup_hold_move_sign():
+    run = lm.run_startup()
+    w = startup_wave(run)
+    p = run.presenter(run.frame("r9"))
+    t = w["time"]
+    w["vout"][(t > p.start + 150e-9) & (t < p.end)] -= 0.3e-3
+    f = startup_figures(w)
+    assert f["hold_move_mv"] == pytest.approx(-0.3, rel=1e-6)
+    w["vout"][(t > p.start + 150e-9) & (t < p.end)] += 0.6e-3
+    assert startup_figures(w)["hold_move_mv"] == pytest.approx(0.3, rel=1e-6)
+
+
+def test_startup_valid_never_fails():
+    run = lm.run_startup()
+    w = startup_wave(run, valid_from=99)
+    with pytest.raises(lm.MeasError, match="valid never rises"):
+        startup_figures(w)
+
+
 # ----------------------------------------------------------------------------------------------
 # Missing or garbled input
 # ----------------------------------------------------------------------------------------------
@@ -292,6 +389,10 @@ def test_missing_file_and_columns_fail(tmp_path):
         lm.measure("stream", str(tmp_path))
     with pytest.raises(lm.MeasError, match="unknown run"):
         lm.measure("nothing", str(tmp_path))
+    # the startup run needs its lines too
+    (tmp_path / "wave.txt").write_text("time v(out) v(in) v(held1) v(held0) v(hrng) v(valid)\n")
+    with pytest.raises(lm.MeasError, match="missing column.*vrefb"):
+        lm.measure("startup", str(tmp_path))
 
 
 def test_file_round_trip(tmp_path):

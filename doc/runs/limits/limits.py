@@ -40,6 +40,13 @@ RESET_AT = T0 + 16 * TF + 7.3 * TICK    # rst_n falls at tick 7.3 of frame 16
 RESET_FRAMES = 2                        # and rises 2 frames later, 18.75 ns before a tick 0
 RESET_RELEASE = 181.25e-9 + (16 + RESET_FRAMES) * TF
 BASE = ["warm"] * 4 + ["zero"] * 4 + ["cal"] * 4    # calibration block of 12 frames
+STARTUP_RAMP = 10e-9                    # supplies, vref and ibias rise from 0 V in 10 ns
+STARTUP_T0 = 10.0375e-6                 # tick 0 of the first frame after the release
+STARTUP_RELEASE = STARTUP_T0 - 18.75e-9 # rst_n rises 10.009 us after the ramp's end
+STARTUP_FRAMES = 25
+STARTUP_BAND = 1e-3                     # a line is settled within 1 mV of its level at release
+STARTUP_NODES = ("vref", "vrefb", "ibias", "vbp0", "vbpt0", "vbpt1", "vbpt2", "vbpt3", "vcp0",
+                 "o0", "vbpb", "vbpl", "vout")
 
 COLUMNS = ("time", "vout", "in", "held1", "held0", "hrng", "valid")
 PHASES = tuple(f"{p}{k}" for p in ("smp", "rst", "grp", "trk") for k in range(4)) + ("az", "fb")
@@ -278,8 +285,29 @@ def run_reset():
                 f"{t_new * 1e9:g} ns."], unread=(pre - 1, pre))
 
 
+STARTUP_ROLES = (["warm"] * 4 + ["zero"] * 4 + ["cal"] * 4 + ["step"] * 4 + ["after"] * 4
+                 + ["late"] * 5)
+
+
+def run_startup():
+    """High range from power-up: zeros, calibration, full-scale triangles, zeros."""
+    frames = [Frame(f"r{m}", STARTUP_T0 + m * TF, STARTUP_T0 + (m + 1) * TF, m % 4, "high")
+              for m in range(STARTUP_FRAMES)]
+    roles, segs = {}, []
+    for f, role in zip(frames, STARTUP_ROLES):
+        roles[f.label] = role
+        if role in ("cal", "step"):
+            segs.append(mid_triangle(f.start, (CAL if role == "cal" else 1.0) * fr.QFS["high"]))
+    tstop = frames[-1].end + 10e-9
+    return Run("startup", "power-up with rst_n held", frames, segs, tstop, roles,
+               [f"Supplies, vref and ibias rise from 0 V in {STARTUP_RAMP * 1e9:g} ns; rst_n "
+                f"is low until {STARTUP_RELEASE * 1e9:.7g} ns.",
+                f"High range: frames r0, r1, ... start at {STARTUP_T0 * 1e9:g} ns; zeros r0-r7, "
+                "0.3 pC triangles r8-r11,", "0.4 pC triangles r12-r15, zeros r16-r24."])
+
+
 RUNS = {"stream": run_stream, "edge": run_edge, "overload": run_overload,
-        "clockstop": run_clockstop, "reset": run_reset}
+        "clockstop": run_clockstop, "reset": run_reset, "startup": run_startup}
 
 
 # ----------------------------------------------------------------------------------------------
@@ -407,6 +435,19 @@ def window_min(wave, name, a, b):
 
 def window_max(wave, name, a, b):
     return -window_min({**wave, name: -wave[name]}, name, a, b)
+
+
+def settle_time(wave, name, a, b, band):
+    """Time from a until the column stays within band of its value at b: 0 when it never
+    leaves the band after a."""
+    t = wave["time"]
+    inside = (t >= a) & (t <= b)
+    if inside.sum() < 2:
+        raise MeasError(f"{wave['_path']}: no points between {a * 1e9:g} and {b * 1e9:g} ns")
+    tt = t[inside]
+    dev = np.abs(wave[name][inside] - post.at(wave, name, b))
+    out = np.nonzero(dev > band)[0]
+    return 0.0 if out.size == 0 else float(tt[out[-1]] - a)
 
 
 def _finite(figs):
@@ -579,8 +620,51 @@ def fig_reset(run, rows, wave):
     return _finite(figs)
 
 
+def fig_startup(run, rows, wave):
+    figs = {}
+    th = logic_high(wave, ("held1", "held0", "valid"))
+    # the hold: every line against its level just before the release
+    ref = STARTUP_RELEASE - 2e-9
+    for node in STARTUP_NODES:
+        figs[f"{node}_at_release_v"] = float(post.at(wave, node, ref))
+        figs[f"{node}_settle_us"] = settle_time(wave, node, STARTUP_RAMP, ref,
+                                                STARTUP_BAND) * 1e6
+        figs[f"{node}_last_frame_uv"] = float(post.at(wave, node, ref)
+                                              - post.at(wave, node, ref - TF)) * 1e6
+    t = wave["time"]
+    hold = (t >= STARTUP_RAMP) & (t <= STARTUP_RELEASE)
+    figs["valid_in_hold"] = float(np.any(wave["valid"][hold] > th))
+    # the frames after the release
+    first_valid = next((i for i, r in enumerate(rows) if r["valid"]), None)
+    if first_valid is None:
+        raise MeasError("valid never rises after the release")
+    figs["first_valid_frame"] = float(first_valid + 1)
+    valid = [r for r in rows if r["valid"]]
+    figs["first_valid_held_v"] = _need(valid[0], "held")
+    figs["valid_err_pct_fs"] = worst_abs(fs_pct(_need(r, "q_out") - r["q_in"], "high")
+                                         for r in valid)
+    steps = [r for r in rows if run.roles.get(r["frame"].label) == "step"]
+    figs["step_err_pct"] = worst_abs((_need(r, "q_out") / r["q_in"] - 1) * 100 for r in steps)
+    late = {r["frame"].slice: r for r in rows
+            if run.roles.get(r["frame"].label) == "late" and r["held"] is not None}
+    drift = []
+    for r in valid:
+        if run.roles.get(r["frame"].label) in ("warm", "zero"):
+            if r["frame"].slice not in late:
+                raise MeasError(f"slice {r['frame'].slice} has no late zero frame")
+            drift.append(r["held"] - late[r["frame"].slice]["held"])
+    figs["zero_drift_mv"] = worst_abs(drift) * 1e3
+    moves = []
+    for r in valid:
+        p = run.presenter(r["frame"])
+        moves.append(post.at(wave, "vout", run.read_time(r["frame"]))
+                     - post.at(wave, "vout", p.start + post.SETTLE_FROM))
+    figs["hold_move_mv"] = float(worst_abs(moves)) * 1e3
+    return _finite(figs)
+
+
 FIGURES = {"stream": fig_stream, "edge": fig_edge, "overload": fig_overload,
-           "clockstop": fig_clockstop, "reset": fig_reset}
+           "clockstop": fig_clockstop, "reset": fig_reset, "startup": fig_startup}
 
 
 def table(run, rows):
@@ -601,7 +685,7 @@ def measure(name, folder):
     if name not in RUNS:
         raise MeasError(f"unknown run {name!r}; one of {' '.join(RUNS)}")
     run = RUNS[name]()
-    columns = COLUMNS + (PHASES if name == "reset" else ())
+    columns = COLUMNS + {"reset": PHASES, "startup": STARTUP_NODES[:-1]}.get(name, ())
     wave = post.read_wave(os.path.join(folder, "wave.txt"), columns)
     rows = read_run(run, wave)
     figs = FIGURES[name](run, rows, wave)
