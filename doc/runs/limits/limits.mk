@@ -19,11 +19,11 @@ $(addprefix limits-,$(LIMITS_RUNS)): limits-%:
 	    > $(LIMITS_OUT)/$*.log 2>&1 || { tail -5 $(LIMITS_OUT)/$*.log; exit 1; }; \
 	echo "limits $*: $$(( $$(date +%s) - start )) s"
 
-# power-up with rst_n held (doc/runs/startup.md), at the slow and the fast cold corner
+# power-up with rst_n held (doc/runs/startup.md), at the specification's five corners
 startup: rotator extract
 	mkdir -p $(LIMITS_OUT)
 	@start=$$(date +%s); \
-	signoff sim doc/runs/limits/limits.toml startup --corner ss_cold,ff_cold -j 2 \
+	signoff sim doc/runs/limits/limits.toml startup --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2 \
 	    --out $(LIMITS_OUT)/startup > $(LIMITS_OUT)/startup.log 2>&1 \
 	    || { tail -5 $(LIMITS_OUT)/startup.log; exit 1; }; \
 	echo "startup: $$(( $$(date +%s) - start )) s"
