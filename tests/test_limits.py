@@ -258,7 +258,7 @@ def startup_wave(run, **kw):
         w[node] = 0.5 * (1 - np.exp(-rise / 0.1e-6))
     w["vrefb"] = lm.fr.VREF * (1 - np.exp(-rise / 1e-6))
     for k in range(4):
-        w[f"vbpt{k}"] = 1.0 + 0.5 * np.exp(-rise / 2e-6)
+        w[f"vbpt{k}"] = 1.0 + 0.5 * np.exp(-rise / 3e-6)
     w["vout"][t < lm.STARTUP_RELEASE] = w["vrefb"][t < lm.STARTUP_RELEASE]
     return w
 
@@ -280,9 +280,10 @@ def test_settle_time_known_answer_both_ways():
     rising = lm.settle_time(w, "vrefb", lm.STARTUP_RAMP, lm.STARTUP_RELEASE - 2e-9, 1e-3)
     assert rising == pytest.approx(exp_settle(0.45, 1e-6, b, 1e-3), abs=2e-10)
     assert rising == pytest.approx(6.10e-6, rel=2e-3)
-    # falling from 1.5 V towards 1.0 V: 0.5 V to go, time constant 2 us
+    # falling from 1.5 V towards 1.0 V: 0.5 V to go, time constant 3 us
     falling = lm.settle_time(w, "vbpt0", lm.STARTUP_RAMP, lm.STARTUP_RELEASE - 2e-9, 1e-3)
-    assert falling == pytest.approx(exp_settle(0.5, 2e-6, b, 1e-3), abs=2e-10)
+    assert falling == pytest.approx(exp_settle(0.5, 3e-6, b, 1e-3), abs=2e-10)
+    assert falling == pytest.approx(14.22e-6, rel=2e-3)     # within 1 mV of its level at b
     # a line that never leaves the band
     w["flat"] = np.full_like(w["time"], 0.7)
     assert lm.settle_time(w, "flat", lm.STARTUP_RAMP, 5e-6, 1e-3) == 0
@@ -299,12 +300,15 @@ def test_startup_ideal():
     assert f["zero_drift_mv"] == pytest.approx(0, abs=1e-9)
     assert f["hold_move_mv"] == pytest.approx(0, abs=1e-9)
     assert f["vrefb_settle_us"] == pytest.approx(6.10, rel=2e-3)
-    # 10.007 us of rise before the reference point, 2 ns before the release
-    assert f["vrefb_at_release_v"] == pytest.approx(0.45 * (1 - np.exp(-10.007)), abs=1e-7)
-    # 0.45 V x (exp(-9.807) - exp(-10.007)) over the last frame before the release
-    assert f["vrefb_last_frame_uv"] == pytest.approx(4.49, rel=0.01)
-    # 0.5 V x (exp(-5.003) - exp(-4.903)), falling
-    assert f["vbpt2_last_frame_uv"] == pytest.approx(-353.1, rel=0.01)
+    # rise before the reference point, 2 ns before the release
+    r = lm.STARTUP_RELEASE - 2e-9 - lm.STARTUP_RAMP
+    assert f["vrefb_at_release_v"] == pytest.approx(0.45 * (1 - np.exp(-r / 1e-6)), abs=1e-7)
+    # over the last frame before the release: rising 0.45 V, falling 0.5 V
+    last_vrefb = 0.45 * (np.exp(-(r - 0.2e-6) / 1e-6) - np.exp(-r / 1e-6)) * 1e6
+    last_vbpt = 0.5 * (np.exp(-r / 3e-6) - np.exp(-(r - 0.2e-6) / 3e-6)) * 1e6
+    assert f["vrefb_last_frame_uv"] == pytest.approx(last_vrefb, rel=0.01)
+    assert f["vbpt2_last_frame_uv"] == pytest.approx(last_vbpt, rel=0.01)
+    assert f["vbpt2_last_frame_uv"] < -10
 
 
 def test_startup_zero_drift_both_signs():

@@ -22,7 +22,7 @@ XDET in det_startup
 * ------------------------------------------------------------------------------
 * Supplies, reference and bias: from 0 V in 10 ns
 * ------------------------------------------------------------------------------
-.param t_ramp=10n t_rel=10018.75n
+.param t_ramp=10n t_rel=15018.75n
 * vdda and vddd each through 0.5 ohm
 Vsup vdd 0 PWL(0 0 {t_ramp} {vdd})
 Rdda vdd vdda 0.5
@@ -69,7 +69,7 @@ XLV valid 0 0 vddd vddd valid_b sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(out) v(in) v(held1) v(held0) v(hrng) v(valid) v(vref) v(ibias) v(xdut.xbuf.vrefb) v(xdut.vbp0) v(xdut.xs0.xota_vbpt) v(xdut.xs1.xota_vbpt) v(xdut.xs2.xota_vbpt) v(xdut.xs3.xota_vbpt) v(xdut.xs0.xota_vcp) v(xdut.xs0.o) v(xdut.xbuf.vbpb) v(xdut.xbuf.vbpl)
-tran 0.1n 15047.5n 0 2n
+tran 0.1n 20047.5n 0 2n
 linearize v(out) v(in) v(held1) v(held0) v(hrng) v(valid) v(vref) v(ibias) v(xdut.xbuf.vrefb) v(xdut.vbp0) v(xdut.xs0.xota_vbpt) v(xdut.xs1.xota_vbpt) v(xdut.xs2.xota_vbpt) v(xdut.xs3.xota_vbpt) v(xdut.xs0.xota_vcp) v(xdut.xs0.o) v(xdut.xbuf.vbpb) v(xdut.xbuf.vbpl)
 * the slices' own nodes share their last names, so they are saved under new ones
 let vbpt0 = v(xdut.xs0.xota_vbpt)
