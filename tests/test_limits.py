@@ -291,6 +291,23 @@ def test_settle_time_known_answer_both_ways():
         lm.settle_time(w, "flat", 5e-6, 5e-6, 1e-3)
 
 
+def test_time_constant_known_answer_both_ways():
+    run = lm.run_startup()
+    w = startup_wave(run)
+    assert lm.time_constant(w, "vrefb", 4e-6, 1e-6) == pytest.approx(1e-6, rel=1e-4)
+    assert lm.time_constant(w, "vbpt0", 4e-6, 1e-6) == pytest.approx(3e-6, rel=1e-4)
+    # a ramp, a flat line and a line that turns back do not settle
+    t = w["time"]
+    w["ramp"] = 1e5 * t
+    w["flat"] = np.full_like(t, 0.7)
+    w["back"] = np.where(t < 5e-6, t, 10e-6 - t)
+    for name in ("ramp", "flat", "back"):
+        with pytest.raises(lm.MeasError, match="does not settle"):
+            lm.time_constant(w, name, 4e-6, 1e-6)
+    with pytest.raises(lm.MeasError, match="ends before"):
+        lm.time_constant(w, "vrefb", t[-1] - 1e-6, 1e-6)
+
+
 def test_startup_ideal():
     f = startup_figures(startup_wave(lm.run_startup()))
     assert f["first_valid_frame"] == 4
@@ -300,6 +317,8 @@ def test_startup_ideal():
     assert f["zero_drift_mv"] == pytest.approx(0, abs=1e-9)
     assert f["hold_move_mv"] == pytest.approx(0, abs=1e-9)
     assert f["vrefb_settle_us"] == pytest.approx(6.10, rel=2e-3)
+    assert f["vrefb_tau_us"] == pytest.approx(1.0, rel=1e-4)
+    assert f["vbpt0_tau_us"] == pytest.approx(3.0, rel=1e-4)
     # rise before the reference point, 2 ns before the release
     r = lm.STARTUP_RELEASE - 2e-9 - lm.STARTUP_RAMP
     assert f["vrefb_at_release_v"] == pytest.approx(0.45 * (1 - np.exp(-r / 1e-6)), abs=1e-7)

@@ -45,6 +45,8 @@ STARTUP_T0 = 15.0375e-6                 # tick 0 of the first frame after the re
 STARTUP_RELEASE = STARTUP_T0 - 18.75e-9 # rst_n rises 15.009 us after the ramp's end
 STARTUP_FRAMES = 25
 STARTUP_BAND = 1e-3                     # a line is settled within 1 mV of its level at release
+STARTUP_TAU_FROM = 4e-6                 # time constants from the moves over 4-5 and 5-6 us
+STARTUP_TAU_NODES = ("vrefb", "vbpt0")
 STARTUP_NODES = ("vref", "vrefb", "ibias", "vbp0", "vbpt0", "vbpt1", "vbpt2", "vbpt3", "vcp0",
                  "o0", "vbpb", "vbpl", "vout")
 
@@ -620,6 +622,19 @@ def fig_reset(run, rows, wave):
     return _finite(figs)
 
 
+def time_constant(wave, name, a, step):
+    """Time constant of an exponential approach, from the column's moves over [a, a + step]
+    and [a + step, a + 2 step]."""
+    v0, v1, v2 = (float(post.at(wave, name, a + k * step)) for k in range(3))
+    if wave["time"][-1] < a + 2 * step:
+        raise MeasError(f"{wave['_path']}: ends before {(a + 2 * step) * 1e9:g} ns")
+    d1, d2 = v1 - v0, v2 - v1
+    if d1 * d2 <= 0 or abs(d2) >= abs(d1):
+        raise MeasError(f"{name} does not settle exponentially from {a * 1e9:g} ns "
+                        f"(moves {d1:.3g} V, then {d2:.3g} V)")
+    return step / math.log(d1 / d2)
+
+
 def fig_startup(run, rows, wave):
     figs = {}
     th = logic_high(wave, ("held1", "held0", "valid"))
@@ -631,6 +646,8 @@ def fig_startup(run, rows, wave):
                                                 STARTUP_BAND) * 1e6
         figs[f"{node}_last_frame_uv"] = float(post.at(wave, node, ref)
                                               - post.at(wave, node, ref - TF)) * 1e6
+    for node in STARTUP_TAU_NODES:
+        figs[f"{node}_tau_us"] = time_constant(wave, node, STARTUP_TAU_FROM, 1e-6) * 1e6
     t = wave["time"]
     hold = (t >= STARTUP_RAMP) & (t <= STARTUP_RELEASE)
     figs["valid_in_hold"] = float(np.any(wave["valid"][hold] > th))
