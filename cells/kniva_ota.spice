@@ -18,10 +18,10 @@
 * tail: mt units (300 uA); Vsd 0.50 V at ss_cold with the inputs at vref (R4: >= 0.15 V)
 XMT tail vbpt vdda vdda sky130_fd_pr__pfet_01v8 W=96 L=1 nf=8 m={mt}
 + ad={96*0.29} as={96*0.29} pd={96+0.58*8} ps={96+0.58*8} nrd={0.29/96} nrs={0.29/96}
-* tail-gate filter: an lvt nfet, gate at vdda, as a 0.30-0.40 Mohm resistor into the tail's
-* gates (about 7 pF), pole near 60 kHz. The bias line's noise moves the tail current, and at
-* 85 C that moves the pair's offset: 0.16 fC of the sample term at ff, 85 C, 1.98 V came from
-* the line. Its time constant, 2-3 us, adds to the start-up after power-up.
+* tail-gate filter: an lvt nfet, gate at vdda, as a resistor into the tail's gates. The bias
+* line's noise moves the tail current, and at 85 C that moves the pair's offset: 0.16 fC of
+* the sample term at ff, 85 C, 1.98 V came from the line. Its time constant, 0.6-1.2 us over
+* the corners (doc/runs/startup.md), sets with vref's filter how long rst_n stays low.
 XRFT vbp vdda vbpt vssa sky130_fd_pr__nfet_01v8_lvt W=1 L=16 nf=1
 + ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} nrd={0.29/1} nrs={0.29/1}
 * input pair: 6 x 100/0.7 = 420 um2 a side, so the offset is no worse than the first cut's

@@ -10,7 +10,7 @@ KNIVA design review
 
 The plan was reviewed before any circuit existed (R1 to R14), again through two cases of a
 second review (S1, S2), then on the first cut's netlists and its signoff run (R15 to R22),
-and then on the built design, its crossing runs and a fifth corner (R23 to R33 and R37; R34 to
+and then on the built design, its crossing runs and a fifth corner (R23 to R33, R37, R38; R34 to
 R36 belong to the range mode, beyond the specification, and are not in this table). The table
 gives each failing case, its severity, the fix or the reason for none, what covers it, and where it stands. Severity is high for a case that breaks a row or the channel's
 function, medium for one that costs a row its margin or CI its time, low for one that only a
@@ -316,3 +316,10 @@ block figures (ron, ota, stability, noise) are on the schematic.
      - Tail gates filtered; cascode-gate references quieted; smaller Rz; wider mirror.
      - input_noise, input_noise_hot (terms referred by the measured Cf)
      - closed: 0.292 fC worst (schematic)
+   * - R38
+     - Nothing bounded rst_n after power-up; valid counts frames, so it rose on unsettled
+       samples.
+     - medium
+     - Datasheet 3.2 and pin table: rst_n low 15 us after supplies, vref and ibias.
+     - power-up run, doc/runs/startup.md
+     - closed: every corner settled at 15 us

@@ -44,8 +44,8 @@ offset cancel, and its own reference reaches it through a 1 us filter, so that a
 integrator's kick on vref does not reach `out`. Each slice's output switch trk is a T-switch
 whose middle node is held at vref while it is open, so that a slewing slice does not reach
 the held bus. Each integrator's tail current source takes its slice's bias line through a
-filter of its own (about 60 kHz, time constant 2-3 us), so that the line's noise does not
-move the input pair.
+filter of its own (time constant 0.6-1.2 us over the corners), so that the line's noise does
+not move the input pair.
 
 The main figures, worst over the five corners (section 5 gives each row at every corner and
 names the run; ff_hot is ff, 1.62 V, 85 C with res and cap low):
@@ -73,11 +73,11 @@ The channel (cells/kniva_channel.spice) has these pins, in its subcircuit's orde
 | ibias  | input     | analog | 10 uA bias current into the pin, sunk by an nfet diode |
 | rng    | input     | vddd   | range of the next samples: 1 low range (6.4 pC), 0 high range (0.4 pC) |
 | clk    | input     | vddd   | 80 MHz clock; a frame is 16 ticks |
-| rst_n  | input     | vddd   | reset, active low: asynchronous assert, synchronous release |
+| rst_n  | input     | vddd   | reset, active low: asynchronous assert, synchronous release; after power-up, low for at least 15 us once vdda, vddd, vref and ibias are at their values (section 3.2) |
 | out    | output    | analog | held output into the 2 pF ADC sampling capacitor |
 | held1, held0 | output | vddd | index of the slice that `out` presents |
 | hrng   | output    | vddd   | range of the presented sample |
-| valid  | output    | vddd   | `out` is settled: ticks 10 to 16, from the fifth frame after reset |
+| valid  | output    | vddd   | `out` is settled: ticks 10 to 16, from the fifth frame after rst_n's release; it counts frames and does not sense settling (section 3.2) |
 | vdda, vssa | supply | analog | 1.8 V analog supply and ground |
 | vddd, vssd | supply | digital | 1.8 V supply and ground of the rotator |
 
@@ -114,6 +114,22 @@ vref), az and fb are closed and every grp is low. After the release slice 0 samp
 valid rises in the fifth frame. A change of rng acts on the slice that enters discharge next,
 so it takes effect two frames later. The first samples after reset carry the range group's
 rejoin and are presented with valid low.
+
+After power-up rst_n must stay low for at least 15 us once vdda, vddd, vref and ibias are at
+their values, with clk running. valid counts frames from the release and does not sense
+whether the channel has settled: after an earlier release it still rises in the fifth frame,
+on samples taken while the buffer's reference filter and the integrators' tail-gate filters
+are still charging. The slowest of them settle with time constants of 1.16 us (vrefb) and
+1.19 us (the tail gates), both at ss_hot.
+
+The power-up run (doc/runs/startup.md, `make startup` on commit 318420b; the channel from 0 V
+with the drawn slice extracted, at all five corners) releases rst_n 15.0 us after the supplies.
+Every line then moves by 1.02 uV a frame at most; the first zeros read within 0.1 mV of zeros
+3-4 us later, `out` moves by at most 0.13 mV over the valid window, and every valid frame reads
+within 0.06 % FS of its charge against the run's own calibration, except the full-scale frames
+at ff_hot, 0.17 % FS low at the top of the swing there with either hold. Released at 10 us (the
+same run on commit a85324a), the first zeros at ss_hot read 0.23 mV below the later ones
+(0.02 mV at 15 us).
 
 ## 4. Operating conditions
 
