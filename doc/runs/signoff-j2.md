@@ -38,6 +38,14 @@ processor time, 4450 s of bench runs (mismatch 1114, inl_low 762, settle 543, in
 model 489, supply 440, stability 214, function 186, flow 98, noise 76 s), faults 92 s. That is
 still 1.5 CPU-minutes over the budget, with 1 minute left under the 40.
 
+`.ci/run` on a clean clone of commit 7d22423 (4161ae8's circuits with the power-up run and its
+documents; no circuit changed, a comment in kniva_ota), with nothing else running, ended green
+with the same verdicts: kniva.toml SIGNOFF OPEN in 2148 s (35 min 48 s), model_agreement again
+0.146 % FS at ff_hot alone, slice.toml SIGNOFF PASS in 61 s, pytest 271 passed, CI wall time
+39 min 49 s and 4477 s (74.6 minutes) of processor time. The same circuits have now taken 74.6,
+81.5 and 90.9 CPU-minutes on this machine, so the budget is held on some days and not on
+others, and ci_budget stays open.
+
 The processor time is `/usr/bin/time`'s, over everything that `.ci/run` started and waited
 for. The summed time adds up every run's time from its deck's creation to its folder's last
 write (build/signoff/kniva/spec/BENCH/CORNER/), so it counts what each run spent on one core
