@@ -625,9 +625,9 @@ def fig_reset(run, rows, wave):
 def time_constant(wave, name, a, step):
     """Time constant of an exponential approach, from the column's moves over [a, a + step]
     and [a + step, a + 2 step]."""
-    v0, v1, v2 = (float(post.at(wave, name, a + k * step)) for k in range(3))
     if wave["time"][-1] < a + 2 * step:
         raise MeasError(f"{wave['_path']}: ends before {(a + 2 * step) * 1e9:g} ns")
+    v0, v1, v2 = (float(post.at(wave, name, a + k * step)) for k in range(3))
     d1, d2 = v1 - v0, v2 - v1
     if d1 * d2 <= 0 or abs(d2) >= abs(d1):
         raise MeasError(f"{name} does not settle exponentially from {a * 1e9:g} ns "
@@ -702,7 +702,8 @@ def measure(name, folder):
     if name not in RUNS:
         raise MeasError(f"unknown run {name!r}; one of {' '.join(RUNS)}")
     run = RUNS[name]()
-    columns = COLUMNS + {"reset": PHASES, "startup": STARTUP_NODES[:-1]}.get(name, ())
+    extra = {"reset": PHASES, "startup": STARTUP_NODES}.get(name, ())
+    columns = COLUMNS + tuple(n for n in extra if n not in COLUMNS)
     wave = post.read_wave(os.path.join(folder, "wave.txt"), columns)
     rows = read_run(run, wave)
     figs = FIGURES[name](run, rows, wave)
