@@ -44,8 +44,8 @@ offset cancel, and its own reference reaches it through a 1 us filter, so that a
 integrator's kick on vref does not reach `out`. Each slice's output switch trk is a T-switch
 whose middle node is held at vref while it is open, so that a slewing slice does not reach
 the held bus. Each integrator's tail current source takes its slice's bias line through a
-filter of its own (time constant 0.6-1.2 us over the corners), so that the line's noise does
-not move the input pair.
+filter of its own (time constant 0.6-1.2 us over the corners, in the power-up run of section
+3.2 on the extracted slice), so that the line's noise does not move the input pair.
 
 The main figures, worst over the five corners (section 5 gives each row at every corner and
 names the run; ff_hot is ff, 1.62 V, 85 C with res and cap low):
