@@ -295,7 +295,8 @@ block figures (ron, ota, stability, noise) are on the schematic.
      - .ci/run; doc/runs/signoff-j2.md
      - open: `.ci/run` at 4161ae8 took 42 min 56 s and 81.5 CPU-minutes, `signoff run -j 2`
        39 min 0 s for kniva.toml; at 7155ab7 48 min 27 s and 90.9 CPU-minutes; at 7d22423
-       39 min 49 s and 74.6 CPU-minutes, 35 min 48 s for kniva.toml; run for run the
+       39 min 49 s and 74.6 CPU-minutes, 35 min 48 s for kniva.toml; at 4b8cefd 43 min 1 s
+       and 81.8 CPU-minutes, 39 min 49 s for kniva.toml; run for run the
        benches cost what 1252d13's did on this machine the same hour
        (doc/runs/signoff-j2.md; signoff/pending ci_budget)
    * - R33

@@ -44,8 +44,8 @@ The table below holds every row of the specification (locked in signoff/kniva.li
 the project's own rows, as `signoff run -j 8 signoff/kniva.toml` printed them on the tree of
 commit 3113576, on an 8-core machine (12 min 26 s); `.ci/run` on a clean clone of commit
 7155ab7, which runs the same with two benches at a time, gave the same figure for every row
-and is recorded in doc/runs/signoff-j2.md with runs on 4161ae8 and 7d22423 (90.9, 81.5 and
-74.6 CPU-minutes against the CI budget of 80; signoff/pending). The channel rows (function, supply, inl, hold settling,
+and is recorded in doc/runs/signoff-j2.md with runs on 4161ae8, 7d22423 and 4b8cefd (90.9,
+81.5, 74.6 and 81.8 CPU-minutes against the CI budget of 80; signoff/pending). The channel rows (function, supply, inl, hold settling,
 the mismatch rows, the model) run on the drawn integrator slice, extracted with capacitance
 only (layout/kniva_slice.tcl, section 4), with the rest of the channel (buffer, bias, reference
 decoupling, bus wiring) from its schematic. The block rows (noise, the two phase margins, the
