@@ -42,7 +42,7 @@ still 1.5 CPU-minutes over the budget, with 1 minute left under the 40.
 documents; no circuit changed, a comment in kniva_ota), with nothing else running, ended green
 with the same verdicts: kniva.toml SIGNOFF OPEN in 2148 s (35 min 48 s), model_agreement again
 0.146 % FS at ff_hot alone, slice.toml SIGNOFF PASS in 61 s, pytest 271 passed, CI wall time
-39 min 49 s and 4477 s (74.6 minutes) of processor time. Four commits later, on 4b8cefd
+39 min 49 s and 4477 s (74.6 minutes) of processor time. Three commits later, on 4b8cefd
 (documents and the power-up run's script only), the same ended green with the same verdicts:
 kniva.toml SIGNOFF OPEN in 2389 s (39 min 49 s), slice.toml SIGNOFF PASS in 67 s, pytest 271
 passed, CI wall time 43 min 1 s and 4907 s (81.8 minutes). The same circuits have now taken
